@@ -1,0 +1,51 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/hinge_sense.toml
+
+.PHONY: all deps gmid gmid-corners sequencer sizes test signoff check run-tt clean
+
+all: gmid sequencer
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+gmid: build/gmid/tt/nfet_01v8.csv
+
+build/gmid/tt/nfet_01v8.csv: sizing/gmid.py
+	$(PYTHON) sizing/gmid.py --corners tt
+
+gmid-corners: sizing/gmid.py
+	$(PYTHON) sizing/gmid.py --corners all
+
+sequencer: build/hs_sequencer.spice
+
+build/hs_sequencer.spice: rtl/hs_sequencer.sv rtl/build_sequencer.py $(wildcard rtl/synth.*)
+	$(PYTHON) rtl/build_sequencer.py
+
+# printed sizes of every block, from the gm/ID tables
+sizes: gmid
+	for script in sizing/size_*.py; do echo "== $$script"; $(PYTHON) $$script || exit 1; done
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+# the readout at the typical corner: function, power and wake-up
+run-tt: deps all
+	for bench in convert power wake; do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+# tests, then every configuration whole; pending rows are printed
+check: deps all test
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,68 @@
+* BENCH PARTS
+* Shared by the benches: digital drivers, the sensor and the next stage.
+
+* Digital pin driver: kit buffer on the bench supply vbench
+.subckt bench_driver in out vbench
+Xbuf in 0 0 vbench vbench out sky130_fd_sc_hd__buf_2
+.ends bench_driver
+
+* Sensor half-bridge: C_X and C_R of 1 pF +- dC/2, 0.3 pF on sense
+.subckt bench_sensor drive_x drive_r sense dc_ff=0
+Cx drive_x sense {1p + dc_ff*0.5e-15}
+Cr drive_r sense {1p - dc_ff*0.5e-15}
+Cpar sense 0 0.3p
+.ends bench_sensor
+
+* Moving proof mass: dC in fF follows the voltage on node dc (1 V = 1 fF)
+* Each electrode is 1 pF plus 0.5 fF driven by dc times its voltage, so a step of dC moves the
+* charge that a real mass would, at both ends. A B-source current with ddt() stalled ngspice here.
+.subckt bench_sensor_moving drive_x drive_r sense dc
+Cx drive_x sense 1p
+Cr drive_r sense 1p
+Bxs kxs 0 V = v(dc)*v(drive_x, sense) + v(sense)
+Bxd kxd 0 V = -v(dc)*v(drive_x, sense) + v(drive_x)
+Cxs kxs sense 0.5f
+Cxd kxd drive_x 0.5f
+Brs krs 0 V = -v(dc)*v(drive_r, sense) + v(sense)
+Brd krd 0 V = v(dc)*v(drive_r, sense) + v(drive_r)
+Crs krs sense 0.5f
+Crd krd drive_r 0.5f
+Cpar sense 0 0.3p
+.ends bench_sensor_moving
+
+* Next stage: kit transmission gate onto 1 pF, closed while strobe is high
+.subckt bench_sampler vout held strobe vbench
+Xinv strobe 0 0 vbench vbench strobe_b sky130_fd_sc_hd__inv_2
+XMn vout strobe held 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp vout strobe_b held vbench sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Chold held 0 1p
+.ends bench_sampler
+
+* Chip's 10 uA reference: PMOS mirror on the bench supply
+* The output's source is a port, so the deck can count the pin current alone.
+.subckt bench_ibias ibias vbench out_supply
+Iref ref 0 10u
+XMref ref ref vbench vbench sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMout ibias ref out_supply vbench sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends bench_ibias
+
+* Whole readout in its bench: drivers, references, sensor and next stage
+.subckt bench_readout vdd vbench ibias_supply clk_src pd_src count_src0 count_src1 count_src2
++ count_src3 bias_ext_src dc held strobe ready pd vout
+Xclk clk_src clk vbench bench_driver
+Xpd pd_src pd vbench bench_driver
+Xcount0 count_src0 count0 vbench bench_driver
+Xcount1 count_src1 count1 vbench bench_driver
+Xcount2 count_src2 count2 vbench bench_driver
+Xcount3 count_src3 count3 vbench bench_driver
+Xbias_ext bias_ext_src bias_ext vbench bench_driver
+Vvr vr_source 0 {vr}
+Rvr vr_source vr 1k
+Vvref vref_source 0 {vref}
+Rvref vref_source vref 1k
+Xibias ibias vbench ibias_supply bench_ibias
+Xdut vdd 0 clk pd count0 count1 count2 count3 bias_ext ibias vr vref sense drive_x drive_r vout
++ ready strobe hinge_sense
+Xsensor drive_x drive_r sense dc bench_sensor_moving
+Xnext vout held strobe vbench bench_sampler
+.ends bench_readout

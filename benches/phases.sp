@@ -1,0 +1,69 @@
+phases: non-overlap gaps, early-to-late delay and strobe lead, loaded by the switches and OTA
+.include ../circuit/hs_bias.spice
+.include ../circuit/hs_ota.spice
+.include ../circuit/hs_switches.spice
+.include ../circuit/hs_phases.spice
+.include lib/bench_parts.spice
+
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Vvr vr_source 0 {vr}
+Rvr vr_source vr 1k
+Vvref vref_source 0 {vref}
+Rvref vref_source vref 1k
+Iibias vbench ibias 10u
+Vlow low 0 0
+
+* phase_req: 1 MHz, phase 1 (high) 600 ns
+Vreq req_src 0 PULSE({vdd} 0 0.6u 1n 1n 399n 1u)
+Xreq req_src phase_req vbench bench_driver
+Xpd low pd vbench bench_driver
+Xext low bias_ext vbench bench_driver
+
+Xbias vdd 0 pd bias_ext ibias nbias hs_bias
+Xota vdd 0 vref sense vout nbias pd p1 p1b hs_ota
+Xswitches vdd 0 vr vref sense vout drive_x drive_r p1 p1b p1e p1eb p2 p2b p2e p2eb hs_switches
+Xphases vdd 0 phase_req p1 p1b p1e p1eb p2 p2b p2e p2eb strobe hs_phases
+Xsensor drive_x drive_r sense bench_sensor dc_ff=0
+Xnext vout held strobe vbench bench_sampler
+.csparam half={vdd/2}
+
+.control
+set num_threads=1
+save v(phase_req) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(strobe)
+tran 0.1n 3.2u
+* edges of the third period: phase 2 from 2.6 us, phase 1 from 3.0 us
+meas tran p1e_off when v(p1e)=half fall=3
+meas tran p1eb_off when v(p1eb)=half rise=3
+meas tran p1_off when v(p1)=half fall=3
+meas tran p1b_off when v(p1b)=half rise=3
+meas tran p2e_on when v(p2e)=half rise=3
+meas tran p2eb_on when v(p2eb)=half fall=3
+meas tran p2_on when v(p2)=half rise=3
+meas tran p2b_on when v(p2b)=half fall=3
+meas tran strobe_off when v(strobe)=half fall=3
+meas tran p2e_off when v(p2e)=half fall=3
+meas tran p2eb_off when v(p2eb)=half rise=3
+meas tran p2_off when v(p2)=half fall=3
+meas tran p2b_off when v(p2b)=half rise=3
+meas tran p1e_on when v(p1e)=half rise=3
+meas tran p1eb_on when v(p1eb)=half fall=3
+meas tran p1_on when v(p1)=half rise=3
+meas tran p1b_on when v(p1b)=half fall=3
+* a switch is open once both gates have crossed, closed once either has
+let phase1_open = max(max(p1_off, p1b_off), max(p1e_off, p1eb_off))
+let phase2_close = min(min(p2_on, p2b_on), min(p2e_on, p2eb_on))
+let phase2_open = max(max(p2_off, p2b_off), max(p2e_off, p2eb_off))
+let phase1_close = min(min(p1_on, p1b_on), min(p1e_on, p1eb_on))
+let gap_into2 = 1e9 * (phase2_close - phase1_open)
+let gap_into1 = 1e9 * (phase1_close - phase2_open)
+let gap = min(gap_into2, gap_into1)
+let gap_max = max(gap_into2, gap_into1)
+let early = 1e9 * (min(p1_off, p1b_off) - max(p1e_off, p1eb_off))
+let lead = 1e9 * (min(min(p2_off, p2b_off), min(p2e_off, p2eb_off)) - strobe_off)
+echo "gap_ns = $&gap"
+echo "gap_max_ns = $&gap_max"
+echo "early_ns = $&early"
+echo "strobe_lead_ns = $&lead"
+.endc
+.end

@@ -1,0 +1,50 @@
+settle: phase-2 step error against a 4 us phase 2, dC = +100 and -100 fF
+.include ../circuit/hs_bias.spice
+.include ../circuit/hs_ota.spice
+.include ../circuit/hs_switches.spice
+.include ../circuit/hs_phases.spice
+.include lib/bench_parts.spice
+.param clock_mhz=1
+.param dc_ff=100
+
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Vvr vr_source 0 {vr}
+Rvr vr_source vr 1k
+Vvref vref_source 0 {vref}
+Rvref vref_source vref 1k
+Iibias vbench ibias 10u
+Vlow low 0 0
+
+* PHASE REQUEST
+* 2 us of phase 1 for the bias and OTA, three normal periods, then a 4 us phase 2.
+* Phase 2 lasts 0.4 and phase 1 0.6 of a period.
+Vreq req_source 0 PWL(0 {vdd}
++ {2u} {vdd} {2u+1n} 0 {2u+0.4u/clock_mhz} 0 {2u+0.4u/clock_mhz+1n} {vdd}
++ {2u+1u/clock_mhz} {vdd} {2u+1u/clock_mhz+1n} 0 {2u+1.4u/clock_mhz} 0 {2u+1.4u/clock_mhz+1n} {vdd}
++ {2u+2u/clock_mhz} {vdd} {2u+2u/clock_mhz+1n} 0 {2u+2.4u/clock_mhz} 0 {2u+2.4u/clock_mhz+1n} {vdd}
++ {2u+3u/clock_mhz} {vdd} {2u+3u/clock_mhz+1n} 0 {6u+3u/clock_mhz} 0 {6u+3u/clock_mhz+1n} {vdd})
+Xreq req_source phase_req vbench bench_driver
+Xpd low pd vbench bench_driver
+Xext low bias_ext vbench bench_driver
+
+* READOUT
+Xbias vdd 0 pd bias_ext ibias nbias hs_bias
+Xota vdd 0 vref sense vout nbias pd p1 p1b hs_ota
+Xswitches vdd 0 vr vref sense vout drive_x drive_r p1 p1b p1e p1eb p2 p2b p2e p2eb hs_switches
+Xphases vdd 0 phase_req p1 p1b p1e p1eb p2 p2b p2e p2eb strobe hs_phases
+Xsensor drive_x drive_r sense bench_sensor dc_ff={dc_ff}
+Xnext vout held strobe vbench bench_sampler
+.csparam stop={6.1u+3u/clock_mhz}
+
+.control
+set num_threads=1
+save v(vout) v(held) v(strobe) v(phase_req)
+tran 0.1n $&stop 0 0.5n
+write settle_pos.raw v(vout) v(held) v(strobe) v(phase_req)
+alterparam dc_ff=-100
+reset
+tran 0.1n $&stop 0 0.5n
+write settle_neg.raw v(vout) v(held) v(strobe) v(phase_req)
+.endc
+.end

@@ -1,0 +1,36 @@
+wake: power-down release to the first settled sample, two clock alignments, whole circuit
+.include ../circuit/hinge_sense.spice
+.include lib/bench_parts.spice
+.param bias_ext=0
+.param pd_fall=1.59u
+
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Vibias ibias_supply vbench 0
+
+* falling clock edges at 0.6 us + k us
+Vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n 599n 1u)
+Vpd pd_src 0 PWL(0 {vdd} {pd_fall} {vdd} {pd_fall + 1n} 0)
+Vc0 count_src0 0 {vdd}
+Vc1 count_src1 0 {vdd}
+Vc2 count_src2 0 0
+Vc3 count_src3 0 0
+Vext bias_ext_src 0 {bias_ext*vdd}
+Vdc dc 0 100
+
+Xh vdd vbench ibias_supply clk_src pd_src count_src0 count_src1 count_src2 count_src3 bias_ext_src dc
++ held strobe ready pd vout bench_readout
+
+.control
+set num_threads=1
+save v(held) v(strobe) v(pd) v(ready)
+* pd 10 ns before a falling clock edge
+tran 2n 10.1u
+write wake_early.raw v(held) v(strobe) v(pd) v(ready)
+* pd 10 ns after it
+alterparam pd_fall=1.61u
+reset
+tran 2n 10.1u
+write wake_late.raw v(held) v(strobe) v(pd) v(ready)
+.endc
+.end

@@ -1,0 +1,132 @@
+"""Figures of the benches, from the raw files a run leaves in $SIGNOFF_DIR.
+
+Usage: python3 -m hinge_sense.post {settle,noise,inl,wake}
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import inl, noise, raw, settling, wake
+from .waveform import MeasurementError, crossings, samples
+
+SENSOR_F = 2e-12          # bench sensor, C_X + C_R
+FULL_SCALE_FF = 100.0
+INL_STEPS = np.linspace(-FULL_SCALE_FF, FULL_SCALE_FF, 11)
+SETTLE_TOLERANCE_PCT = 0.1
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasurementError(f"${name} is not set")
+    return value
+
+
+def run_folder():
+    folder = Path(environment("SIGNOFF_DIR"))
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder} is not a folder")
+    return folder
+
+
+def logged(folder, name):
+    """Last 'name = number' line of the run's log."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log} is missing")
+    found = None
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) == name:
+            found = float(match.group(2))
+    if found is None:
+        raise MeasurementError(f"run.log has no line '{name} = number'")
+    return found
+
+
+def threshold():
+    return 0.5 * float(environment("SIGNOFF_VDD"))
+
+
+def settle_figures(folder):
+    errors = {}
+    for polarity in ("pos", "neg"):
+        plot = raw.read_one(folder / f"settle_{polarity}.raw")
+        error, step = settling.step_error_pct(
+            plot.scale, plot["v(vout)"], plot["v(held)"], plot["v(strobe)"],
+            plot["v(phase_req)"], threshold())
+        if (step > 0) != (polarity == "pos"):
+            raise MeasurementError(f"settle_{polarity}: step of {step:+.3f} V has the wrong sign")
+        errors[f"error_{polarity}_pct"] = error
+    return {"error_pct": settling.worst(errors.values()), **errors}
+
+
+def noise_figures(folder):
+    terms = []
+    for phase in ("p1", "p2"):
+        plot = raw.read_one(folder / f"noise_{phase}.raw")
+        terms.append(noise.integrate_density(plot.scale, plot["onoise_spectrum"]))
+    return noise.input_referred_ff(
+        terms[0], terms[1], logged(folder, "csense_ff") * 1e-15, logged(folder, "c2_ff") * 1e-15,
+        SENSOR_F, float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VR")))
+
+
+def inl_figures(folder):
+    plot = raw.read_one(folder / "inl.raw")
+    edges, values = samples(plot.scale, plot["v(held)"], plot["v(strobe)"], threshold())
+    levels = np.interp(edges, plot.scale, plot["v(dc)"])
+    chosen = inl.steps_from_schedule(levels, INL_STEPS, 0.5)
+    error, gain, _ = inl.best_fit_inl(levels[chosen], values[chosen])
+    if gain <= 0:
+        raise MeasurementError(f"gain of {gain:.4g} V/fF: the transfer is inverted")
+    return {"inl_mv": 1e3 * error, "gain_mv_per_ff": 1e3 * gain}
+
+
+def wake_figures(folder):
+    reference = float(environment("SIGNOFF_VREF"))
+    figures = {}
+    for alignment in ("early", "late"):
+        plot = raw.read_one(folder / f"wake_{alignment}.raw")
+        level = threshold()
+        released = crossings(plot.scale, plot["v(pd)"], level, -1)
+        if released.size != 1:
+            raise MeasurementError(f"wake_{alignment}: pd falls {released.size} times")
+        ready = crossings(plot.scale, plot["v(ready)"], level, 1)
+        if ready.size != 1:
+            raise MeasurementError(f"wake_{alignment}: ready rises {ready.size} times")
+        edges, values = samples(plot.scale, plot["v(held)"], plot["v(strobe)"], level)
+        settled = values[-1]
+        first = wake.first_settled(edges, values, settled, reference, SETTLE_TOLERANCE_PCT)
+        _, flagged = wake.flagged_sample(edges, values, ready[0])
+        figures[f"wake_{alignment}_us"] = 1e6 * (first - released[0])
+        figures[f"ready_error_{alignment}_pct"] = wake.error_pct(flagged, settled, reference)
+    figures["wake_us"] = max(figures["wake_early_us"], figures["wake_late_us"])
+    figures["ready_error_pct"] = max(figures["ready_error_early_pct"], figures["ready_error_late_pct"])
+    return figures
+
+
+BENCHES = {"settle": settle_figures, "noise": noise_figures, "inl": inl_figures, "wake": wake_figures}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](run_folder())
+    except (MeasurementError, raw.RawFileError, KeyError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+"""Sizes and first-order estimates of hs_ota from the gm/ID tables."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gmid  # noqa: E402
+
+UNIT_CURRENT = 10e-6        # nbias diode, W = 5 um, L = 1 um
+UNIT_WIDTH = 5.0
+TAIL_CURRENT = 80e-6
+SINK_CURRENT = 160e-6
+UGF_PHASE2 = 120e6
+UGF_PHASE1 = 15e6
+LOAD_PF = 1.2               # sampler 1 pF and C2 in series with the sense node
+MIM_F_PER_UM2 = 2.0e-15
+POLY_OHM_PER_UM = 1.05e3    # res_high_po_0p35, tt
+# Gate-drain of the drive device and the open slow-capacitor switch add to Cc.
+MILLER_PARASITIC_PF = 0.13
+
+PAIR = ("nfet_01v8_lvt", 2.0, 15.0)
+LOAD = ("pfet_01v8", 1.0, 12.0)
+DRIVE = ("pfet_01v8", 1.0, 12.7)
+
+
+def width(device, length, gm_id, current, corner):
+    row = gmid.at_gm_id(device, length, gm_id, corner)
+    return current / row["id_per_w"], row
+
+
+def mim_side(farad):
+    return round(2 * math.sqrt(farad / MIM_F_PER_UM2)) / 2
+
+
+def drawn(value, step):
+    return step * round(value / step)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    corner = parser.parse_args().corner
+
+    pair_w, pair = width(*PAIR, TAIL_CURRENT / 2, corner)
+    load_w, load = width(*LOAD, TAIL_CURRENT / 2, corner)
+    drive_w, drive = width(*DRIVE, SINK_CURRENT, corner)
+    tail_w = UNIT_WIDTH * TAIL_CURRENT / UNIT_CURRENT
+    sink_w = UNIT_WIDTH * SINK_CURRENT / UNIT_CURRENT
+    sink = gmid.load("nfet_01v8", corner)
+    sink_row = min((r for r in sink if r["L_um"] == 1.0),
+                   key=lambda r: abs(r["id_per_w"] - UNIT_CURRENT / UNIT_WIDTH))
+
+    gm1 = PAIR[2] * TAIL_CURRENT / 2
+    gm_load = LOAD[2] * TAIL_CURRENT / 2
+    gm6 = DRIVE[2] * SINK_CURRENT
+    gm7 = sink_row["gm_id"] * SINK_CURRENT
+    stage1_gain = gm1 / (gm1 / pair["gm_gds"] + gm_load / load["gm_gds"])
+    stage2_gain = gm6 / (gm6 / drive["gm_gds"] + gm7 / sink_row["gm_gds"])
+
+    miller_total = gm1 / (2 * math.pi * UGF_PHASE2)
+    miller_drawn = miller_total - MILLER_PARASITIC_PF * 1e-12
+    slow_total = gm1 / (2 * math.pi * UGF_PHASE1) - miller_total
+    null_ohm = 1 / gm6
+    stage1_cap = drive["cgg_per_w"] * drive_w
+    load_cap = LOAD_PF * 1e-12
+    second_pole = gm6 * miller_total / (2 * math.pi * (stage1_cap * load_cap
+                                                      + miller_total * (stage1_cap + load_cap)))
+    mirror_pole = gm_load / (2 * math.pi * 2 * load["cgg_per_w"] * load_w)
+
+    # SIZES
+    print(f"corner {corner}")
+    print(f"XMin1, XMin2   {PAIR[0]} W={drawn(pair_w, 1):g} L={PAIR[1]:g}  gm/ID {PAIR[2]:g}, {TAIL_CURRENT / 2e-6:.0f} uA")
+    print(f"XMload1, 2     {LOAD[0]} W={drawn(load_w, 1):g} L={LOAD[1]:g}  gm/ID {LOAD[2]:g}")
+    print(f"XMdrive        {DRIVE[0]} W={drawn(drive_w, 10):g} L={DRIVE[1]:g}  gm/ID {DRIVE[2]:g}, {SINK_CURRENT * 1e6:.0f} uA")
+    print(f"XMtail         nfet_01v8 W={tail_w:g} L=1  {TAIL_CURRENT * 1e6:.0f} uA")
+    print(f"XMsink         nfet_01v8 W={sink_w:g} L=1  {SINK_CURRENT * 1e6:.0f} uA")
+    print(f"XCmiller       {miller_drawn * 1e12:.2f} pF drawn, side {mim_side(miller_drawn):g} um")
+    print(f"XCslow1, 2     {slow_total * 1e12:.2f} pF in two plates, side {mim_side(slow_total / 2):g} um")
+    print(f"XRnull         {null_ohm:.0f} Ohm, L={drawn(null_ohm / POLY_OHM_PER_UM, 0.5):g} um")
+
+    # ESTIMATES
+    print(f"gm1 {gm1 * 1e3:.3f} mS, gm6 {gm6 * 1e3:.3f} mS")
+    print(f"gain {20 * math.log10(stage1_gain):.1f} dB + {20 * math.log10(stage2_gain):.1f} dB"
+          f" = {20 * math.log10(stage1_gain * stage2_gain):.1f} dB at VDS 0.9 V")
+    print(f"UGF phase 2 {gm1 / (2 * math.pi * miller_total) / 1e6:.0f} MHz,"
+          f" phase 1 {gm1 / (2 * math.pi * (miller_total + slow_total)) / 1e6:.0f} MHz")
+    print(f"second pole {second_pole / 1e6:.0f} MHz, mirror pole {mirror_pole / 1e6:.0f} MHz")
+
+
+if __name__ == "__main__":
+    main()
