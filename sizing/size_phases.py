@@ -23,6 +23,10 @@ WIDTHS = [0.42, 1.0, 2.0, 3.0, 4.0]
 DELAY_LOADS = {"non-overlap and strobe lead": 3.0, "early to late": 1.0}
 
 
+# L = 0.15 leaked 1.8 uA in power-down at ff_hot; 0.25 cuts it twelvefold
+LOGIC_LENGTH = 0.25
+
+
 def current_per_um(device, length, vgs=1.8):
     row = min((r for r in gmid.load(device) if abs(r["L_um"] - length) < 1e-9),
               key=lambda r: abs(r["vgs"] - vgs))
@@ -34,8 +38,8 @@ def main():
     loads["p1"] += OTA_MILLER_SWITCH_F
     loads["p1b"] += OTA_MILLER_SWITCH_F
     loads["strobe"] = STROBE_LOAD_F
-    nmos = current_per_um("nfet_01v8", 0.15)
-    pmos = current_per_um("pfet_01v8", 0.15)
+    nmos = current_per_um("nfet_01v8", LOGIC_LENGTH)
+    pmos = current_per_um("pfet_01v8", LOGIC_LENGTH)
     print(f"on-current at VGS = 1.8 V: nfet {nmos * 1e6:.0f} uA/um, pfet {pmos * 1e6:.0f} uA/um (tt)")
     print("\nnet     load fF  Wn    Wp    fall ns  rise ns")
     for net, farad in loads.items():
