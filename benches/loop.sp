@@ -19,6 +19,7 @@ Vhigh high 0 {vdd}
 Vphase1 phase1_src 0 {vdd*phase1}
 Vphase1b phase1b_src 0 {vdd*(1-phase1)}
 Xpd low pd vbench bench_driver
+Xready high ready vbench bench_driver
 Xext low bias_ext vbench bench_driver
 Xp1 phase1_src p1 vbench bench_driver
 Xp1b phase1b_src p1b vbench bench_driver
@@ -32,7 +33,7 @@ Xstrobe high strobe vbench bench_driver
 
 * CIRCUIT
 Xbias vdd 0 pd bias_ext ibias nbias hs_bias
-Xota vdd 0 vref sense ota_out nbias pd p1 p1b hs_ota
+Xota vdd 0 vref sense ota_out nbias pd p1 p1b ready hs_ota
 Xswitches vdd 0 vr vref sense vout drive_x drive_r p1 p1b p1e p1eb p2 p2b p2e p2eb hs_switches
 Xsensor drive_x drive_r sense bench_sensor dc_ff=0
 Xnext vout held strobe vbench bench_sampler

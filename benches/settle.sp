@@ -15,6 +15,7 @@ Vvref vref_source 0 {vref}
 Rvref vref_source vref 1k
 Iibias vbench ibias 10u
 Vlow low 0 0
+Vhigh high 0 {vdd}
 
 * PHASE REQUEST
 * 2 us of phase 1 for the bias and OTA, three normal periods, then a 4 us phase 2.
@@ -26,11 +27,12 @@ Vreq req_source 0 PWL(0 {vdd}
 + {2u+3u/clock_mhz} {vdd} {2u+3u/clock_mhz+1n} 0 {6u+3u/clock_mhz} 0 {6u+3u/clock_mhz+1n} {vdd})
 Xreq req_source phase_req vbench bench_driver
 Xpd low pd vbench bench_driver
+Xready high ready vbench bench_driver
 Xext low bias_ext vbench bench_driver
 
 * READOUT
 Xbias vdd 0 pd bias_ext ibias nbias hs_bias
-Xota vdd 0 vref sense vout nbias pd p1 p1b hs_ota
+Xota vdd 0 vref sense vout nbias pd p1 p1b ready hs_ota
 Xswitches vdd 0 vr vref sense vout drive_x drive_r p1 p1b p1e p1eb p2 p2b p2e p2eb hs_switches
 Xphases vdd 0 phase_req p1 p1b p1e p1eb p2 p2b p2e p2eb strobe hs_phases
 Xsensor drive_x drive_r sense bench_sensor dc_ff={dc_ff}

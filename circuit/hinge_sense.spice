@@ -15,7 +15,7 @@ Xphases vdd vss phase_req p1 p1b p1e p1eb p2 p2b p2e p2eb strobe hs_phases
 
 * ANALOG CORE
 Xbias vdd vss pd bias_ext ibias nbias hs_bias
-Xota vdd vss vref sense vout nbias pd p1 p1b hs_ota
+Xota vdd vss vref sense vout nbias pd p1 p1b ready hs_ota
 Xswitches vdd vss vr vref sense vout drive_x drive_r p1 p1b p1e p1eb p2 p2b p2e p2eb hs_switches
 
 * WIRE LOADS
@@ -35,4 +35,5 @@ Cwire_p2e p2e vss 10f
 Cwire_p2eb p2eb vss 10f
 Cwire_strobe strobe vss 5f      $ 50 um to the pin
 Cwire_pd pd vss 10f             $ 100 um, pin to sequencer, bias and OTA
+Cwire_ready ready vss 8f        $ 80 um, sequencer to OTA and pin
 .ends hinge_sense

@@ -7,3 +7,8 @@
 **Fix.** An RC filter (50 kΩ of res_high_po and a 4.2 pF gate capacitor) now feeds the tail and the sink. The estimate dropped to 0.53 fF at tt (phase 1 0.48 fF, phase 2 0.20 fF), 0.52 fF at ss_cold and ss_hot, and 0.54 fF at ff_hot.
 
 **Still open.** The row is still missed. What remains in phase 1 is spread over the sink (20%), the input pair (26%), the tail (8%), the drive_r rail switch (8%) and XMdrive (7%). The kT/C of the 2.8 pF sense node alone is 43 uV at 105 C, or 0.135 fF after referral, so the phase-1 budget of 0.15 fF cannot hold the OTA as well. The same charge is also counted a second time as the kT/C term.
+
+**Later.** The sink's gate was then taken off the filter to cure a settling error
+(ota-filter-kick.md), which raised the estimate to 0.77 to 0.80 fF, and was put back on a
+larger filter of its own in the three recorded attempts at this row (ota-noise-attempt-1.md
+to ota-noise-attempt-3.md).
