@@ -8,9 +8,10 @@ XC2 sense bottom sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85  $ 200 fF at tt, one p
 * S1, AUTOZERO
 XMs1n vout p1 sense vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ with the PMOS, 1.35 kOhm at ss_cold
 XMs1p vout p1b sense vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ carries most of the current at 0.9 V
-* The dummy is shorted on sense and takes the half of S1's channel charge that goes to sense.
-XMdummyn sense p1b sense vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ half of S1
-XMdummyp sense p1 sense vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half of S1
+* The dummy is one PMOS shorted on sense, sized in the offset bench for the net charge of both
+* halves of S1. A half-size NMOS and PMOS pair put enough n-well leakage on sense at 105 C to
+* droop vout by 0.1% over the settle bench's long phase 2.
+XMdummyp sense p1 sense vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ offset +2.5 mV at tt
 
 * C2 BOTTOM PLATE
 XMrefn vref p1e bottom vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 200 fF only, small for low injection

@@ -87,6 +87,11 @@ def gate_farad_per_um(device, length):
     return row["cgg_per_w"], row["vth"]
 
 
+# PMOS-only dummy, sized in the offset bench for net charge; the half-size pair put 0.1% of
+# leakage droop into the settle bench at ss_hot through its n-well junctions on sense
+DUMMY_P_UM = 2.0
+
+
 def main():
     side = math.sqrt(C2_F / MIM_F_PER_UM2) - MIM_GROWTH_UM
     print(f"C2: cap_mim_m3_1 W = L = {side:.2f} um, {MIM_F_PER_UM2 * (side + MIM_GROWTH_UM) ** 2 * 1e15:.0f} fF at tt")
@@ -98,7 +103,7 @@ def main():
 
     s1 = tg_widths(S1_TARGET_OHM, S1_P_PER_N, slow)
     drive = tg_widths(DRIVE_TARGET_OHM, DRIVE_P_PER_N, slow)
-    switches = {"S1": s1, "S1 dummy": (s1[0] / 2, s1[1] / 2), "drive to vr": drive, **{
+    switches = {"S1": s1, "S1 dummy": (0.0, DUMMY_P_UM), "drive to vr": drive, **{
         f"C2 to {name}": widths for name, widths in PLATE_SIZES.items()}}
     print("\nswitch          Wn    Wp    R ss_cold   R tt")
     for name, widths in switches.items():
