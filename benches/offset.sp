@@ -4,6 +4,8 @@ offset: output at dC = 0 less the vref pin, one mismatch sample a run
 .include ../circuit/hs_switches.spice
 .include ../circuit/hs_phases.spice
 .include lib/bench_parts.spice
+* The offset is read to 0.1 mV: the default reltol leaves about that much numerical noise.
+.option reltol=1e-5 vntol=1e-7
 
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}

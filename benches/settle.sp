@@ -6,6 +6,8 @@ settle: phase-2 step error against a 4 us phase 2, dC = +100 and -100 fF
 .include lib/bench_parts.spice
 .param clock_mhz=1
 .param dc_ff=100
+* The error sought is 0.45 mV in 0.9 V: the default reltol leaves 0.1 mV of numerical noise.
+.option reltol=1e-5 vntol=1e-7
 
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
