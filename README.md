@@ -25,14 +25,52 @@ sky130_fd_sc_hd cells and simulated as the kit's transistors in the whole-circui
 ## Results
 
 Every figure below is from the schematic (transistor netlists with junction areas and estimated
-wire loads, no layout), from the whole `signoff run signoff/hinge_sense.toml` of RESULTS_RUN.
-"Worst" is the worst corner of tt, ss_cold (1.62 V, −40 C), ss_hot (1.62 V, 105 C) and
-ff_hot (1.98 V, 105 C), with resistor and capacitor corners as the corner names them.
+wire loads, no layout). They come from the whole `signoff run signoff/hinge_sense.toml` that
+`.ci/run` made on a clean clone of commit 2019ca8 (2026-12-24). The columns are the corners tt,
+ss_cold (1.62 V, −40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C), each with the
+resistor and capacitor corner that it names. The noise row is an estimate from .noise of the
+phase-1 and phase-2 loops plus kT/C, run at 105 C at every corner.
 
-RESULTS_TABLE
+The last seven rows are the project's own: the error of the sample that READY flags first, the
+external-bias mode entered through power-down, and the phase generator's timing, which includes
+the strobe lead for the next stage. wake_us is the same at every corner because the samples come
+once a microsecond: with count = 3 the analog core has settled before the first sample that the
+sequencer lets through.
+
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| function_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.908 | – | – | – | met |
+| function | convert.span_v | ≥ 0.72, ≤ 1.08 V | 0.908 | 0.793 | 0.799 | 1.04 | met |
+| settling | settle.error_pct | ≤ 0.1 % | 0.0345 | 0.0669 | 0.0363 | 0.0398 | met |
+| settling_2msps | settle.error_pct | ≤ 0.1 % | 0.044 | 0.0904 | 0.0524 | 0.0499 | met (stretch) |
+| inl | inl.inl_mv | ≤ 2.25 mV | 0.559 | 0.748 | 0.574 | 0.292 | met |
+| noise | noise.noise_ff | ≤ 0.4 fF | 0.391 | 0.382 | 0.382 | 0.402 | **missed at ff_hot** (pending) |
+| noise_stretch | noise.noise_ff | ≤ 0.25 fF | 0.391 | 0.382 | 0.382 | 0.402 | missed (stretch) |
+| offset | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | mean −0.46, \|mean\| + 3σ 6.01 (30 samples) | – | – | – | met |
+| wakeup | wake.wake_us | ≤ 5 us | 4.39 | 4.39 | 4.39 | 4.39 | met |
+| pd_current | pd.ipd_ua | ≤ 2 uA | 0.0251 | 0.0215 | 0.0273 | 0.163 | met |
+| phase_margin | loop.pm_deg | ≥ 60 deg | 85.2 | 84.3 | 85 | 84.9 | met |
+| phase_margin_phase1 | loop.pm1_deg | ≥ 45 deg | 81.9 | 77.4 | 82 | 80.7 | met |
+| startup | startup.start_us | ≤ 5 us | 0.0759 | 0.129 | 0.115 | 0.0528 | met |
+| power | power.power_mw | ≤ 2.2 mW | 0.77 | – | – | – | met |
+| model_agreement | model.error_mv | ≤ 4.5 mV | – | – | – | – | not built (pending) |
+| logic_bench | seqbench.failures | ≤ 0 | – | – | – | – | not built (pending) |
+| logic_reset | seqbench.unknown_outputs | ≤ 0 | – | – | – | – | not built (pending) |
+| flow_violations | seqflow.violations | ≤ 0 | – | – | – | – | not built (pending) |
+| flow_slack_slow | seqflow.slack_slow_ns | ≥ 0 ns | – | – | – | – | not built (pending) |
+| flow_slack_fast | seqflow.slack_fast_ns | ≥ 0 ns | – | – | – | – | not built (pending) |
+| core_area | hs_ota.area_um2 | reported | – | – | – | – | no layout yet (stretch) |
+| ready_error | wake.ready_error_pct | ≤ 0.1 % | 0.0161 | 0.0108 | 0.00564 | 0.0249 | met |
+| function_ext_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.908 | – | – | – | met |
+| wakeup_ext_tt | wake.wake_us | ≤ 5 us | 4.39 | – | – | – | met |
+| phase_gap | phases.gap_ns | ≥ 2 ns | 8.26 | 10.1 | 13.1 | 7.67 | met |
+| phase_gap_max | phases.gap_max_ns | ≤ 15 ns | 8.28 | 10.2 | 13.2 | 7.68 | met |
+| phase_early | phases.early_ns | ≥ 1 ns | 2.2 | 3.39 | 3.15 | 1.8 | met |
+| strobe_lead | phases.strobe_lead_ns | ≥ 2 ns | 5 | 7.85 | 7.08 | 3.9 | met |
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` with their best figure.
-No layout is drawn yet, so no figure is from an extracted netlist, and the model rows are not
+The noise row misses at ff_hot by 0.4% after three recorded attempts (doc/failures/). No layout
+is drawn yet, so no figure is from an extracted netlist, and the model and logic rows are not
 measured.
 
 ## Pins
@@ -71,7 +109,9 @@ benches at every corner, compares the locked limits, and plants the faults liste
 configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`.
 
-CI_TIME
+That `.ci/run` took 454 s of wall time on this machine (8 cores), of which `signoff run` took
+about 7 minutes: the benches at four corners, 30 mismatch samples of the offset bench, and the
+planted fault.
 
 ## Layout of the repository
 
