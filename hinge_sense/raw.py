@@ -37,7 +37,10 @@ def _header(stream, path):
             raise RawFileError(f"{path}: header ends before the data")
         text = line.decode("latin-1").rstrip("\r\n")
         if text.startswith("Variables:"):
-            count = int(fields.get("no. variables", "-1"))
+            try:
+                count = int(fields.get("no. variables", "-1"))
+            except ValueError as error:
+                raise RawFileError(f"{path}: garbled variable count") from error
             if count <= 0:
                 raise RawFileError(f"{path}: no variable count before the variable list")
             for _ in range(count):

@@ -78,3 +78,11 @@ def test_missing_vector_fails(rc_raw):
     plot = raw.read_one(rc_raw / "rc_binary.raw")
     with pytest.raises(KeyError):
         plot["v(vout)"]
+
+
+def test_garbled_variable_count_fails(rc_raw, tmp_path):
+    data = (rc_raw / "rc_binary.raw").read_bytes()
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(data.replace(b"No. Variables: 3", b"No. Variables: x3", 1))
+    with pytest.raises(raw.RawFileError, match="variable count"):
+        raw.read(garbled)
