@@ -108,4 +108,4 @@ Second review
      - A series switch cuts the ibias diode in power-down. The bench feeds ibias from a PMOS
        mirror on the bench supply, which pulls the pin up when the diode is cut, and the pd
        bench adds the ibias pin's current to ipd_ua.
-     - pd bench (pd_current, with ipd_ibias_ua printed)
+     - pd bench (rows pd_current and pd_ibias)

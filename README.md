@@ -31,9 +31,9 @@ ss_cold (1.62 V, −40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C), ea
 resistor and capacitor corner that it names. The noise row is an estimate from .noise of the
 phase-1 and phase-2 loops plus kT/C, run at 105 C at every corner.
 
-The last seven rows are the project's own: the error of the sample that READY flags first, the
-external-bias mode entered through power-down, and the phase generator's timing, which includes
-the strobe lead for the next stage. wake_us is the same at every corner because the samples come
+The last eight rows are the project's own: the error of the sample that READY flags first, the
+external-bias mode entered through power-down, the current through the ibias pin in power-down,
+and the phase generator's timing, which includes the strobe lead for the next stage. wake_us is the same at every corner because the samples come
 once a microsecond: with count = 3 the analog core has settled before the first sample that the
 sequencer lets through.
 
@@ -63,6 +63,7 @@ sequencer lets through.
 | ready_error | wake.ready_error_pct | ≤ 0.1 % | 0.0161 | 0.0108 | 0.00564 | 0.0249 | met |
 | function_ext_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.908 | – | – | – | met |
 | wakeup_ext_tt | wake.wake_us | ≤ 5 us | 4.39 | – | – | – | met |
+| pd_ibias | pd.ipd_ibias_ua | ≤ 0.1 uA | 3.7e-06 | 1.6e-06 | 5.1e-05 | 0.00017 | met |
 | phase_gap | phases.gap_ns | ≥ 2 ns | 8.26 | 10.1 | 13.1 | 7.67 | met |
 | phase_gap_max | phases.gap_max_ns | ≤ 15 ns | 8.28 | 10.2 | 13.2 | 7.68 | met |
 | phase_early | phases.early_ns | ≥ 1 ns | 2.2 | 3.39 | 3.15 | 1.8 | met |
