@@ -26,7 +26,7 @@ sky130_fd_sc_hd cells and simulated as the kit's transistors in the whole-circui
 
 Every figure below is from the schematic (transistor netlists with junction areas and estimated
 wire loads, no layout). They come from the whole `signoff run signoff/hinge_sense.toml` that
-`.ci/run` made on a clean clone of commit 2019ca8 (2026-12-24). The columns are the corners tt,
+`.ci/run` made on a clean clone of commit c5aaaae (2026-12-24). The columns are the corners tt,
 ss_cold (1.62 V, −40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C), each with the
 resistor and capacitor corner that it names. The noise row is an estimate from .noise of the
 phase-1 and phase-2 loops plus kT/C, run at 105 C at every corner.
@@ -46,7 +46,7 @@ sequencer lets through.
 | inl | inl.inl_mv | ≤ 2.25 mV | 0.559 | 0.748 | 0.574 | 0.292 | met |
 | noise | noise.noise_ff | ≤ 0.4 fF | 0.391 | 0.382 | 0.382 | 0.402 | **missed at ff_hot** (pending) |
 | noise_stretch | noise.noise_ff | ≤ 0.25 fF | 0.391 | 0.382 | 0.382 | 0.402 | missed (stretch) |
-| offset | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | mean −0.46, \|mean\| + 3σ 6.01 (30 samples) | – | – | – | met |
+| offset | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | mean -0.46, \|mean\| + 3σ 6.01 (30 samples) | – | – | – | met |
 | wakeup | wake.wake_us | ≤ 5 us | 4.39 | 4.39 | 4.39 | 4.39 | met |
 | pd_current | pd.ipd_ua | ≤ 2 uA | 0.0251 | 0.0215 | 0.0273 | 0.163 | met |
 | phase_margin | loop.pm_deg | ≥ 60 deg | 85.2 | 84.3 | 85 | 84.9 | met |
@@ -63,7 +63,7 @@ sequencer lets through.
 | ready_error | wake.ready_error_pct | ≤ 0.1 % | 0.0161 | 0.0108 | 0.00564 | 0.0249 | met |
 | function_ext_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.908 | – | – | – | met |
 | wakeup_ext_tt | wake.wake_us | ≤ 5 us | 4.39 | – | – | – | met |
-| pd_ibias | pd.ipd_ibias_ua | ≤ 0.1 uA | 3.7e-06 | 1.6e-06 | 5.1e-05 | 0.00017 | met |
+| pd_ibias | pd.ipd_ibias_ua | ≤ 0.1 uA | 3.7e-06 | 1.62e-06 | 5.09e-05 | 0.000173 | met |
 | phase_gap | phases.gap_ns | ≥ 2 ns | 8.26 | 10.1 | 13.1 | 7.67 | met |
 | phase_gap_max | phases.gap_max_ns | ≤ 15 ns | 8.28 | 10.2 | 13.2 | 7.68 | met |
 | phase_early | phases.early_ns | ≥ 1 ns | 2.2 | 3.39 | 3.15 | 1.8 | met |
@@ -110,7 +110,7 @@ benches at every corner, compares the locked limits, and plants the faults liste
 configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`.
 
-That `.ci/run` took 454 s of wall time on this machine (8 cores), of which `signoff run` took
+That `.ci/run` took 490 s of wall time on this machine (8 cores), of which `signoff run` took
 about 7 minutes: the benches at four corners, 30 mismatch samples of the offset bench, and the
 planted fault.
 
