@@ -2,9 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hinge_sense.toml
 
-.PHONY: all deps gmid gmid-corners sequencer sizes test signoff check run-tt clean
+.PHONY: all deps gmid gmid-corners sequencer layout picture sizes test signoff check run-tt crossings clean
 
-all: gmid sequencer
+all: gmid sequencer layout
 
 deps: build/.deps
 
@@ -49,3 +49,16 @@ check: deps all test
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossing corners, outside CI
+crossings: all
+	$(PYTHON) crossings/run.py
+
+# core layout: hs_ota and hs_switches, drawn by script into build/layout
+layout: deps
+	$(PYTHON) layout/core.py
+
+# picture of the drawn core, with KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+picture: layout
+	$(KLAYOUT_PYTHON) layout/plot.py doc/core_layout.png

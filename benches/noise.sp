@@ -8,19 +8,12 @@ noise: .noise of the phase-1 and phase-2 loops, C2 and the sense capacitance
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Vvr vr_source 0 {vr}
-Rvr vr_source vr 1k
 Vvref vref_source 0 dc {vref} ac 1
-Rvref vref_source vref 1k
-Iibias vbench ibias 10u
 
 * STATIC PHASES
-Vlow low 0 0
 Vhigh high 0 {vdd}
 Vphase1 phase1_src 0 {vdd*phase1}
 Vphase1b phase1b_src 0 {vdd*(1-phase1)}
-Xpd low pd vbench bench_driver
-Xready high ready vbench bench_driver
-Xext low bias_ext vbench bench_driver
 Xp1 phase1_src p1 vbench bench_driver
 Xp1b phase1b_src p1b vbench bench_driver
 Xp1e phase1_src p1e vbench bench_driver
@@ -32,9 +25,8 @@ Xp2eb phase1_src p2eb vbench bench_driver
 Xstrobe high strobe vbench bench_driver
 
 * CIRCUIT
-Xbias vdd 0 pd bias_ext ibias nbias hs_bias
-Xota vdd 0 vref sense ota_out nbias pd p1 p1b ready hs_ota
-Xswitches vdd 0 vr vref sense vout drive_x drive_r p1 p1b p1e p1eb p2 p2b p2e p2eb hs_switches
+Xcore vdd vbench vr_source vref_source vref 0 high p1 p1b p1e p1eb p2 p2b p2e p2eb sense ota_out vout
++ drive_x drive_r bench_core
 Xsensor drive_x drive_r sense bench_sensor dc_ff=0
 Xnext vout held strobe vbench bench_sampler
 

@@ -8,23 +8,15 @@ phases: non-overlap gaps, early-to-late delay and strobe lead, loaded by the swi
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Vvr vr_source 0 {vr}
-Rvr vr_source vr 1k
 Vvref vref_source 0 {vref}
-Rvref vref_source vref 1k
-Iibias vbench ibias 10u
-Vlow low 0 0
 Vhigh high 0 {vdd}
 
 * phase_req: 1 MHz, phase 1 (high) 600 ns
 Vreq req_src 0 PULSE({vdd} 0 0.6u 1n 1n 399n 1u)
 Xreq req_src phase_req vbench bench_driver
-Xpd low pd vbench bench_driver
-Xready high ready vbench bench_driver
-Xext low bias_ext vbench bench_driver
 
-Xbias vdd 0 pd bias_ext ibias nbias hs_bias
-Xota vdd 0 vref sense vout nbias pd p1 p1b ready hs_ota
-Xswitches vdd 0 vr vref sense vout drive_x drive_r p1 p1b p1e p1eb p2 p2b p2e p2eb hs_switches
+Xcore vdd vbench vr_source vref_source vref 0 high p1 p1b p1e p1eb p2 p2b p2e p2eb sense vout vout
++ drive_x drive_r bench_core
 Xphases vdd 0 phase_req p1 p1b p1e p1eb p2 p2b p2e p2eb strobe hs_phases
 Xsensor drive_x drive_r sense bench_sensor dc_ff=0
 Xnext vout held strobe vbench bench_sampler

@@ -27,19 +27,18 @@ XMtail tail nbias_quiet vss vss sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4
 XMtailcap vdd tail vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=10 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ gate capacitor, 2.2 pF
 
 * SECOND STAGE
-XMdrive vout stage1 vdd vdd sky130_fd_pr__pfet_01v8 W=420 L=1 ad=121.8 as=121.8 pd=840.58 ps=840.58  $ gm/ID 12.7, 240 uA; L = 1 for gain
-XMsink vout nbias_sink vss vss sky130_fd_pr__nfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 240 uA from nbias
+XMdrive vout stage1 vdd vdd sky130_fd_pr__pfet_01v8 W=600 L=1 ad=174 as=174 pd=1200.58 ps=1200.58  $ 120 uA, weak inversion: saturated at vout 1.45 V, vdd 1.62 V
+XMsink vout nbias_sink vss vss sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 120 uA from nbias
 
 * COMPENSATION
-XRnull stage1 zero vss sky130_fd_pr__res_high_po_0p35 L=0.5  $ 1.5 kOhm, mostly contact
+XRnull stage1 zero vss sky130_fd_pr__res_high_po_0p35 L=0.6  $ 1.5 kOhm, mostly contact; Magic reads L = 0.5 as under 0.35 um
 XCmiller zero vout sky130_fd_pr__cap_mim_m3_1 W=24 L=24  $ 1.2 pF, 120 MHz in phase 2 with the drive gate-drain
 * The slow capacitor takes stage1 directly, through about 1/gm of XMdrive in all. Behind XRnull
 * its zero fell inside the phase-1 loop and lifted the crossover.
 XMslown stage1 p1 slow_switch vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, node near mid-rail at 1.62 V
 XMslowp stage1 p1b slow_switch vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRslow1 slow_switch slow vss sky130_fd_pr__res_high_po_0p35 L=0.5  $ three in parallel, 0.5 kOhm
-XRslow2 slow_switch slow vss sky130_fd_pr__res_high_po_0p35 L=0.5
-XRslow3 slow_switch slow vss sky130_fd_pr__res_high_po_0p35 L=0.5
+XRslow1 slow_switch slow vss sky130_fd_pr__res_high_po_0p35 L=1  $ two in parallel, 1 kOhm: zero near 12 MHz
+XRslow2 slow_switch slow vss sky130_fd_pr__res_high_po_0p35 L=1
 XCslow1 slow vout sky130_fd_pr__cap_mim_m3_1 W=58 L=58  $ half of 13.5 pF, 11 MHz in phase 1
 XCslow2 slow vout sky130_fd_pr__cap_mim_m3_1 W=58 L=58  $ half of 13.5 pF
 

@@ -109,3 +109,72 @@ Second review
        mirror on the bench supply, which pulls the pin up when the diode is cut, and the pd
        bench adds the ibias pin's current to ipd_ua.
      - pd bench (rows pd_current and pd_ibias)
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed with its netlists, the convert, settle, inl and offset benches
+at the locked corners and at crossings, and the S1 devices' off-state currents simulated alone.
+The fifth corner, ff_hot_1v62 (ff, 1.62 V, 105 C, low R and C), joined the locked limits with
+it. The runs named below are `signoff sim signoff/hinge_sense.toml BENCH` on the schematic at the
+five corners, and the whole `signoff run` of each configuration after the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - At ff_hot_1v62 S1's lvt PMOS, gate at 1.62 V, leaks 2.3 nA into sense with vout at 1.34 V
+       and 22 nA at 1.42 V. settle read 19.5% and inl 45.5 mV there.
+     - serious
+     - S1's PMOS and its dummy are standard-threshold pfet_01v8, off over the whole output
+       range. The n+ and p+ junctions on sense are balanced with long diffusions on the PMOS
+       dummy. The net current into sense is 0.9 to 2.0 pA at 105 C on the schematic and 6.1 to
+       7.5 pA extracted, against a 10 pA budget.
+     - settle and inl at ff_hot_1v62 (0.018% and 0.29 mV, schematic); row sense_leak of
+       hs_switches (block bench, extracted); doc/failures/switches-sense-leakage.md
+   * - R11
+     - With the MIM low the top of the range is 1.42 to 1.45 V, 0.17 V under a 1.62 V supply,
+       where the second stage's drive device leaves saturation. The phase-2 loop gain at
+       ff_hot_1v62 fell from 46.9 dB at 0.9 V to 21.6 dB at 1.45 V.
+     - serious
+     - The second stage runs at 120 µA with XMdrive at W = 600 in weak inversion, so it stays
+       saturated with 0.17 V across it. The loop gain at 1.45 V is 37.4 dB at ff_hot_1v62. The
+       slow-branch resistor went to about 1 kΩ to keep the phase-1 margin.
+     - inl at every corner (0.29 mV at ff_hot_1v62, 0.75 mV worst, schematic);
+       doc/failures/ota-output-headroom.md
+   * - R12
+     - With no mismatch the offset read -17.0 to +17.2 mV over the four old corners and
+       +66.7 mV at ff_hot_1v62.
+     - serious
+     - The cause was the order of the phases. The drive and plate switches opened while S1 still
+       tied the island to the OTA, so part of their charge stayed on it. S1 and its dummies now
+       open on the early phase, and the other switches on the late one. Half-size dummies of
+       both kinds cancel S1's charge, the NMOS dummy set over the five corners.
+     - offset row at tt (30 samples) and row offset_corners at the other four corners (10
+       samples each), |mean| + 3σ at most 2.5 mV on the schematic;
+       doc/failures/switches-early-switch-charge.md
+   * - R13
+     - The settle figure counts 3.6 µs of droop: 26 pA of junction leakage alone read 0.15% on
+       the negative step at ff_hot_1v62.
+     - minor
+     - The figure stays conservative. Leakage into sense is held by R10's budget.
+     - settle at every corner (0.018% worst at 1 MS/s, schematic); row sense_leak
+   * - R14
+     - Five block benches repeated the same supply, reference, driver and block preamble.
+     - minor
+     - bench_core in benches/lib/bench_parts.spice holds the references, bias source, control
+       drivers, hs_bias, hs_ota and hs_switches. settle, offset, phases, loop and noise use it.
+     - the five benches themselves
+
+The fix of R12 changes the plan's phase order, in which the early phase opened the drive and
+plate switches. Sampling on the summing node first is the usual bottom-plate order. We checked
+that nothing else relied on the old order: the phase-1 loop stays closed until S1 opens, the
+OTA's slow-capacitor switch still opens with the late phase, and the phases bench's gaps,
+early-to-late delay and strobe lead hold at every corner and under mismatch (rows phase_gap,
+phase_early, strobe_lead, phase_gap_mismatch and strobe_lead_mismatch).

@@ -19,7 +19,7 @@ KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/comb
 DEVICES = {
     "nfet_01v8": {"pmos": False, "lengths": [0.15, 0.25, 0.5, 1.0, 2.0]},
     "nfet_01v8_lvt": {"pmos": False, "lengths": [0.35, 0.5, 1.0, 2.0]},
-    "pfet_01v8": {"pmos": True, "lengths": [0.15, 0.25, 0.5, 1.0, 2.0]},
+    "pfet_01v8": {"pmos": True, "lengths": [0.15, 0.25, 0.35, 0.5, 1.0, 2.0]},
     "pfet_01v8_lvt": {"pmos": True, "lengths": [0.35, 0.5, 1.0, 2.0]},
 }
 CORNERS = {

@@ -11,7 +11,7 @@ import gmid  # noqa: E402
 UNIT_CURRENT = 10e-6        # nbias diode, W = 5 um, L = 1 um
 UNIT_WIDTH = 5.0
 TAIL_CURRENT = 120e-6
-SINK_CURRENT = 240e-6
+SINK_CURRENT = 120e-6
 UGF_PHASE2 = 120e6
 UGF_PHASE1 = 10.7e6
 LOAD_PF = 1.2               # sampler 1 pF and C2 in series with the sense node
@@ -21,13 +21,17 @@ POLY_CONTACT_OHM = 0.95e3   # both heads, dominates short pieces
 MOS_CAP_F_PER_UM2 = 7.0e-15 # nfet_01v8 gate at 0.7 V
 PMOS_CAP_F_PER_UM2 = 7.3e-15  # pfet_01v8 gate at 1.5 V
 SINK_FILTER_HZ = 95e3
+SLOW_ZERO_HZ = 12e6         # lifts the phase-1 crossover phase at ss_cold
+SUPPLY_MIN = 1.62
+VOUT_TOP = 1.45             # full scale at the MIM's low corner, plus the offset allowance
 TAIL_CAP_PF = 2.2
 # Gate-drain of the drive device and the open slow-capacitor switch add to Cc.
 MILLER_PARASITIC_PF = 0.15
 
 PAIR = ("nfet_01v8_lvt", 1.0, 16.5)
 LOAD = ("pfet_01v8", 1.0, 12.0)
-DRIVE = ("pfet_01v8", 1.0, 12.7)
+# Weak inversion, so that the drive stays saturated at the top of the output range.
+DRIVE = ("pfet_01v8", 1.0, 15.8)
 
 
 def width(device, length, gm_id, current, corner):
@@ -67,9 +71,9 @@ def main():
     miller_total = gm1 / (2 * math.pi * UGF_PHASE2)
     miller_drawn = miller_total - MILLER_PARASITIC_PF * 1e-12
     slow_total = gm1 / (2 * math.pi * UGF_PHASE1) - miller_total
-    # Slightly above 1/gm6, so that the slow branch's zero stays in the left half-plane.
-    slow_ohm = 1.5 / gm6
-    slow_pieces = max(1, round((0.5 * POLY_OHM_PER_UM + POLY_CONTACT_OHM) / slow_ohm))
+    slow_ohm = 1 / (2 * math.pi * SLOW_ZERO_HZ * slow_total)
+    slow_pieces = 2
+    slow_length = (slow_pieces * slow_ohm - POLY_CONTACT_OHM) / POLY_OHM_PER_UM
     sink_filter_cap = 2 * MOS_CAP_F_PER_UM2 * 30 * 20
     sink_filter_ohm = 1 / (2 * math.pi * SINK_FILTER_HZ * sink_filter_cap)
     tail_cap_area = TAIL_CAP_PF * 1e-12 / PMOS_CAP_F_PER_UM2
@@ -88,13 +92,14 @@ def main():
     print(f"XMsink         nfet_01v8 W={sink_w:g} L=1  {SINK_CURRENT * 1e6:.0f} uA")
     print(f"XCmiller       {miller_drawn * 1e12:.2f} pF drawn, side {mim_side(miller_drawn):g} um")
     print(f"XCslow1, 2     {slow_total * 1e12:.2f} pF in two plates, side {mim_side(slow_total / 2):g} um")
-    print(f"XRslow1..{slow_pieces}     {slow_ohm:.0f} Ohm with the switch, {slow_pieces} of L=0.5 um in parallel")
+    print(f"XRslow1..{slow_pieces}     {slow_ohm:.0f} Ohm, {slow_pieces} of L={drawn(slow_length, 0.5):g} um in parallel")
     print(f"XRsinkfilter   {sink_filter_ohm / 1e3:.0f} kOhm, L={drawn((sink_filter_ohm - POLY_CONTACT_OHM) / POLY_OHM_PER_UM, 10):g} um,"
           f" with {sink_filter_cap * 1e12:.1f} pF of gate")
     print(f"XMtailcap      pfet_01v8 {tail_cap_area:.0f} um2 of gate, W=30 L=10")
 
     # ESTIMATES
     print(f"gm1 {gm1 * 1e3:.3f} mS, gm6 {gm6 * 1e3:.3f} mS")
+    print(f"XMdrive VDS(sat) about {2 / DRIVE[2]:.2f} V, against {SUPPLY_MIN - VOUT_TOP:.2f} V at vout {VOUT_TOP:g} V, vdd {SUPPLY_MIN:g} V")
     print(f"gain {20 * math.log10(stage1_gain):.1f} dB + {20 * math.log10(stage2_gain):.1f} dB"
           f" = {20 * math.log10(stage1_gain * stage2_gain):.1f} dB at VDS 0.9 V")
     print(f"UGF phase 2 {gm1 / (2 * math.pi * miller_total) / 1e6:.0f} MHz,"

@@ -27,12 +27,18 @@ VR_SOURCE_OHM = 1e3
 DRIVE_LOAD_F = 1e-12
 SETTLE_FRACTION = 1e-3
 
-S1_TARGET_OHM = 1.3e3          # 1.5 kOhm limit at ss_cold, with margin for mismatch
-S1_P_PER_N = 8 / 3             # the PMOS carries most of the current at 0.9 V
+# S1 is an lvt NMOS with a standard PMOS, which stays off with vout near vdd. At ss_cold the
+# PMOS is off at 0.9 V too, so the NMOS alone sets the pole with the 2.7 pF of sense. That pole
+# sits above the 7 MHz phase-1 crossover there, and the loop bench holds the phase margin.
+S1_TARGET_OHM = 6e3
+S1_P_PER_N = 1.0
+DUMMY_N_RATIO = 0.53           # set in the offset bench over the five corners
+DUMMY_P_RATIO = 0.5
+DUMMY_P_DIFFUSION_UM = 3.0     # p+ on sense that cancels the n+ junctions' leakage, leak bench
 DRIVE_TARGET_OHM = 470.0
 DRIVE_P_PER_N = 4.0
 PLATE_SIZES = {"vref": (1.0, 2.0), "vout": (2.0, 4.0)}
-RAIL_W = 5.0                   # charge balance against the vr switch, set in the offset bench
+RAIL_W = 5.0
 CORNERS = {"ss_cold": ("ss", -40, 1.62), "tt": ("tt", 27, 1.8)}
 UNIT_W = 10.0
 
@@ -53,8 +59,10 @@ def conductance_deck(process, temp, vdd):
              f"Vp node p_end 1m",
              device_line("XMn", "n_end", "vdd", "node", "0", "nfet_01v8_lvt", UNIT_W, LVT_L),
              device_line("XMp", "p_end", "0", "node", "vdd", "pfet_01v8_lvt", UNIT_W, LVT_L),
+             f"Vs node s_end 1m",
+             device_line("XMs", "s_end", "0", "node", "vdd", "pfet_01v8", UNIT_W, LVT_L),
              ".control", "set num_threads=1", "op",
-             "echo conductance $&i(Vn) $&i(Vp)", ".endc", ".end"]
+             "echo conductance $&i(Vn) $&i(Vp) $&i(Vs)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -66,7 +74,7 @@ def conductance_per_um(corner):
         result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
     for line in result.stdout.splitlines():
         words = line.split()
-        if words[:1] == ["conductance"] and len(words) == 3:
+        if words[:1] == ["conductance"] and len(words) == 4:
             return tuple(abs(float(word)) / 1e-3 / UNIT_W for word in words[1:])
     sys.exit(f"ngspice gave no conductance at {corner}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
 
@@ -87,28 +95,28 @@ def gate_farad_per_um(device, length):
     return row["cgg_per_w"], row["vth"]
 
 
-# PMOS-only dummy, sized in the offset bench for net charge; the half-size pair put 0.1% of
-# leakage droop into the settle bench at ss_hot through its n-well junctions on sense
-DUMMY_P_UM = 2.0
-
-
 def main():
     side = math.sqrt(C2_F / MIM_F_PER_UM2) - MIM_GROWTH_UM
     print(f"C2: cap_mim_m3_1 W = L = {side:.2f} um, {MIM_F_PER_UM2 * (side + MIM_GROWTH_UM) ** 2 * 1e15:.0f} fF at tt")
 
     slow = conductance_per_um("ss_cold")
     typical = conductance_per_um("tt")
-    print(f"lvt conductance at {NODE_V} V: ss_cold N {slow[0] * 1e6:.1f} P {slow[1] * 1e6:.1f} uS/um, "
-          f"tt N {typical[0] * 1e6:.1f} P {typical[1] * 1e6:.1f} uS/um")
+    print(f"conductance at {NODE_V} V, uS/um: ss_cold lvt N {slow[0] * 1e6:.1f} lvt P {slow[1] * 1e6:.1f}"
+          f" P {slow[2] * 1e6:.1f}, tt lvt N {typical[0] * 1e6:.1f} lvt P {typical[1] * 1e6:.1f} P {typical[2] * 1e6:.1f}")
 
-    s1 = tg_widths(S1_TARGET_OHM, S1_P_PER_N, slow)
+    s1_n = math.ceil(1.0 / (S1_TARGET_OHM * (slow[0] + S1_P_PER_N * slow[2])))
+    s1 = (s1_n, s1_n * S1_P_PER_N)
     drive = tg_widths(DRIVE_TARGET_OHM, DRIVE_P_PER_N, slow)
-    switches = {"S1": s1, "S1 dummy": (0.0, DUMMY_P_UM), "drive to vr": drive, **{
-        f"C2 to {name}": widths for name, widths in PLATE_SIZES.items()}}
     print("\nswitch          Wn    Wp    R ss_cold   R tt")
-    for name, widths in switches.items():
+    s1_standard = (slow[0], slow[2]), (typical[0], typical[2])
+    print(f"{'S1':14s} {s1[0]:5.1f} {s1[1]:5.1f} {on_resistance(s1, s1_standard[0]):9.0f} "
+          f"{on_resistance(s1, s1_standard[1]):7.0f}")
+    for name, widths in {"drive to vr": drive, **{
+            f"C2 to {name}": widths for name, widths in PLATE_SIZES.items()}}.items():
         print(f"{name:14s} {widths[0]:5.1f} {widths[1]:5.1f} {on_resistance(widths, slow):9.0f} "
               f"{on_resistance(widths, typical):7.0f}")
+    print(f"S1 dummies: lvt NMOS W = {s1[0] * DUMMY_N_RATIO:g}, PMOS W = {s1[1] * DUMMY_P_RATIO:g} with "
+          f"{DUMMY_P_DIFFUSION_UM:g} um diffusions (ad = as = {s1[1] * DUMMY_P_RATIO * DUMMY_P_DIFFUSION_UM:g})")
 
     for corner, conductance in (("ss_cold", slow), ("tt", typical)):
         tau = (VR_SOURCE_OHM + on_resistance(drive, conductance)) * DRIVE_LOAD_F
@@ -118,8 +126,7 @@ def main():
         tau = on_resistance(PLATE_SIZES[name], slow) * C2_F
         print(f"C2 to {name}: time constant {tau * 1e9:.2f} ns at ss_cold")
 
-    print(f"\nrail NMOS to vss: W = {RAIL_W:g} L = {RAIL_L:g} um, so that its charge at p1e cancels "
-          f"the vr switch's (offset bench at tt)")
+    print(f"\nrail NMOS to vss: W = {RAIL_W:g} L = {RAIL_L:g} um")
 
     # GATE LOADS
     loads = gate_loads(s1, drive)
@@ -129,20 +136,21 @@ def main():
 
 
 def gate_loads(s1=None, drive=None):
-    """Switch gate capacitance on each phase net."""
+    """Switch gate capacitance on each phase net, the OTA's slow-capacitor switch aside."""
     if s1 is None:
-        s1 = (6.0, 16.0)
+        s1 = (10.0, 10.0)
     if drive is None:
         drive = (12.0, 48.0)
     n_lvt, _ = gate_farad_per_um("nfet_01v8_lvt", LVT_L)
     p_lvt, _ = gate_farad_per_um("pfet_01v8_lvt", LVT_L)
+    p_standard, _ = gate_farad_per_um("pfet_01v8", LVT_L)
     n_rail, _ = gate_farad_per_um("nfet_01v8", RAIL_L)
     vref, vout = PLATE_SIZES["vref"], PLATE_SIZES["vout"]
     return {
-        "p1": s1[0] * n_lvt + s1[1] / 2 * p_lvt,
-        "p1b": s1[1] * p_lvt + s1[0] / 2 * n_lvt,
-        "p1e": (vref[0] + drive[0]) * n_lvt + RAIL_W * n_rail,
-        "p1eb": (vref[1] + drive[1]) * p_lvt,
+        "p1": (vref[0] + drive[0]) * n_lvt + RAIL_W * n_rail,
+        "p1b": (vref[1] + drive[1]) * p_lvt,
+        "p1e": s1[0] * n_lvt + s1[1] * DUMMY_P_RATIO * p_standard,
+        "p1eb": s1[1] * p_standard + s1[0] * DUMMY_N_RATIO * n_lvt,
         "p2": vout[0] * n_lvt,
         "p2b": vout[1] * p_lvt,
         "p2e": drive[0] * n_lvt + RAIL_W * n_rail,

@@ -66,3 +66,19 @@ Xdut vdd 0 clk pd count0 count1 count2 count3 bias_ext ibias vr vref sense drive
 Xsensor drive_x drive_r sense dc bench_sensor_moving
 Xnext vout held strobe vbench bench_sampler
 .ends bench_readout
+
+* Analog core in its bench: references, bias source, control drivers, bias, OTA and switches
+* The phases come from the deck, through hs_phases or static drivers. ota_out and vout are apart
+* so that a deck can break the loop there, and are joined otherwise.
+.subckt bench_core vdd vbench vr_source vref_source vref pd_src ready_src p1 p1b p1e p1eb p2 p2b
++ p2e p2eb sense ota_out vout drive_x drive_r
+Rvr vr_source vr 1k
+Rvref vref_source vref 1k
+Xibias ibias vbench vbench bench_ibias
+Xpd pd_src pd vbench bench_driver
+Xready ready_src ready vbench bench_driver
+Xext 0 bias_ext vbench bench_driver
+Xbias vdd 0 pd bias_ext ibias nbias hs_bias
+Xota vdd 0 vref sense ota_out nbias pd p1 p1b ready hs_ota
+Xswitches vdd 0 vr vref sense vout drive_x drive_r p1 p1b p1e p1eb p2 p2b p2e p2eb hs_switches
+.ends bench_core

@@ -1,0 +1,431 @@
+import pathlib
+
+import gdstk
+
+# SIZE TABLES
+# model, W, L, fingers (segments of a resistor) and, where the leakage needs it, the length of
+# the outer diffusions; W is the whole device, split into equal fingers
+SWITCHES = {
+    "XC2": ("cap_mim_m3_1", 9.72, 9.72, 1),
+    "XMs1n": ("nfet_01v8_lvt", 10, 0.35, 2),
+    "XMs1p": ("pfet_01v8", 10, 0.35, 2),
+    "XMdummyn": ("nfet_01v8_lvt", 5.3, 0.35, 1),
+    "XMdummyp": ("pfet_01v8", 5, 0.35, 1, 3.0),
+    "XMrefn": ("nfet_01v8_lvt", 1, 0.35, 1),
+    "XMrefp": ("pfet_01v8_lvt", 2, 0.35, 1),
+    "XMoutn": ("nfet_01v8_lvt", 2, 0.35, 1),
+    "XMoutp": ("pfet_01v8_lvt", 4, 0.35, 1),
+    "XMxvrn": ("nfet_01v8_lvt", 12, 0.35, 4),
+    "XMxvrp": ("pfet_01v8_lvt", 48, 0.35, 12),
+    "XMxvss": ("nfet_01v8", 5, 0.15, 2),
+    "XMrvrn": ("nfet_01v8_lvt", 12, 0.35, 4),
+    "XMrvrp": ("pfet_01v8_lvt", 48, 0.35, 12),
+    "XMrvss": ("nfet_01v8", 5, 0.15, 2),
+}
+
+OTA = {
+    "XRfilter": ("res_high_po_0p35", 0.35, 50, 4),
+    "XMfilter": ("nfet_01v8", 30, 20, 2),
+    "XRsinkfilter": ("res_high_po_0p35", 0.35, 200, 16),
+    "XMsinkfilter1": ("nfet_01v8", 30, 20, 2),
+    "XMsinkfilter2": ("nfet_01v8", 30, 20, 2),
+    "XMsinkfastn": ("nfet_01v8_lvt", 1, 0.35, 1),
+    "XMsinkfastp": ("pfet_01v8_lvt", 1, 0.35, 1),
+    "XMin1": ("nfet_01v8_lvt", 50, 1, 8),
+    "XMin2": ("nfet_01v8_lvt", 50, 1, 8),
+    "XMload1": ("pfet_01v8", 87, 1, 12),
+    "XMload2": ("pfet_01v8", 87, 1, 12),
+    "XMtail": ("nfet_01v8", 60, 1, 8),
+    "XMtailcap": ("pfet_01v8", 30, 10, 4),
+    "XMdrive": ("pfet_01v8", 600, 1, 60),
+    "XMsink": ("nfet_01v8", 60, 1, 8),
+    "XRnull": ("res_high_po_0p35", 0.35, 0.6, 1),
+    "XCmiller": ("cap_mim_m3_1", 24, 24, 1),
+    "XMslown": ("nfet_01v8_lvt", 40, 0.35, 8),
+    "XMslowp": ("pfet_01v8_lvt", 40, 0.35, 8),
+    "XRslow1": ("res_high_po_0p35", 0.35, 1, 1),
+    "XRslow2": ("res_high_po_0p35", 0.35, 1, 1),
+    "XCslow1": ("cap_mim_m3_1", 58, 58, 1),
+    "XCslow2": ("cap_mim_m3_1", 58, 58, 1),
+    "XMpdn": ("nfet_01v8", 0.42, 0.15, 1),
+    "XMpdp": ("pfet_01v8", 0.84, 0.15, 1),
+    "XMoffload": ("pfet_01v8", 0.84, 0.15, 1),
+    "XMoffdrive": ("pfet_01v8", 0.84, 0.15, 1),
+    "XMreadyn": ("nfet_01v8", 0.42, 0.15, 1),
+    "XMreadyp": ("pfet_01v8", 0.84, 0.15, 1),
+    "XMoffout": ("nfet_01v8", 1, 0.15, 1),
+}
+
+# LAYERS
+NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
+M1, VIA1, M2, VIA2, M3, VIA3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+NSDM, PSDM, LVTN, NPC, RPM, POLYRES, CAPM = (93, 44), (94, 20), (125, 44), (95, 20), (86, 20), (66, 13), (89, 44)
+M3PIN = (70, 16)
+
+TRACK, SPINE, GAP = 0.6, 0.8, 1.0
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def cuts(cell, layer, x0, y0, x1, y1, size, space):
+    """Largest centred array of square cuts inside the box."""
+    pitch = size + space
+    nx, ny = max(1, int((x1 - x0 + space) / pitch + 1e-6)), max(1, int((y1 - y0 + space) / pitch + 1e-6))
+    sx, sy = snap((x0 + x1 - nx * pitch + space) / 2), snap((y0 + y1 - ny * pitch + space) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            rect(cell, layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+
+
+def tap(cell, net, x0, y0, x1, y1, inset=0.0):
+    """Tap strip with its li; returns the li box, where wires of the same net get a contact."""
+    rect(cell, TAP, x0, y0, x1, y1)
+    rect(cell, PSDM if net == "vss" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    across = y1 - y0 < x1 - x0
+    box = (x0 + 0.12 + inset * across, y0 + 0.12 + inset * (not across),
+           x1 - 0.12 - inset * across, y1 - 0.12 - inset * (not across))
+    cuts(cell, LICON, *box, 0.17, 0.17)
+    grow = (0.08 * across, 0.08 * (not across))
+    rect(cell, LI, box[0] - grow[0], box[1] - grow[1], box[2] + grow[0], box[3] + grow[1])
+    return (net, box[0] - grow[0], box[1] - grow[1], box[2] + grow[0], box[3] + grow[1])
+
+
+class Row:
+    """Devices drawn at y = 0; gate wires leave upward, source, drain and tap wires downward."""
+
+    def __init__(self, block, x):
+        self.block, self.cell, self.x = block, gdstk.Cell("row"), x
+        self.pins, self.taps, self.spans = [], [], []
+
+    def fet(self, names, gates, columns, dummy=False):
+        """One diffusion: a gate net for each finger and a net for each column between them."""
+        name, *others = names.split()
+        assert all(self.block.sizes[other] == self.block.sizes[name] for other in others)
+        self.block.drawn.update([] if dummy else [name] + others)
+        model, w, l, nf, *ends = self.block.sizes[name]
+        wf, pitch, end = snap(w / nf), l + 0.29, (ends or [0.29])[0]
+        x = snap(self.x) + end - 0.29
+        width = len(gates) * pitch + 0.29
+        pmos = model.startswith("pfet")
+        grow = end - 0.29
+        rect(self.cell, DIFF, x - grow, 0, x + width + grow, wf)
+        rect(self.cell, PSDM if pmos else NSDM, x - grow - 0.125, -0.125, x + width + grow + 0.125, wf + 0.125)
+        if model.endswith("lvt"):
+            rect(self.cell, LVTN, x - grow - 0.18, -0.18, x + width + grow + 0.18, wf + 0.18)
+
+        # SOURCE AND DRAIN
+        rows = max(1, int((wf - 0.12 + 0.17) / 0.34 + 1e-6))
+        low = snap((wf - rows * 0.34 + 0.17) / 2)
+        bottom, top = low - 0.08, low + rows * 0.34 - 0.09
+        if top - bottom < 0.36:
+            bottom, top = snap((bottom + top) / 2) - 0.18, snap((bottom + top) / 2) + 0.18
+        for i, net in enumerate(columns):
+            cx = x + 0.145 + i * pitch
+            cuts(self.cell, LICON, cx - 0.085, low, cx + 0.085, low + rows * 0.34 - 0.17, 0.17, 0.17)
+            rect(self.cell, LI, cx - 0.085, bottom, cx + 0.085, top)
+            cuts(self.cell, MCON, cx - 0.085, bottom, cx + 0.085, top, 0.17, 0.19)
+            self.pins.append((net, cx, top + 0.06, False))
+
+        # GATES
+        top = wf + 0.25
+        for i in range(len(gates)):
+            rect(self.cell, POLY, x + 0.29 + i * pitch, -0.13, x + 0.29 + i * pitch + l, top)
+        rect(self.cell, NPC, x, top - 0.01, x + width, top + 0.36)
+        first = 0
+        for i in range(1, len(gates) + 1):
+            if i < len(gates) and gates[i] == gates[first]:
+                continue
+            x0, x1 = x + 0.29 + first * pitch, x + 0.29 + (i - 1) * pitch + l
+            if x1 - x0 < 0.33:
+                x0, x1 = snap((x0 + x1) / 2) - 0.165, snap((x0 + x1) / 2) + 0.165
+            rect(self.cell, POLY, x0, top, x1, top + 0.35)
+            cuts(self.cell, LICON, x0 + 0.08, top + 0.09, x1 - 0.08, top + 0.26, 0.17, 0.17)
+            rect(self.cell, LI, x0, top + 0.09, x1, top + 0.26)
+            chunks = (i - first + 3) // 4
+            for k in range(chunks):
+                cx = snap(x0 + (x1 - x0) * (k + 0.5) / chunks)
+                rect(self.cell, MCON, cx - 0.085, top + 0.09, cx + 0.085, top + 0.26)
+                self.pins.append((gates[first], cx, top + 0.03, True))
+            first = i
+
+        body = "vdd" if pmos else "vss"
+        if body not in columns:
+            self.pins.append((body, x - grow - 0.35, -0.35, False))
+        self.spans.append((x - grow - 0.6, x + width + grow, wf, body))
+        self.x = x + width + grow + GAP
+
+    def mos(self, name, nets):
+        """A plain device from its SPICE terminals 'drain gate source'."""
+        drain, gate, source = nets.split()
+        nf = self.block.sizes[name][3]
+        self.fet(name, [gate] * nf, [source if i % 2 == 0 else drain for i in range(nf + 1)])
+
+    def dummy(self, name):
+        body = "vdd" if self.block.sizes[name][0].startswith("pfet") else "vss"
+        self.x += 0.6
+        self.fet(name, [body], [body, body], dummy=True)
+
+    def res(self, name, a, b):
+        """Straight segments in series, joined by metal at alternate ends."""
+        _, w, l, parts = self.block.sizes[name]
+        length, x = snap(l / parts), snap(self.x + 0.5)
+        self.block.drawn.add(name)
+        for i in range(parts):
+            cx = x + i * 1.35
+            rect(self.cell, POLY, cx - 0.175, 0, cx + 0.175, length + 4.16)
+            rect(self.cell, POLYRES, cx - 0.175, 2.08, cx + 0.175, length + 2.08)
+            for y in (0.08, length + 2.08):
+                rect(self.cell, LICON, cx - 0.095, y, cx + 0.095, y + 2.0)
+                rect(self.cell, LI, cx - 0.175, y - 0.08, cx + 0.175, y + 2.08)
+                cuts(self.cell, MCON, cx - 0.085, y, cx + 0.085, y + 2.0, 0.17, 0.19)
+                rect(self.cell, M1, cx - 0.13, y - 0.06, cx + 0.13, y + 2.06)
+            if i + 1 < parts:
+                y = 0.1 if i % 2 else length + 3.5
+                rect(self.cell, M1, cx, y, cx + 1.35, y + 0.5)
+        end = x + (parts - 1) * 1.35
+        rect(self.cell, RPM, x - 0.635, -0.2, end + 0.635, length + 4.36)
+        rect(self.cell, PSDM, x - 0.285, -0.11, end + 0.285, length + 4.27)
+        rect(self.cell, NPC, x - 0.27, -0.095, end + 0.27, length + 4.255)
+        self.pins.append((a, x, 0.1, False))
+        self.pins.append((b, end, length + 4.06, True) if parts % 2 else (b, end, 0.1, False))
+        self.x = end + 0.5 + GAP + 0.5
+        self.spans.append(None)
+
+    def finish(self):
+        """Tap strips under each run of transistors, and above it where a device is too tall for latch-up,
+        and the n-well of a PMOS run."""
+        runs = [[]]
+        for span in self.spans:
+            runs[-1].append(span) if span else runs.append([])
+        for run in filter(None, runs):
+            x0, x1, body = run[0][0], run[-1][1], run[0][3]
+            high = max(s[2] for s in run)
+            self.taps.append(tap(self.cell, body, x0, -0.71, x1, -0.3))
+            if high > 10:
+                self.taps.append(tap(self.cell, body, x0, high + 0.95, x1, high + 1.36))
+                self.pins.append((body, x0 + 0.35, high + 0.85, True))
+                high += 1.36
+            if body == "vdd":
+                rect(self.cell, NWELL, x0 - 0.18, -0.89, x1 + 0.18, high + 0.18)
+
+
+class Block:
+    def __init__(self, name, sizes, ports, quiet):
+        self.name, self.sizes, self.ports, self.quiet = name, sizes, ports.split(), quiet
+        self.cell, self.rows, self.stubs, self.taps = gdstk.Cell(name), [], [], []
+        self.tracks, self.risers, self.drawn = {}, [], set()
+
+    def row(self, x=0.0):
+        self.rows.append(Row(self, x))
+        return self.rows[-1]
+
+    def order(self, nets):
+        """The quiet net nearest its row, a supply beside it, so that its wires stay short and no
+        switching track runs next to it; listed from the row outward."""
+        return sorted(set(nets), key=lambda net: (net != self.quiet, net not in ("vdd", "vss"), net))
+
+    def place(self):
+        """Stacks the rows from the bottom: under each row the tracks of its sources and drains, over it
+        those of its gates."""
+        y, below = 0.0, []
+        for row in reversed(self.rows):
+            row.finish()
+            (_, low), (_, high) = row.cell.bounding_box()
+            down = [(row, False, net) for net in reversed(self.order(p[0] for p in row.pins if not p[3]))]
+            for key in below + [None] * bool(below and down) + down:
+                self.tracks[key] = y + 0.3
+                y += TRACK
+            row.y = snap(y + 0.6 - low)
+            self.cell.add(*[p.copy().translate(0, row.y) for p in row.cell.polygons])
+            self.taps += [(net, x0, y0 + row.y, x1, y1 + row.y) for net, x0, y0, x1, y1 in row.taps]
+            y = row.y + high + 0.6
+            below = [(row, True, net) for net in self.order(p[0] for p in row.pins if p[3])]
+        for key in below:
+            self.tracks[key] = y + 0.3
+            y += TRACK
+        self.height = y
+
+    def ring(self, rows, x0, x1, margin=0.6):
+        """Substrate guard ring around what the given rows hold between x0 and x1."""
+        boxes = [(p.bounding_box(), r.y) for r in rows for p in r.cell.polygons]
+        boxes = [(b[0][1] + y, b[1][1] + y) for b, y in boxes if b[0][0] > x0 and b[1][0] < x1]
+        low = snap(min(b[0] for b in boxes) - margin - 0.41)
+        high = snap(max(b[1] for b in boxes) + margin + 0.41)
+        for y in (low, high - 0.41):
+            self.taps.append(tap(self.cell, "vss", x0, y, x1, y + 0.41))
+        for x in (x0, x1 - 0.41):
+            tap(self.cell, "vss", x, low, x + 0.41, high, inset=0.5)
+
+    def mim(self, names, top, bottom, x, y, low=True):
+        """Capacitors in parallel side by side, plates joined, one pair of wires to the spines on the left;
+        the wire of the bottom plate leaves at its lower or its upper corner."""
+        _, w, l, _ = self.sizes[names[0]]
+        assert all(self.sizes[name] == self.sizes[names[0]] for name in names)
+        self.drawn.update(names)
+        step, cell = w + 2.5, self.cell
+        right = x + (len(names) - 1) * step + w
+        rect(cell, M3, x - 1.86, y - 0.2, right + 0.2, y + l + 0.2)
+
+        # TOP PLATES
+        # Narrow metal-4 strips reach them: Magic counts metal 4 over a plate as wiring capacitance
+        # to the bottom plate, about 5% of a fully covered one, on top of the model's own.
+        strips = max(1, round(w / 12))
+        for i in range(len(names)):
+            cx = x + i * step
+            rect(cell, CAPM, cx, y, cx + w, y + l)
+            for k in range(strips):
+                sx = snap(cx + 0.195 + k * (w - 1.39) / max(1, strips - 1))
+                rect(cell, M4, sx, y + 0.195, sx + 1.0, y + l + 1.2)
+                cuts(cell, VIA3, sx + 0.105, y + 0.3, sx + 0.895, y + l - 0.3, 0.2, 0.2)
+        rect(cell, M4, x + 0.195, y + l + 0.6, right - 0.195, y + l + 1.2)
+
+        # BOTTOM PLATE
+        corner = y if low else y + l - 1.5
+        rect(cell, M4, x - 1.64, corner, x - 1.16, corner + 1.5)
+        cuts(cell, VIA3, x - 1.5, corner + 0.1, x - 1.3, corner + 1.4, 0.2, 0.2)
+        self.stubs += [(top, x + 1.195, y + l + 0.6), (bottom, x - 1.16, corner + 0.1 + 0.7 * (not low))]
+
+    def wire(self):
+        # RISERS
+        cell = self.cell
+        for row in self.rows:
+            for net, x, y, up in row.pins:
+                y += row.y
+                track = self.tracks[(row, up, net)]
+                y0, y1 = (y, track + 0.16) if up else (track - 0.16, y)
+                rect(cell, M1, x - 0.13, y0, x + 0.13, y1)
+                rect(cell, VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
+                self.risers.append((net, x, y0, y1))
+        for net, x, y0, y1 in self.risers:
+            for tap_net, tx0, ty0, tx1, ty1 in self.taps:
+                if net == tap_net and tx0 + 0.1 < x < tx1 - 0.1 and y0 < ty0 and ty1 < y1:
+                    rect(cell, MCON, x - 0.085, ty0, x + 0.085, ty0 + 0.17)
+
+        # SPINES ON THE LEFT, PORTS LABELLED ON THEM
+        nets = ["vdd", self.quiet, "vss"] + [net for net in self.ports if net not in ("vdd", self.quiet, "vss")]
+        used = {key[2] for key in self.tracks if key} | {stub[0] for stub in self.stubs}
+        nets = [net for net in nets if net in used] + sorted(used - set(nets))
+        for k, net in enumerate(nets):
+            x = -1.5 - k * SPINE
+            ys = []
+            for key, y in self.tracks.items():
+                if key and key[2] == net:
+                    row, up, name = key
+                    xs = [p[1] for p in row.pins if p[0] == net and p[3] == up]
+                    rect(cell, M2, x - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
+                    rect(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+                    ys.append(y)
+            for name, x1, y in self.stubs:
+                if name == net:
+                    rect(cell, M4, x - 0.3, y, x1, y + 0.6)
+                    rect(cell, VIA3, x - 0.1, y + 0.2, x + 0.1, y + 0.4)
+                    ys += [y, y + 0.6]
+            rect(cell, M3, x - 0.165, min(ys) - 0.45, x + 0.165, max(ys) + 0.45)
+            if net in self.ports:
+                rect(cell, M3PIN, x - 0.165, max(ys) - 0.45, x + 0.165, max(ys) + 0.45)
+                cell.add(gdstk.Label(net, (snap(x), snap(max(ys))), layer=M3PIN[0], texttype=M3PIN[1]))
+
+    def write(self, folder):
+        assert self.drawn == set(self.sizes), f"{self.name}: drawn and listed devices differ"
+        folder.mkdir(parents=True, exist_ok=True)
+        library = gdstk.Library(unit=1e-6, precision=5e-9)
+        library.add(self.cell)
+        library.write_gds(folder / f"{self.name}.gds")
+
+
+# HS_SWITCHES
+def switches():
+    ports = "vdd vss vr vref sense vout drive_x drive_r p1 p1b p1e p1eb p2 p2b p2e p2eb"
+    block = Block("hs_switches", SWITCHES, ports, "sense")
+    row = block.row()
+    row.mos("XMs1p", "vout p1eb sense")
+    row.mos("XMdummyp", "sense p1e sense")
+    row.mos("XMoutp", "vout p2b bottom")
+    row.mos("XMrefp", "vref p1b bottom")
+    row.mos("XMxvrp", "vr p1b drive_x")
+    row.mos("XMrvrp", "vr p2eb drive_r")
+    row = block.row()
+    row.mos("XMs1n", "vout p1e sense")
+    row.mos("XMdummyn", "sense p1eb sense")
+    row.mos("XMoutn", "vout p2 bottom")
+    row.mos("XMrefn", "vref p1 bottom")
+    row.mos("XMxvrn", "vr p1 drive_x")
+    row.mos("XMxvss", "drive_x p2e vss")
+    row.mos("XMrvrn", "vr p2e drive_r")
+    row.mos("XMrvss", "drive_r p1 vss")
+    block.place()
+    # C2 over the drive switches, away from the wires of sense
+    block.mim(["XC2"], "sense", "bottom", block.rows[0].x - GAP - 10.05, block.height - 10.1)
+    block.wire()
+    return block
+
+
+# HS_OTA
+def interleave(pattern, drains, gates, source):
+    """Two-finger units that share the source, in the order the pattern gives."""
+    columns = [source]
+    for unit in pattern:
+        columns += [drains[unit], source]
+    return [gates[unit] for unit in pattern for _ in (0, 1)], columns
+
+
+def ota():
+    block = Block("hs_ota", OTA, "vdd vss inp inn vout nbias pd p1 p1b ready", "inn")
+    row = block.row()
+    load = {"A": "mirror", "B": "stage1"}, {"A": "mirror", "B": "mirror"}
+    row.fet("XMload1 XMload2", *interleave("ABBAABBAABBA", *load, "vdd"))
+    row.mos("XMdrive", "vout stage1 vdd")
+    row = block.row()
+    row.mos("XMtailcap", "vdd tail vdd")
+    row.mos("XMslowp", "stage1 p1b slow_switch")
+    row.mos("XMoffload", "mirror pdb vdd")
+    row.mos("XMoffdrive", "stage1 pdb vdd")
+    row.mos("XMpdp", "pdb pd vdd")
+    row.mos("XMreadyp", "readyb ready vdd")
+    row.mos("XMsinkfastp", "nbias ready nbias_sink")
+    row = block.row()
+    mirrors = {"A": "tail", "B": "vout"}, {"A": "nbias_quiet", "B": "nbias_sink"}
+    row.fet("XMtail XMsink", *interleave("ABBAABBA", *mirrors, "vss"))
+    row.mos("XMslown", "stage1 p1 slow_switch")
+    row.mos("XMoffout", "vout pd vss")
+    row.mos("XMpdn", "pdb pd vss")
+    row.mos("XMreadyn", "readyb ready vss")
+    row.mos("XMsinkfastn", "nbias readyb nbias_sink")
+    row.res("XRnull", "stage1", "zero")
+    for name in ("XRslow1", "XRslow2"):
+        row.res(name, "slow_switch", "slow")
+    row.res("XRfilter", "nbias", "nbias_quiet")
+    row.res("XRsinkfilter", "nbias", "nbias_sink")
+    filters = block.row()
+    filters.mos("XMfilter", "vss nbias_quiet vss")
+    filters.mos("XMsinkfilter1", "vss nbias_sink vss")
+    filters.mos("XMsinkfilter2", "vss nbias_sink vss")
+
+    # INPUT PAIR, COMMON CENTROID IN TWO ROWS
+    pair = {"A": "mirror", "B": "stage1"}, {"A": "inn", "B": "inp"}
+    upper, lower = block.row(1.3), block.row(1.3)
+    for row, pattern in ((upper, "ABBA"), (lower, "BAAB")):
+        row.dummy("XMin1")
+        row.fet("XMin1 XMin2", *interleave(pattern, *pair, "tail"))
+        row.dummy("XMin1")
+    block.place()
+    block.ring([upper, lower], 0.0, lower.x - GAP + 1.3)
+
+    # CAPACITORS OVER THE TRANSISTORS
+    # Neither they nor their wires pass over the input pair and the tracks of inn.
+    block.mim(["XCslow1", "XCslow2"], "slow", "vout", 2.0, block.height - 58.3)
+    block.mim(["XCmiller"], "zero", "vout", lower.x + 6.0, filters.y - 24.0, low=False)
+    block.wire()
+    return block
+
+
+if __name__ == "__main__":
+    out = pathlib.Path(__file__).resolve().parent.parent / "build" / "layout"
+    switches().write(out)
+    ota().write(out)

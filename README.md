@@ -6,11 +6,16 @@ sensor imbalance (dC = C_X − C_R) into ±0.45 V around vref = 0.9 V at 1 MS/s.
 correlated double sampling in three steps: in phase 1 the feedback capacitor C2 stores the OTA's
 offset and low-frequency noise, in an intermediate phase every switch opens, and in phase 2 the
 drive switches apply opposite steps of V_R to the half-bridge, so that Vo = vref + dC·V_R/C2.
+At the end of phase 1 the autozero switch S1 opens first, on the early phase, so the charge of
+the drive and C2-plate switches, which open on the late phase, never reaches the summing node.
 A sequencer holds phase 1 for a pin-set number of cycles after power-down and then raises ready.
 
 The circuits are hand-written SPICE subcircuits on the kit's devices, sized from gm/ID tables
 that `sizing/gmid.py` builds from ngspice sweeps. The sequencer is SystemVerilog, synthesised to
-sky130_fd_sc_hd cells and simulated as the kit's transistors in the whole-circuit benches.
+sky130_fd_sc_hd cells and simulated as the kit's transistors in the whole-circuit benches. The
+core, hs_ota and hs_switches with C2, is drawn by `layout/core.py` (gdstk), passes Magic and
+KLayout DRC and netgen LVS, and every row of the readout runs on its extracted netlist
+(capacitance only).
 
 ```
  clk ─┐                                     vr ─────────┐        vref ───┐
@@ -99,11 +104,14 @@ Two commands do all of the set-up on a fresh machine of this kind (the kit, ngsp
 
 | Command | What it does |
 |---|---|
-| `make run-tt` | installs the Python requirements, builds the gm/ID tables and the sequencer netlist, and runs the whole readout at tt (convert, power and wake benches), printing their figures |
+| `make run-tt` | installs the Python requirements (numpy, pytest, matplotlib and gdstk, all from PyPI), builds the gm/ID tables, the sequencer netlist and the core's GDS, and runs the whole readout at tt (convert, power and wake benches), printing their figures |
 | `bash .ci/run` | what CI runs: installs what it uses, builds everything from source, runs the tests (`make check`: pytest, then `signoff run` on every configuration in `signoff/`) and prints `signoff/pending` |
 
 The test command is `make check`. `make test` runs pytest alone, and
 `signoff sim signoff/hinge_sense.toml BENCH --corner tt` runs one bench at one corner.
+`make layout` draws the core into build/layout/, `make picture` renders doc/core_layout.png from it, `make sizes` prints every block's sizes from the
+gm/ID tables, and `make crossings` runs each block's shortest bench at the crossing corners
+outside CI and writes doc/crossings.rst.
 
 `signoff` is a tool the project needs: the sign-off command installed on the machine. It runs the
 benches at every corner, compares the locked limits, and plants the faults listed in the
@@ -118,11 +126,13 @@ planted fault.
 
 | Folder | Content |
 |---|---|
-| circuit/ | one subcircuit a file: hs_bias, hs_ota, hs_switches, hs_phases, and the top hinge_sense with estimated wire loads |
+| circuit/ | one subcircuit a file: hs_bias, hs_ota, hs_switches, hs_phases, and the top hinge_sense with estimated wire loads between the blocks |
+| layout/ | the gdstk script that draws hs_ota and hs_switches, and the script of the layout picture |
 | rtl/ | the sequencer and its build script (Yosys to kit cells, then a SPICE subcircuit in build/) |
 | sizing/ | gm/ID tables from ngspice sweeps, and a sizing script for each block that prints the sizes the SPICE uses |
-| benches/ | plain ngspice decks, one figure group each, and the shared bench parts (kit buffers on a bench supply, the sensor, the next stage) |
+| benches/ | plain ngspice decks, one figure group each, the two blocks' own benches (block_ota, block_switches), and the shared bench parts (kit buffers on a bench supply, the sensor, the next stage, the analog core in its bench) |
 | hinge_sense/ | measurement code: raw-file reader, settling, INL, noise integration, wake-up, and the benches' post-processing |
-| tests/ | pytest cases of the measurement code, and the planted fault |
-| signoff/ | the configuration, the locked limits (an exact copy) and the pending list |
-| doc/ | the design-review table and the design failures met |
+| tests/ | pytest cases of the measurement code and of the crossings script, and the planted faults |
+| signoff/ | the configurations (hinge_sense, and hs_ota and hs_switches of kind analog), the locked limits (an exact copy) and the pending list |
+| crossings/ | the configuration of the crossing corners and the script behind `make crossings` |
+| doc/ | the design-review table, the design failures met, the crossing record and the picture of the drawn core |

@@ -16,3 +16,5 @@ We widened both rail NMOS so that their charge cancels the vr switch's at tt, an
 The cancellation holds at tt only. The NMOS charge follows vdd while the PMOS charge does not, so the offset moves at other corners. The offset row is judged at tt alone.
 
 The offset bench's figure also moved by 5 mV with ngspice's default tolerances and a 2 ns step. The bench now runs with a 0.5 ns maximum step, which agrees with reltol = 1e-5 to 0.1 mV.
+
+Later the offset over corners showed the balance to be fragile, and the order of the phases was changed so that the drive switches' charge no longer reaches the island (switches-early-switch-charge.md). The rail NMOS keeps W = 5 um but balances nothing now.
