@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/hinge_sense.toml"
 DOC = ROOT / "doc" / "crossings.rst"
 TREE = ROOT / "build" / "crossings" / "tree"
-RUNS_AT_ONCE = 3
+RUNS_AT_ONCE = min(6, os.cpu_count() or 1)
 
 CORNERS = ["ff_cold_1v98", "ss_hot_1v98", "ss_cold_rc_low", "ss_hot_rc_low", "ff_hot_rc_high",
            "ff_hot_1v62_rc_high"]
@@ -132,7 +132,7 @@ class Run:
 
 def simulate(run):
     environment = dict(os.environ)
-    # Keep numpy in the post scripts on one thread, so three runs stay on three cores.
+    # Keep numpy in the post scripts on one thread, so each run stays on one core.
     environment.update(OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
 
     try:
@@ -274,7 +274,7 @@ def document(runs, facts, corners, stretch):
         "",
         "Other work goes on in the checkout, so the runs read a copy of the working tree that we made",
         f"at the start, in ``{TREE.relative_to(ROOT).as_posix()}``. Each run is one bench at one corner at its",
-        "nominal sample, three at a time.",
+        f"nominal sample, {RUNS_AT_ONCE} at a time.",
         "",
         ".. code-block:: sh",
         "",
@@ -345,7 +345,7 @@ def main():
     facts["hashes"] = copy_tree()
     corners, stretch = configuration()
 
-    # runs, three at a time
+    # runs, a few at a time
     runs = [Run(bench, corner) for bench in ORDER for corner in CORNERS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         for done in concurrent.futures.as_completed([pool.submit(simulate, run) for run in runs]):

@@ -116,8 +116,10 @@ Review of the first cut
 The landed first cut was reviewed with its netlists, the convert, settle, inl and offset benches
 at the locked corners and at crossings, and the S1 devices' off-state currents simulated alone.
 The fifth corner, ff_hot_1v62 (ff, 1.62 V, 105 C, low R and C), joined the locked limits with
-it. The runs named below are `signoff sim signoff/hinge_sense.toml BENCH` on the schematic at the
-five corners, and the whole `signoff run` of each configuration after the core was drawn.
+it. The figures named below come from `signoff sim signoff/hinge_sense.toml BENCH` on the
+schematic at the five corners, before the core was drawn, and from the whole `signoff run` of
+each configuration with hs_ota and hs_switches extracted from their layout, as the README's
+results table gives them.
 
 .. list-table::
    :header-rows: 1
@@ -136,8 +138,9 @@ five corners, and the whole `signoff run` of each configuration after the core w
        range. The n+ and p+ junctions on sense are balanced with long diffusions on the PMOS
        dummy. The net current into sense is 0.9 to 2.0 pA at 105 C on the schematic and 6.1 to
        7.5 pA extracted, against a 10 pA budget.
-     - settle and inl at ff_hot_1v62 (0.018% and 0.29 mV, schematic); row sense_leak of
-       hs_switches (block bench, extracted); doc/failures/switches-sense-leakage.md
+     - settle and inl at ff_hot_1v62: 0.018% and 0.29 mV on the schematic, 0.062% and 0.31 mV
+       extracted; row sense_leak of hs_switches (block bench, extracted);
+       doc/failures/switches-sense-leakage.md
    * - R11
      - With the MIM low the top of the range is 1.42 to 1.45 V, 0.17 V under a 1.62 V supply,
        where the second stage's drive device leaves saturation. The phase-2 loop gain at
@@ -146,8 +149,8 @@ five corners, and the whole `signoff run` of each configuration after the core w
      - The second stage runs at 120 µA with XMdrive at W = 600 in weak inversion, so it stays
        saturated with 0.17 V across it. The loop gain at 1.45 V is 37.4 dB at ff_hot_1v62. The
        slow-branch resistor went to about 1 kΩ to keep the phase-1 margin.
-     - inl at every corner (0.29 mV at ff_hot_1v62, 0.75 mV worst, schematic);
-       doc/failures/ota-output-headroom.md
+     - inl at every corner: 0.29 mV at ff_hot_1v62 and 0.75 mV worst on the schematic, 0.31 mV
+       and 0.94 mV worst extracted; doc/failures/ota-output-headroom.md
    * - R12
      - With no mismatch the offset read -17.0 to +17.2 mV over the four old corners and
        +66.7 mV at ff_hot_1v62.
@@ -157,14 +160,15 @@ five corners, and the whole `signoff run` of each configuration after the core w
        open on the early phase, and the other switches on the late one. Half-size dummies of
        both kinds cancel S1's charge, the NMOS dummy set over the five corners.
      - offset row at tt (30 samples) and row offset_corners at the other four corners (10
-       samples each), |mean| + 3σ at most 2.5 mV on the schematic;
+       samples each): |mean| + 3σ at most 2.5 mV on the schematic and 2.4 mV extracted;
        doc/failures/switches-early-switch-charge.md
    * - R13
      - The settle figure counts 3.6 µs of droop: 26 pA of junction leakage alone read 0.15% on
        the negative step at ff_hot_1v62.
      - minor
      - The figure stays conservative. Leakage into sense is held by R10's budget.
-     - settle at every corner (0.018% worst at 1 MS/s, schematic); row sense_leak
+     - settle at every corner: 0.018% worst at 1 MS/s on the schematic, 0.062% extracted, where
+       the extracted junction areas on sense are larger (see the README); row sense_leak
    * - R14
      - Five block benches repeated the same supply, reference, driver and block preamble.
      - minor
