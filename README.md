@@ -29,55 +29,109 @@ KLayout DRC and netgen LVS, and every row of the readout runs on its extracted n
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with junction areas and estimated
-wire loads, no layout). They come from the whole `signoff run signoff/hinge_sense.toml` that
-`.ci/run` made on a clean clone of commit c5aaaae (2026-12-24). The columns are the corners tt,
-ss_cold (1.62 V, −40 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C), each with the
-resistor and capacitor corner that it names. The noise row is an estimate from .noise of the
-phase-1 and phase-2 loops plus kT/C, run at 105 C at every corner.
+The figures below come from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run`
+made on a clean clone of commit 14f16b3 (2026-12-25, wall time 1060 s). In that run the drawn
+core, hs_ota and hs_switches with C2, is simulated from its Magic extraction (capacitance only,
+`build/signoff/hinge_sense/netlists/hs_*.spice`, headed "extracted by Magic"); hs_bias,
+hs_phases, the synthesised sequencer and the kit's buffers are simulated from their schematics
+with junction areas and estimated wire loads. The sign-off table labels every row "on the
+schematic"; the figures are still those of the mixed netlist just described. The columns are the
+five locked corners: tt, ss_cold (1.62 V, −40 C), ss_hot (1.62 V, 105 C), ff_hot (1.98 V, 105 C)
+and ff_hot_1v62 (1.62 V, 105 C), each with the resistor and capacitor corner that it names. The
+noise row is an estimate from .noise of the phase-1 and phase-2 loops plus kT/C, run at 105 C at
+every corner.
 
-The last eight rows are the project's own: the error of the sample that READY flags first, the
-external-bias mode entered through power-down, the current through the ibias pin in power-down,
-and the phase generator's timing, which includes the strobe lead for the next stage. wake_us is the same at every corner because the samples come
-once a microsecond: with count = 3 the analog core has settled before the first sample that the
-sequencer lets through.
+The rows from ready_error down are the project's own: the error of the sample that READY flags
+first, the external-bias mode entered through power-down, the current through the ibias pin in
+power-down, the phase generator's timing (which includes the strobe lead for the next stage), the
+offset with mismatch at the other four corners, and the phase timing with mismatch. wake_us is the
+same at every corner because the samples come once a microsecond: with count = 3 the analog core
+has settled before the first sample that the sequencer lets through.
 
-| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
-|---|---|---|---|---|---|---|---|
-| function_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.908 | – | – | – | met |
-| function | convert.span_v | ≥ 0.72, ≤ 1.08 V | 0.908 | 0.793 | 0.799 | 1.04 | met |
-| settling | settle.error_pct | ≤ 0.1 % | 0.0345 | 0.0669 | 0.0363 | 0.0398 | met |
-| settling_2msps | settle.error_pct | ≤ 0.1 % | 0.044 | 0.0904 | 0.0524 | 0.0499 | met (stretch) |
-| inl | inl.inl_mv | ≤ 2.25 mV | 0.559 | 0.748 | 0.574 | 0.292 | met |
-| noise | noise.noise_ff | ≤ 0.4 fF | 0.391 | 0.382 | 0.382 | 0.402 | **missed at ff_hot** (pending) |
-| noise_stretch | noise.noise_ff | ≤ 0.25 fF | 0.391 | 0.382 | 0.382 | 0.402 | missed (stretch) |
-| offset | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | mean -0.46, \|mean\| + 3σ 6.01 (30 samples) | – | – | – | met |
-| wakeup | wake.wake_us | ≤ 5 us | 4.39 | 4.39 | 4.39 | 4.39 | met |
-| pd_current | pd.ipd_ua | ≤ 2 uA | 0.0251 | 0.0215 | 0.0273 | 0.163 | met |
-| phase_margin | loop.pm_deg | ≥ 60 deg | 85.2 | 84.3 | 85 | 84.9 | met |
-| phase_margin_phase1 | loop.pm1_deg | ≥ 45 deg | 81.9 | 77.4 | 82 | 80.7 | met |
-| startup | startup.start_us | ≤ 5 us | 0.0759 | 0.129 | 0.115 | 0.0528 | met |
-| power | power.power_mw | ≤ 2.2 mW | 0.77 | – | – | – | met |
-| model_agreement | model.error_mv | ≤ 4.5 mV | – | – | – | – | not built (pending) |
-| logic_bench | seqbench.failures | ≤ 0 | – | – | – | – | not built (pending) |
-| logic_reset | seqbench.unknown_outputs | ≤ 0 | – | – | – | – | not built (pending) |
-| flow_violations | seqflow.violations | ≤ 0 | – | – | – | – | not built (pending) |
-| flow_slack_slow | seqflow.slack_slow_ns | ≥ 0 ns | – | – | – | – | not built (pending) |
-| flow_slack_fast | seqflow.slack_fast_ns | ≥ 0 ns | – | – | – | – | not built (pending) |
-| core_area | hs_ota.area_um2 | reported | – | – | – | – | no layout yet (stretch) |
-| ready_error | wake.ready_error_pct | ≤ 0.1 % | 0.0161 | 0.0108 | 0.00564 | 0.0249 | met |
-| function_ext_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.908 | – | – | – | met |
-| wakeup_ext_tt | wake.wake_us | ≤ 5 us | 4.39 | – | – | – | met |
-| pd_ibias | pd.ipd_ibias_ua | ≤ 0.1 uA | 3.7e-06 | 1.62e-06 | 5.09e-05 | 0.000173 | met |
-| phase_gap | phases.gap_ns | ≥ 2 ns | 8.26 | 10.1 | 13.1 | 7.67 | met |
-| phase_gap_max | phases.gap_max_ns | ≤ 15 ns | 8.28 | 10.2 | 13.2 | 7.68 | met |
-| phase_early | phases.early_ns | ≥ 1 ns | 2.2 | 3.39 | 3.15 | 1.8 | met |
-| strobe_lead | phases.strobe_lead_ns | ≥ 2 ns | 5 | 7.85 | 7.08 | 3.9 | met |
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.900 | – | – | – | – | met |
+| function | convert.span_v | ≥ 0.72, ≤ 1.08 V | 0.900 | 0.793 | 0.795 | 1.027 | 1.023 | met |
+| settling | settle.error_pct | ≤ 0.1 % | 0.0356 | 0.0551 | 0.0614 | 0.0603 | 0.0619 | met |
+| settling_2msps | settle.error_pct | ≤ 0.1 % | 0.0779 | 0.103 | 0.0902 | 0.0988 | 0.114 | missed at ss_cold and ff_hot_1v62 (stretch) |
+| inl | inl.inl_mv | ≤ 2.25 mV | 0.708 | 0.941 | 0.826 | 0.471 | 0.307 | met |
+| noise | noise.noise_ff | ≤ 0.4 fF | 0.386 | 0.354 | 0.354 | 0.399 | 0.365 | met |
+| noise_stretch | noise.noise_ff | ≤ 0.25 fF | 0.386 | 0.354 | 0.354 | 0.399 | 0.365 | missed (stretch) |
+| offset | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | mean +3σ −0.67, mean −3σ −2.43 (30 samples) | – | – | – | – | met |
+| wakeup | wake.wake_us | ≤ 5 us | 4.39 | 4.39 | 4.39 | 4.39 | 4.39 | met |
+| pd_current | pd.ipd_ua | ≤ 2 uA | 0.0258 | 0.0218 | 0.0265 | 0.162 | 0.112 | met |
+| phase_margin | loop.pm_deg | ≥ 60 deg | 77.9 | 77.4 | 77.8 | 77.8 | 77.7 | met |
+| phase_margin_phase1 | loop.pm1_deg | ≥ 45 deg | 82.6 | 57.7 | 72.8 | 81.9 | 70.8 | met |
+| startup | startup.start_us | ≤ 5 us | 0.0759 | 0.129 | 0.115 | 0.0528 | 0.0855 | met |
+| power | power.power_mw | ≤ 2.2 mW | 0.526 | – | – | – | – | met |
+| model_agreement | model.error_mv | ≤ 4.5 mV | – | – | – | – | – | not built (pending) |
+| logic_bench | seqbench.failures | ≤ 0 | – | – | – | – | – | not built (pending) |
+| logic_reset | seqbench.unknown_outputs | ≤ 0 | – | – | – | – | – | not built (pending) |
+| flow_violations | seqflow.violations | ≤ 0 | – | – | – | – | – | not built (pending) |
+| flow_slack_slow | seqflow.slack_slow_ns | ≥ 0 ns | – | – | – | – | – | not built (pending) |
+| flow_slack_fast | seqflow.slack_fast_ns | ≥ 0 ns | – | – | – | – | – | not built (pending) |
+| core_area | hs_ota.area_um2 | reported | 16385 µm² | – | – | – | – | measured (stretch) |
+| ready_error | wake.ready_error_pct | ≤ 0.1 % | 0.0226 | 0.0159 | 0.0116 | 0.0133 | 0.0191 | met |
+| function_ext_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.900 | – | – | – | – | met |
+| wakeup_ext_tt | wake.wake_us | ≤ 5 us | 4.39 | – | – | – | – | met |
+| pd_ibias | pd.ipd_ibias_ua | ≤ 0.1 uA | 3.7e-06 | 1.6e-06 | 5.1e-05 | 1.7e-04 | 1.6e-04 | met |
+| phase_gap | phases.gap_ns | ≥ 2 ns | 7.97 | 9.82 | 12.7 | 7.47 | 9.54 | met |
+| phase_gap_max | phases.gap_max_ns | ≤ 15 ns | 8.35 | 10.2 | 13.3 | 7.74 | 10.0 | met |
+| phase_early | phases.early_ns | ≥ 1 ns | 2.36 | 3.60 | 3.36 | 1.91 | 2.82 | met |
+| strobe_lead | phases.strobe_lead_ns | ≥ 2 ns | 5.04 | 7.90 | 7.13 | 3.92 | 5.84 | met |
+| offset_corners | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | – | −2.17 / −0.87 | −1.55 / −0.18 | −2.32 / +0.33 | −1.54 / +0.34 | met (mean −3σ / mean +3σ, 10 samples) |
+| phase_gap_mismatch | phases.gap_ns | ≥ 2 ns | 7.86 to 8.16 | 9.73 to 10.1 | – | – | – | met (10 samples) |
+| strobe_lead_mismatch | phases.strobe_lead_ns | ≥ 2 ns | 4.84 to 5.26 | 7.49 to 8.38 | – | – | – | met (10 samples) |
 
-Rows not met, and parts not built yet, are listed in `signoff/pending` with their best figure.
-The noise row misses at ff_hot by 0.4% after three recorded attempts (doc/failures/). No layout
-is drawn yet, so no figure is from an extracted netlist, and the model and logic rows are not
-measured.
+The two drawn blocks have configurations of their own (kind analog), each with a short bench of
+the block alone on its extracted netlist and its real load. Both ended SIGNOFF PASS in the same
+CI run, with KLayout and Magic DRC, netgen LVS and extraction passed.
+
+| Block | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | Area |
+|---|---|---|---|---|---|---|---|---|
+| hs_ota | phase margin alone in its phase-2 network | ≥ 60 deg | 77.5 | 81.6 | 79.6 | 74.2 | 74.5 | 16385 µm² |
+| hs_switches (with C2) | net off-state current into sense at 105 C, vout 0.35 to 1.5 V | ≤ 10 pA | 6.82 | 6.10 | 6.10 | 7.54 | 6.11 | 1513.6 µm² |
+
+The planted faults of that run were each caught: swapped drive pins in the top level (fails
+function_tt) and C2's plates swapped in the layout script (fails LVS of hs_switches).
+
+### Schematic against extracted
+
+To see what the layout moves, we ran `signoff sim signoff/hinge_sense.toml convert settle inl
+noise --schematic` on the same commit (2026-12-25), with every block on its schematic. C2's
+schematic is 195 fF; the 6.4 fF of drawn wiring across it is in the extracted netlist alone, so
+the schematic's gain is 3% higher and its noise, referred to the input, 3% higher too.
+
+| Figure | Netlist | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
+|---|---|---|---|---|---|---|
+| convert.span_v (V) | schematic | 0.929 | 0.816 | 0.817 | 1.065 | 1.061 |
+| | extracted core | 0.900 | 0.793 | 0.795 | 1.027 | 1.023 |
+| settle.error_pct (%) | schematic | 0.0105 | 0.0158 | 0.0146 | 0.0183 | 0.0187 |
+| | extracted core | 0.0356 | 0.0551 | 0.0614 | 0.0603 | 0.0619 |
+| settle.error_pct at 2 MS/s (%) | schematic | 0.0142 | 0.0220 | 0.0219 | 0.0223 | 0.0246 |
+| | extracted core | 0.0779 | 0.103 | 0.0902 | 0.0988 | 0.114 |
+| inl.inl_mv (mV) | schematic | 0.691 | 0.742 | 0.774 | 0.496 | 0.320 |
+| | extracted core | 0.708 | 0.941 | 0.826 | 0.471 | 0.307 |
+| noise.noise_ff (fF) | schematic | 0.394 | 0.361 | 0.361 | 0.411 | 0.374 |
+| | extracted core | 0.386 | 0.354 | 0.354 | 0.399 | 0.365 |
+
+On the schematic alone function_tt reads 0.929 V, above its 0.918 V, and noise misses at ff_hot
+(0.411 fF); the locked rows are judged on the extracted core, where both are met, noise by 0.3%.
+The extracted settling error is three to five times the schematic's, and the extracted leakage
+into sense 6.1 to 7.5 pA against 0.9 to 2.0 pA. Magic gives the dummies on sense the whole net's
+diffusion as their source area (5.97 µm² n+ and 32.9 µm² p+ in the extracted hs_switches,
+against 1.54 and 15 µm² drawn), so S1's sense-side junctions are counted twice and the extracted
+droop over the 4 µs phase 2 is larger than the drawn circuit's. We keep the extracted figures as
+they are: they err on the safe side. The 2 MS/s
+stretch row, met on the schematic, misses on the extracted core at ss_cold and ff_hot_1v62.
+
+Rows not met, and parts not built yet, are listed in `signoff/pending`. What remains there is the
+model, the sequencer's own bench and flow, their planted faults and the datasheet; every
+transistor row is met at every locked corner on the extracted core. `make crossings` runs the
+shortest benches at six more corners outside CI, on the extracted core as in sign-off;
+doc/crossings.rst holds what its run on commit 14f16b3 saw (980 s): of 42 runs none failed and
+every row is met but the 2 MS/s stretch row, at ss_cold and ss_hot with the passives low (0.148%
+and 0.111%).
 
 ## Pins
 
@@ -118,9 +172,11 @@ benches at every corner, compares the locked limits, and plants the faults liste
 configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`.
 
-That `.ci/run` took 490 s of wall time on this machine (8 cores), of which `signoff run` took
-about 7 minutes: the benches at four corners, 30 mismatch samples of the offset bench, and the
-planted fault.
+That `.ci/run` took 1060 s of wall time on a clean clone of commit 14f16b3 on this machine
+(8 cores, nothing else running), of which the whole run of hinge_sense took about 17 minutes:
+the benches at five corners on the extracted core, 30 mismatch samples of the offset bench at tt
+and 10 at each other corner, 10 samples of the phase timing at tt and ss_cold, and the planted
+fault. The two block configurations take about 20 s together.
 
 ## Layout of the repository
 
