@@ -93,7 +93,10 @@ CI run, with KLayout and Magic DRC, netgen LVS and extraction passed.
 | hs_switches (with C2) | net off-state current into sense at 105 C, vout 0.35 to 1.5 V | ≤ 10 pA | 6.82 | 6.10 | 6.10 | 7.54 | 6.11 | 1513.6 µm² |
 
 The planted faults of that run were each caught: swapped drive pins in the top level (fails
-function_tt) and C2's plates swapped in the layout script (fails LVS of hs_switches).
+function_tt) and C2's plates swapped in the layout script (fails LVS of hs_switches). The drive
+switches drawn on swapped phases in the layout script, the slip that the earlier schematic fault
+planted before hs_switches ran from its layout, came later; `signoff run
+signoff/hinge_sense.toml --only faults` caught it (function_tt −0.900 V) beside the swapped pins.
 
 ### Schematic against extracted
 
