@@ -2,7 +2,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hinge_sense.toml
 
-.PHONY: all deps gmid gmid-corners sequencer layout picture sizes test signoff check run-tt crossings clean
+.PHONY: all deps gmid gmid-corners sequencer layout picture sizes test signoff check run-tt crossings clean \
+	linearity noise-record datasheet
 
 all: gmid sequencer layout
 
@@ -62,3 +63,16 @@ layout: deps
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 picture: layout
 	$(KLAYOUT_PYTHON) layout/plot.py doc/core_layout.png
+
+# records of the model outside CI, written into doc/
+linearity: all
+	$(PYTHON) -m hinge_sense.records linearity
+
+noise-record: all
+	$(PYTHON) -m hinge_sense.records noise
+
+# datasheet plots from one named run of four benches at tt, and the picture of the core
+DATASHEET_RUN := build/datasheet
+datasheet: all picture
+	$(SIGNOFF) sim $(CONFIG) inl settle noise wake --corner tt --out $(DATASHEET_RUN)
+	$(PYTHON) -m hinge_sense.plots $(DATASHEET_RUN)/spec tt doc
