@@ -21,7 +21,7 @@ module transfer_tb #(
 );
 
     logic clk = 1'b0;
-    logic pd = 1'b1;
+    logic pd;
     logic [3:0] count = 4'd1;
     logic phase_req;
     logic ready;
@@ -88,7 +88,11 @@ module transfer_tb #(
             $fatal(1);
         end
         dc_ff = level(0);
-        #200 pd = 1'b0;
+
+        // The sequencer resets on the rising edge of pd alone.
+        pd = 1'bx;
+        #1 pd = 1'b1;
+        #199 pd = 1'b0;
     end
 
     // SAMPLES

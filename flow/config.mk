@@ -1,0 +1,40 @@
+PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+KIT_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# DESIGN
+export DESIGN_NAME = hs_sequencer
+export PLATFORM = sky130hd
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/hs_sequencer.sv
+export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# TOOLS
+# The flow's own tools/install is empty: take the tools on PATH.
+export OPENROAD_EXE := $(shell command -v openroad)
+export OPENSTA_EXE := $(shell command -v sta)
+export YOSYS_EXE := $(shell command -v yosys)
+
+# CORNERS
+# The product runs on 1.62 to 1.98 V over -40 to 105 C. The kit has no 1.62 V view, so the
+# slow corner is 1.60 V at -40 C, just below the lowest supply and a little slower here than
+# 1.60 V at 100 C; the fast one is 1.95 V at -40 C.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN
+# About 45 cells and 450 um2 from synthesis. The 40 um core leaves room for hold buffers, and
+# the 50 um die one stripe of each upper grid layer.
+export DIE_AREA = 0 0 50 50
+export CORE_AREA = 5 5 45 45
+export PLACE_DENSITY = 0.5
+
+# REPAIR
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT = 100
+
+# ROUTE
+# The flow's write_ref_sdc.tcl makes clk anew after global routing, without its waveform, and
+# every later SDC would time a 50% duty cycle: read the SDC again at that point.
+export POST_GLOBAL_ROUTE_TCL = $(SDC_FILE)
+export OR_SEED = 1

@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow/config.mk"
+SDC = ROOT / "flow/constraint.sdc"
+WORK = ROOT / "build/flow"
+CHECKS = WORK / "checks"
+CORNERS = ["slow", "fast"]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+TIMING_TCL = """\
+# DESIGN AND PARASITICS
+# The reset's recovery and removal checks count as setup and hold.
+set sta_recovery_removal_checks_enabled 1
+read_liberty $::env(SEQFLOW_LIBERTY)
+read_db $::env(SEQFLOW_ODB)
+read_sdc $::env(SEQFLOW_SDC)
+set_propagated_clock [all_clocks]
+read_spef $::env(SEQFLOW_SPEF)
+
+# DERATE
+# Set again after the SDC, so that the figures carry 5% whatever the SDC holds.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# CHECKS
+check_setup -verbose
+report_checks -path_delay min_max -group_path_count 3 -format full_clock_expanded -digits 3
+report_worst_slack -max -digits 3
+report_worst_slack -min -digits 3
+"""
+
+ANTENNA_TCL = """\
+read_db $::env(SEQFLOW_ODB)
+check_antennas -report_file $::env(SEQFLOW_ANTENNA_REPORT)
+"""
+
+
+# PARSING
+
+def route_drc_count(report, route_log):
+    """Violations in the detailed router's DRC report, which must agree with its last count."""
+    entries = 0
+    for line in report.splitlines():
+        if line.startswith("violation type:"):
+            entries += 1
+        elif line.strip() and not line.startswith(("\t", " ")):
+            raise ValueError(f"route DRC report: unexpected line {line!r}")
+    counts = re.findall(r"DRT-0199\]\s+Number of violations = (\d+)\.", route_log)
+    if not counts:
+        raise ValueError("route log: no final violation count")
+    if int(counts[-1]) != entries:
+        raise ValueError(f"route DRC report has {entries} violations, its log {counts[-1]}")
+    return entries
+
+
+def antenna_count(log):
+    """Pins that check_antennas finds in violation: each violating net has at least one."""
+    pins = re.findall(r"^\[INFO ANT-0001\] Found (\d+) pin violations?\.$", log, re.M)
+    nets = re.findall(r"^\[INFO ANT-0002\] Found (\d+) net violations?\.$", log, re.M)
+    if len(pins) != 1 or len(nets) != 1:
+        raise ValueError("antenna log: no single count of pin and net violations")
+    return int(pins[0])
+
+
+def worst_slack(log):
+    """Worst of setup and hold slack in ns, from report_worst_slack of one corner."""
+    if re.search(r"unconstrained endpoint", log):
+        raise ValueError("timing: unconstrained endpoints")
+    warnings = re.findall(r"^Warning: There (?:is|are) \d+ .*$", log, re.M)
+    if warnings:
+        raise ValueError(f"timing: {warnings[0]}")
+    slacks = {}
+    for role in ("max", "min"):
+        found = re.findall(rf"^worst slack {role} (\S+)$", log, re.M)
+        if len(found) != 1 or not re.fullmatch(NUMBER, found[0]):
+            raise ValueError(f"timing: no single worst {role} slack")
+        slacks[role] = float(found[0])
+    return min(slacks.values())
+
+
+# RUNNING
+
+def environment():
+    variables = dict(os.environ)
+    # A caller's make must not hand its jobs or flags to the flow.
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
+        variables.pop(name, None)
+    variables.setdefault("FLOW_HOME", "/opt/orfs/flow")
+    variables.setdefault("PDK_ROOT", "/opt/pdk")
+    # Yosys's abc hangs with a long TMPDIR where TERM is dumb or unset.
+    variables["TMPDIR"] = "/tmp"
+    variables["HOME"] = str(WORK / "home")
+    variables["XDG_RUNTIME_DIR"] = str(WORK / "home/runtime")
+    return variables
+
+
+def make(variables, *targets, log):
+    command = ["make", "-f", f"{variables['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG}",
+               f"WORK_HOME={WORK}", "NUM_CORES=2", *targets]
+    with open(log, "w") as output:
+        result = subprocess.run(command, cwd=WORK, env=variables, stdout=output,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        tail = "".join(Path(log).read_text().splitlines(keepends=True)[-40:])
+        raise RuntimeError(f"make {' '.join(targets)} failed (exit {result.returncode}), {log}:\n{tail}")
+
+
+def flow_settings(variables):
+    names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", *[f"{corner.upper()}_LIB_FILES" for corner in CORNERS]]
+    log = WORK / "settings.log"
+    make(variables, *[f"print-{name}" for name in names], log=log)
+    settings = {}
+    for line in log.read_text().splitlines():
+        name, _, value = line.partition(": ")
+        if name in names:
+            settings[name] = value.strip()
+    missing = [name for name in names if not settings.get(name)]
+    if missing:
+        raise RuntimeError(f"flow settings not printed: {', '.join(missing)}")
+    return settings
+
+
+def openroad(variables, script, log, **inputs):
+    script_path = CHECKS / f"{Path(log).stem}.tcl"
+    script_path.write_text(script)
+    session = dict(variables, **{f"SEQFLOW_{name.upper()}": str(value) for name, value in inputs.items()})
+    with open(log, "w") as output:
+        result = subprocess.run(["openroad", "-no_init", "-exit", str(script_path)], cwd=CHECKS,
+                                env=session, stdout=output, stderr=subprocess.STDOUT)
+    text = Path(log).read_text()
+    if result.returncode != 0 or re.search(r"^\[ERROR", text, re.M):
+        raise RuntimeError(f"openroad failed on {script_path}, see {log}")
+    return text
+
+
+def required(path):
+    if not path.is_file():
+        raise RuntimeError(f"missing {path}")
+    return path
+
+
+def main():
+    variables = environment()
+    shutil.rmtree(WORK, ignore_errors=True)
+    for folder in (WORK, CHECKS):
+        folder.mkdir(parents=True, exist_ok=True)
+    Path(variables["XDG_RUNTIME_DIR"]).mkdir(mode=0o700, parents=True)
+
+    # FLOW TO GDS
+    # No LVS here: the stock flow's make lvs fails as installed.
+    settings = flow_settings(variables)
+    make(variables, "finish", log=WORK / "flow.log")
+    results = Path(settings["RESULTS_DIR"])
+    for name in ("6_final.odb", "6_final.gds"):
+        required(results / name)
+    odb = results / "6_final.odb"
+
+    # ROUTE DRC AND ANTENNAS
+    drc = route_drc_count(required(Path(settings["REPORTS_DIR"]) / "5_route_drc.rpt").read_text(),
+                          required(Path(settings["LOG_DIR"]) / "5_2_route.log").read_text())
+    antenna_log = openroad(variables, ANTENNA_TCL, CHECKS / "antenna.log", odb=odb,
+                           antenna_report=CHECKS / "antenna.rpt")
+    violations = drc + antenna_count(antenna_log)
+
+    # TIMING, ONE CORNER A SESSION
+    # Parasitics are the flow's own OpenRCX extraction, one nominal set for both corners.
+    slacks = {}
+    for corner in CORNERS:
+        liberty = settings[f"{corner.upper()}_LIB_FILES"].split()
+        if len(liberty) != 1:
+            raise RuntimeError(f"{corner}: one Liberty file expected, got {liberty}")
+        log = openroad(variables, TIMING_TCL, CHECKS / f"timing_{corner}.log", liberty=liberty[0],
+                       odb=odb, sdc=SDC, spef=required(results / "6_final.spef"))
+        slacks[corner] = worst_slack(log)
+
+    print(f"violations = {violations}")
+    for corner in CORNERS:
+        print(f"slack_{corner}_ns = {slacks[corner]:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        sys.exit(f"seqflow: {error}")
