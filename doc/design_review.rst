@@ -67,7 +67,8 @@ First review
      - pd is the sequencer's only reset, so a vdd ramp with pd low leaves its state unknown.
      - minor
      - Pin rule: pd is high while vdd ramps. The bias must still start on a ramp with pd low.
-     - startup bench (both ramps)
+     - startup bench (both ramps); seqbench's reset test from an unknown start, RTL and
+       netlist (row logic_reset)
    * - R8
      - Whole-circuit runs of about 600 devices at four corners are long.
      - minor

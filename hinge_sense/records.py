@@ -54,7 +54,7 @@ def bench_figures(corners, out, at=None):
     figures = {}
     for corner in corners:
         folders = [folder for folder in (out / "spec" / "model").glob(f"{corner}*")
-                   if re.fullmatch(rf"{corner}(_temp_\d+)?", folder.name)]
+                   if re.fullmatch(rf"{corner}(_temp_[0-9.]+)?", folder.name)]
         if len(folders) != 1:
             raise MeasurementError(f"no single run folder of the model bench at {corner}")
         log = folders[0] / "command.log"
