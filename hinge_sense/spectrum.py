@@ -40,11 +40,16 @@ def band_rms(values, rate, band_hz, segment):
     spectra = [np.abs(np.fft.rfft(values[start:start + segment] * window)) ** 2 for start in starts]
     # one-sided density in V^2/Hz
     density = 2 * np.mean(spectra, axis=0) / (rate * power_gain)
-    frequency = np.fft.rfftfreq(segment, 1 / rate)
-    inside = (frequency > 0) & (frequency <= band_hz)
-    if np.count_nonzero(inside) < 2:
+    # Each bin stands for df about its centre; the first also stands for the removed mean's
+    # half bin, and the last counts only as far as the band reaches.
+    step = rate / segment
+    centres = np.arange(density.size) * step
+    lower = np.where(centres <= step, 0.0, centres - step / 2)
+    upper = np.minimum(centres + step / 2, band_hz)
+    weight = np.where(centres > 0, np.clip(upper - lower, 0.0, None), 0.0)
+    if np.count_nonzero(weight) < 2:
         raise MeasurementError("the band holds fewer than two bins: use a longer segment")
-    return float(math.sqrt(np.sum(density[inside]) * (frequency[1] - frequency[0])))
+    return float(math.sqrt(np.sum(density * weight)))
 
 
 def dynamic_range_db(full_scale_peak, noise_rms):

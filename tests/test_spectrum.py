@@ -21,7 +21,9 @@ def test_rms_of_white_noise():
 def test_band_rms_of_white_noise():
     expected = 1e-3 * math.sqrt(100 / (RATE / 2))
     measured = spectrum.band_rms(white(1e-3), RATE, 100, SEGMENT)
-    assert measured == pytest.approx(expected, rel=0.15)
+    assert measured == pytest.approx(expected, rel=0.1)
+    wide = spectrum.band_rms(white(1e-3), RATE, 10000, SEGMENT)
+    assert wide == pytest.approx(1e-3 * math.sqrt(10000 / (RATE / 2)), rel=0.02)
 
 
 def test_band_rms_tells_a_factor_of_two():
@@ -32,7 +34,7 @@ def test_band_rms_tells_a_factor_of_two():
 
 def test_band_rms_of_a_sine_inside_and_outside():
     time = np.arange(1 << 18) / RATE
-    tone = 1e-3 * np.sin(2 * math.pi * 30 * time)
+    tone = 1e-3 * np.sin(2 * math.pi * 3 * RATE / SEGMENT * time)
     assert spectrum.band_rms(tone, RATE, 100, SEGMENT) == pytest.approx(1e-3 / math.sqrt(2), rel=0.02)
     tone = 1e-3 * np.sin(2 * math.pi * 3000 * time)
     assert spectrum.band_rms(tone, RATE, 100, SEGMENT) < 1e-6

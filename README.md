@@ -166,9 +166,16 @@ Two commands do all of the set-up on a fresh machine of this kind (the kit, ngsp
 
 The test command is `make check`. `make test` runs pytest alone, and
 `signoff sim signoff/hinge_sense.toml BENCH --corner tt` runs one bench at one corner.
-`make layout` draws the core into build/layout/, `make picture` renders doc/core_layout.png from it, `make sizes` prints every block's sizes from the
-gm/ID tables, and `make crossings` runs each block's shortest bench at the crossing corners
-outside CI and writes doc/crossings.rst.
+`make layout` draws the core into build/layout/, `make picture` renders doc/core_layout.png from
+it, and `make sizes` prints every block's sizes from the gm/ID tables. Four targets make records
+outside CI and write them into doc/:
+
+| Target | Record |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossing corners, doc/crossings.rst |
+| `make linearity` | the model bench at every corner, then 201 steps of the model over ±100 fF, doc/linearity.md |
+| `make noise-record` | the model bench at every corner at 105 C, then 2^20 noisy samples of the model at dC = 0, doc/noise_record.md |
+| `make datasheet` | the inl, settle, noise and wake benches at tt into build/datasheet, and the datasheet's plots from that run, doc/*.png |
 
 `signoff` is a tool the project needs: the sign-off command installed on the machine. It runs the
 benches at every corner, compares the locked limits, and plants the faults listed in the
@@ -187,11 +194,13 @@ fault. The two block configurations take about 20 s together.
 |---|---|
 | circuit/ | one subcircuit a file: hs_bias, hs_ota, hs_switches, hs_phases, and the top hinge_sense with estimated wire loads between the blocks |
 | layout/ | the gdstk script that draws hs_ota and hs_switches, and the script of the layout picture |
-| rtl/ | the sequencer and its build script (Yosys to kit cells, then a SPICE subcircuit in build/) |
+| rtl/ | the sequencer, its build script (Yosys to kit cells, then a SPICE subcircuit in build/), its Icarus benches in rtl/tb/ and the script behind the seqbench bench |
+| model/ | the real-number SystemVerilog model of the readout and its transfer testbench under the sequencer |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, and the script behind the seqflow bench |
 | sizing/ | gm/ID tables from ngspice sweeps, and a sizing script for each block that prints the sizes the SPICE uses |
 | benches/ | plain ngspice decks, one figure group each, the two blocks' own benches (block_ota, block_switches), and the shared bench parts (kit buffers on a bench supply, the sensor, the next stage, the analog core in its bench) |
-| hinge_sense/ | measurement code: raw-file reader, settling, INL, noise integration, wake-up, and the benches' post-processing |
-| tests/ | pytest cases of the measurement code and of the crossings script, and the planted faults |
+| hinge_sense/ | measurement code (raw-file reader, settling, INL, noise integration, wake-up, spectra, the model's parameter fits), the benches' post-processing, the model bench, the model records and the datasheet plots |
+| tests/ | pytest cases of the measurement code, of the crossings, sequencer-bench and flow scripts, and the planted faults |
 | signoff/ | the configurations (hinge_sense, and hs_ota and hs_switches of kind analog), the locked limits (an exact copy) and the pending list |
 | crossings/ | the configuration of the crossing corners and the script behind `make crossings` |
-| doc/ | the design-review table, the design failures met, the crossing record and the picture of the drawn core |
+| doc/ | the datasheet and its plots, the design-review table, the design failures met, the crossing record and the model's linearity and noise records |
