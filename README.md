@@ -15,7 +15,10 @@ that `sizing/gmid.py` builds from ngspice sweeps. The sequencer is SystemVerilog
 sky130_fd_sc_hd cells and simulated as the kit's transistors in the whole-circuit benches. The
 core, hs_ota and hs_switches with C2, is drawn by `layout/core.py` (gdstk), passes Magic and
 KLayout DRC and netgen LVS, and every row of the readout runs on its extracted netlist
-(capacitance only).
+(capacitance only). A real-number SystemVerilog model of the readout (model/) takes its
+parameters from block runs at each corner and is compared with the transistors; the sequencer
+has a self-checking Icarus bench around that model, on its RTL and on its gate netlist, and goes
+through the stock OpenROAD flow. doc/datasheet.md is the datasheet.
 
 ```
  clk ─┐                                     vr ─────────┐        vref ───┐
@@ -30,23 +33,27 @@ KLayout DRC and netgen LVS, and every row of the readout runs on its extracted n
 ## Results
 
 The figures below come from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run`
-made on a clean clone of commit 14f16b3 (2026-12-25, wall time 1060 s). In that run the drawn
-core, hs_ota and hs_switches with C2, is simulated from its Magic extraction (capacitance only,
-`build/signoff/hinge_sense/netlists/hs_*.spice`, headed "extracted by Magic"); hs_bias,
-hs_phases, the synthesised sequencer and the kit's buffers are simulated from their schematics
-with junction areas and estimated wire loads. The sign-off table labels every row "on the
-schematic"; the figures are still those of the mixed netlist just described. The columns are the
-five locked corners: tt, ss_cold (1.62 V, −40 C), ss_hot (1.62 V, 105 C), ff_hot (1.98 V, 105 C)
-and ff_hot_1v62 (1.62 V, 105 C), each with the resistor and capacitor corner that it names. The
-noise row is an estimate from .noise of the phase-1 and phase-2 loops plus kT/C, run at 105 C at
-every corner.
+made on a clean clone of commit c67a695 (2026-12-25, wall time 1427 s), which ended SIGNOFF PASS.
+In that run the drawn core, hs_ota and hs_switches with C2, is simulated from its Magic extraction
+(capacitance only, `build/signoff/hinge_sense/netlists/hs_*.spice`, headed "extracted by Magic");
+hs_bias, hs_phases, the synthesised sequencer and the kit's buffers are simulated from their
+schematics with junction areas and estimated wire loads. The sign-off table labels every
+transistor row "on the schematic"; the figures are still those of the mixed netlist just
+described. The columns are the five locked corners: tt, ss_cold (1.62 V, −40 C), ss_hot (1.62 V,
+105 C), ff_hot (1.98 V, 105 C) and ff_hot_1v62 (1.62 V, 105 C), each with the resistor and
+capacitor corner that it names. The noise row is an estimate from .noise of the phase-1 and
+phase-2 loops plus kT/C, run at 105 C at every corner. model_agreement compares the real-number
+model with these transistors; the logic and flow rows come from Icarus and OpenROAD and have no
+corner of their own. doc/datasheet.md gives the same figures with the model's parameters, the
+sequencer's timing and the plots.
 
 The rows from ready_error down are the project's own: the error of the sample that READY flags
 first, the external-bias mode entered through power-down, the current through the ibias pin in
 power-down, the phase generator's timing (which includes the strobe lead for the next stage), the
-offset with mismatch at the other four corners, and the phase timing with mismatch. wake_us is the
-same at every corner because the samples come once a microsecond: with count = 3 the analog core
-has settled before the first sample that the sequencer lets through.
+model's nominal gain (the row that the planted C2 fault moves), the offset with mismatch at the
+other four corners, and the phase timing with mismatch. wake_us is the same at every corner
+because the samples come once a microsecond: with count = 3 the analog core has settled before
+the first sample that the sequencer lets through.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -64,12 +71,12 @@ has settled before the first sample that the sequencer lets through.
 | phase_margin_phase1 | loop.pm1_deg | ≥ 45 deg | 82.6 | 57.7 | 72.8 | 81.9 | 70.8 | met |
 | startup | startup.start_us | ≤ 5 us | 0.0759 | 0.129 | 0.115 | 0.0528 | 0.0855 | met |
 | power | power.power_mw | ≤ 2.2 mW | 0.526 | – | – | – | – | met |
-| model_agreement | model.error_mv | ≤ 4.5 mV | – | – | – | – | – | not built (pending) |
-| logic_bench | seqbench.failures | ≤ 0 | – | – | – | – | – | not built (pending) |
-| logic_reset | seqbench.unknown_outputs | ≤ 0 | – | – | – | – | – | not built (pending) |
-| flow_violations | seqflow.violations | ≤ 0 | – | – | – | – | – | not built (pending) |
-| flow_slack_slow | seqflow.slack_slow_ns | ≥ 0 ns | – | – | – | – | – | not built (pending) |
-| flow_slack_fast | seqflow.slack_fast_ns | ≥ 0 ns | – | – | – | – | – | not built (pending) |
+| model_agreement | model.error_mv | ≤ 4.5 mV | 0.636 | 0.740 | 0.840 | 1.22 | 0.557 | met |
+| logic_bench | seqbench.failures | ≤ 0 | 0 | – | – | – | – | met (RTL and netlist) |
+| logic_reset | seqbench.unknown_outputs | ≤ 0 | 0 | – | – | – | – | met (RTL and netlist) |
+| flow_violations | seqflow.violations | ≤ 0 | 0 | – | – | – | – | met |
+| flow_slack_slow | seqflow.slack_slow_ns | ≥ 0 ns | 0.598 | – | – | – | – | met (hold; ss, −40 C, 1.60 V) |
+| flow_slack_fast | seqflow.slack_fast_ns | ≥ 0 ns | 0.159 | – | – | – | – | met (hold; ff, −40 C, 1.95 V) |
 | core_area | hs_ota.area_um2 | reported | 16385 µm² | – | – | – | – | measured (stretch) |
 | ready_error | wake.ready_error_pct | ≤ 0.1 % | 0.0226 | 0.0159 | 0.0116 | 0.0133 | 0.0191 | met |
 | function_ext_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.900 | – | – | – | – | met |
@@ -79,6 +86,7 @@ has settled before the first sample that the sequencer lets through.
 | phase_gap_max | phases.gap_max_ns | ≤ 15 ns | 8.35 | 10.2 | 13.3 | 7.74 | 10.0 | met |
 | phase_early | phases.early_ns | ≥ 1 ns | 2.36 | 3.60 | 3.36 | 1.91 | 2.82 | met |
 | strobe_lead | phases.strobe_lead_ns | ≥ 2 ns | 5.04 | 7.90 | 7.13 | 3.92 | 5.84 | met |
+| model_gain_tt | model.span_v | ≥ 0.882, ≤ 0.918 V | 0.899 | – | – | – | – | met |
 | offset_corners | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | – | −2.17 / −0.87 | −1.55 / −0.18 | −2.32 / +0.33 | −1.54 / +0.34 | met (mean −3σ / mean +3σ, 10 samples) |
 | phase_gap_mismatch | phases.gap_ns | ≥ 2 ns | 7.86 to 8.16 | 9.73 to 10.1 | – | – | – | met (10 samples) |
 | strobe_lead_mismatch | phases.strobe_lead_ns | ≥ 2 ns | 4.84 to 5.26 | 7.49 to 8.38 | – | – | – | met (10 samples) |
@@ -92,16 +100,21 @@ CI run, with KLayout and Magic DRC, netgen LVS and extraction passed.
 | hs_ota | phase margin alone in its phase-2 network | ≥ 60 deg | 77.5 | 81.6 | 79.6 | 74.2 | 74.5 | 16385 µm² |
 | hs_switches (with C2) | net off-state current into sense at 105 C, vout 0.35 to 1.5 V | ≤ 10 pA | 6.82 | 6.10 | 6.10 | 7.54 | 6.11 | 1513.6 µm² |
 
-The planted faults of that run were each caught: swapped drive pins in the top level (fails
-function_tt) and C2's plates swapped in the layout script (fails LVS of hs_switches). The drive
-switches drawn on swapped phases in the layout script, the slip that the earlier schematic fault
-planted before hs_switches ran from its layout, came later; `signoff run
-signoff/hinge_sense.toml --only faults` caught it (function_tt −0.900 V) beside the swapped pins.
+The planted faults of that run were each caught:
+
+| Fault | Kind | Patch on | Caught by |
+|---|---|---|---|
+| drive pins of hs_switches swapped at the top level | circuit | circuit/hinge_sense.spice | function_tt |
+| C2 drawn at twice its area (L typed as twice W) | circuit | layout/core.py | model_gain_tt (the model's C2 reads 392 fF) |
+| drive switches drawn on swapped phases | layout | layout/core.py | function_tt |
+| C2's plates swapped in the layout script | layout | layout/core.py | LVS of hs_switches |
+| count captured one rising edge late | logic | rtl/hs_sequencer.sv | logic_bench |
 
 ### Schematic against extracted
 
 To see what the layout moves, we ran `signoff sim signoff/hinge_sense.toml convert settle inl
-noise --schematic` on the same commit (2026-12-25), with every block on its schematic. C2's
+noise --schematic` on commit 14f16b3 (2026-12-25), with every block on its schematic; the
+circuits, benches, layout script and sequencer of that commit are those of c67a695. C2's
 schematic is 195 fF; the 6.4 fF of drawn wiring across it is in the extracted netlist alone, so
 the schematic's gain is 3% higher and its noise, referred to the input, 3% higher too.
 
@@ -128,36 +141,36 @@ droop over the 4 µs phase 2 is larger than the drawn circuit's. We keep the ext
 they are: they err on the safe side. The 2 MS/s
 stretch row, met on the schematic, misses on the extracted core at ss_cold and ff_hot_1v62.
 
-Rows not met, and parts not built yet, are listed in `signoff/pending`. What remains there is the
-model, the sequencer's own bench and flow, their planted faults and the datasheet; every
-transistor row is met at every locked corner on the extracted core. `make crossings` runs the
-shortest benches at six more corners outside CI, on the extracted core as in sign-off;
-doc/crossings.rst holds what its run on commit 14f16b3 saw (980 s): of 42 runs none failed and
-every row is met but the 2 MS/s stretch row, at ss_cold and ss_hot with the passives low (0.148%
-and 0.111%).
+Nothing is open in `signoff/pending`: every locked row is met at every locked corner, on the
+extracted core where a transistor row is concerned. The two stretch rows are printed and gate
+nothing; settling at 2 MS/s misses at ss_cold and ff_hot_1v62, and the noise is above 0.25 fF at
+every corner. `make crossings` runs the shortest benches at six more corners outside CI, on the
+extracted core as in sign-off; doc/crossings.rst holds what its run on commit 14f16b3 saw (980 s):
+of 42 runs none failed and every row is met but the 2 MS/s stretch row, at ss_cold and ss_hot
+with the passives low (0.148% and 0.111%).
+
+### Listed misses
+
+- The reset test keeps one case that fails on the gate-level netlist and is not part of
+  logic_reset: clk stopped low from power-up and pd falling before the clock first runs. The
+  falling-edge clock gate's latch has then never been open, and the kit's flop model turns the
+  first synchroniser stage to X when its reset lifts under an X clock, so phase_req and ready
+  read X after the clock starts (204 samples in the CI run; the RTL is clean). seqbench prints it
+  as unknown_outputs_late_clock. In silicon a static clock pin cannot clock the flop; we still
+  recommend running clk while pd is high.
+- The model is first order in its settling and has only a second-order term for the transfer's
+  bow, so it carries neither the loop's slow settling tail nor the transistors' odd-order INL
+  (doc/datasheet.md, "The model").
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V, ground |
-| clk | input | sample clock, 1 MHz; high 600 ns (phase 1), low 400 ns (phase 2) |
-| pd | input | power-down, high = off, asynchronous; must be high while vdd ramps (the sequencer's only reset) |
-| count0 to count3 | input | wake-up hold: phase 1 lasts at least max(count, 1) clock periods after pd falls; static while pd is low |
-| ready | output | rises at the clock edge that ends the hold; the sample at the end of the next phase 2 is the first valid one (count of 3 or more at 1 MS/s) |
-| bias_ext | input | 0 = internal beta multiplier, 1 = external current on ibias; change only in power-down |
-| ibias | input | 10 µA from the chip's PMOS source, sunk by a diode-connected NMOS while pd is low; cut in power-down, so the source pulls the pin up and stops |
-| vr | analog input | 0.9 V drive reference |
-| vref | analog input | 0.9 V output reference, the OTA's non-inverting input |
-| drive_x, drive_r | analog outputs | drive electrodes of C_X and C_R |
-| sense | analog input | proof-mass node, the OTA's summing node |
-| vout | analog output | Vo, to be sampled by the next stage while strobe is high |
-| strobe | output | high while vout may be tracked in phase 2; it falls first at the end of phase 2, at least 2 ns before any phase-2 switch opens, so the next stage ends its sampling on this edge |
+The pins, the operating conditions, the model's parameters and the sequencer's timing are in
+doc/datasheet.md.
 
 ## Setting up and running
 
-Two commands do all of the set-up on a fresh machine of this kind (the kit, ngspice, Yosys and
-`signoff` are part of the machine image):
+Two commands do all of the set-up on a fresh machine of this kind (the kit, ngspice, Yosys,
+Icarus Verilog, OpenROAD and `signoff` are part of the machine image):
 
 | Command | What it does |
 |---|---|
@@ -182,11 +195,15 @@ benches at every corner, compares the locked limits, and plants the faults liste
 configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`.
 
-That `.ci/run` took 1060 s of wall time on a clean clone of commit 14f16b3 on this machine
-(8 cores, nothing else running), of which the whole run of hinge_sense took about 17 minutes:
-the benches at five corners on the extracted core, 30 mismatch samples of the offset bench at tt
-and 10 at each other corner, 10 samples of the phase timing at tt and ss_cold, and the planted
-fault. The two block configurations take about 20 s together.
+That `.ci/run` took 1427 s of wall time on a clean clone of commit c67a695 on this machine
+(8 cores, nothing else running). The spec check of hinge_sense took 1150 s: the benches at five
+corners on the extracted core, the model bench at each corner (block runs, then the model and
+the 11-step transistor sweep, about five minutes a corner), 30 mismatch samples of the offset
+bench at tt and 10 at each other corner, 10 samples of the phase timing at tt and ss_cold, the
+sequencer's Icarus benches (under a second) and its stock flow (about 80 s). Its four planted
+faults took 238 s, and the two block configurations about 20 s together. Besides the kit,
+ngspice, Yosys and `signoff`, CI needs Icarus Verilog and OpenROAD with its flow scripts in
+$FLOW_HOME, all on the machine image.
 
 ## Layout of the repository
 

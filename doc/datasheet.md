@@ -1,0 +1,229 @@
+# hinge-sense datasheet
+
+hinge-sense is a switched-capacitor charge-amplifier readout for a differential capacitive MEMS
+accelerometer, delivered as a hard macro on SKY130 with 1.8 V devices. It converts ±100 fF of
+sensor imbalance (dC = C_X − C_R) into ±0.45 V around vref = 0.9 V at 1 MS/s, with a power-down
+and a defined wake-up.
+
+Each sample uses correlated double sampling in three steps. In phase 1 the feedback capacitor C2
+(200 fF of cap_mim_m3_1) stores the OTA's offset and low-frequency noise. In an intermediate phase
+every switch opens. In phase 2 the drive switches apply opposite steps of V_R to the half-bridge,
+so that
+
+    Vo = vref + dC · V_R / C2
+
+A beta multiplier biases a two-stage Miller OTA with an NMOS input pair. A cross-coupled
+non-overlap generator makes the phases, and a sequencer of sky130_fd_sc_hd cells holds phase 1
+for a pin-set number of clock periods after power-down before it raises ready.
+
+## Block diagram
+
+```
+ clk ─┐                                     vr ─────────┐        vref ───┐
+ pd ──┤  hs_sequencer   phase_req  ┌────────────┐  p1,p1e,p2,p2e  ┌──────┴──────────────┐
+ count┤  (sky130_fd_sc_hd) ───────►│ hs_phases  │────────────────►│ hs_switches         │──► drive_x, drive_r
+ ready◄┘                           │ non-overlap│──► strobe       │ C2 (MIM), S1, drive │◄── sense (summing node)
+                                   └────────────┘                 │ and C2 plate TGs    │
+ ibias, bias_ext ─► hs_bias ──► nbias ──► hs_ota (two-stage Miller, NMOS input) ◄──────┘──► vout
+                   beta multiplier        inn = sense, inp = vref, out = vout
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, ground |
+| clk | input | sample clock, 1 MHz; high 600 ns (phase 1), low 400 ns (phase 2) |
+| pd | input | power-down, high = off, asynchronous; must be high while vdd ramps (the sequencer's only reset) |
+| count0 to count3 | input | wake-up hold: phase 1 lasts at least max(count, 1) clock periods after pd falls; static while pd is low |
+| ready | output | rises at the clock edge that ends the hold; the sample at the end of the next phase 2 is the first valid one (count of 3 or more at 1 MS/s) |
+| bias_ext | input | 0 = internal beta multiplier, 1 = external current on ibias; change only in power-down |
+| ibias | input | 10 µA from the chip's PMOS source, sunk by a diode-connected NMOS while pd is low; cut in power-down, so the source pulls the pin up and stops |
+| vr | analog input | 0.9 V drive reference |
+| vref | analog input | 0.9 V output reference, the OTA's non-inverting input |
+| drive_x, drive_r | analog outputs | drive electrodes of C_X and C_R |
+| sense | analog input | proof-mass node, the OTA's summing node |
+| vout | analog output | Vo, to be sampled by the next stage while strobe is high |
+| strobe | output | high while vout may be tracked in phase 2; it falls first at the end of phase 2, at least 2 ns before any phase-2 switch opens, so the next stage ends its sampling on this edge |
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | −40 to 105 C |
+| Sample rate | 1 MS/s (clk 1 MHz, 600 ns high); 2 MS/s with a 200 ns phase 2 is a stretch goal |
+| V_R and vref | 0.9 V each, through 1 kΩ in the benches |
+| Bias | 10 µA into ibias from a PMOS source, or the internal beta multiplier |
+| Sensor | C_X and C_R of 1 pF ± dC/2, 0.3 pF of parasitic capacitance on sense |
+| Load on vout | a transmission gate onto 1 pF, closed while strobe is high |
+
+The benches drive every digital pin through a kit buffer (sky130_fd_sc_hd__buf_2) on the bench
+supply. Sign-off runs five corners, each with the resistor and capacitor corner that it names:
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | −40 C | high |
+| ss_hot | ss | 1.62 V | 105 C | high |
+| ff_hot | ff | 1.98 V | 105 C | low |
+| ff_hot_1v62 | ff | 1.62 V | 105 C | low |
+
+## Performance
+
+Every figure below comes from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run` made
+on a clean clone of commit c67a695 (2026-12-25). In that run hs_ota and hs_switches with C2 are
+simulated from their Magic extraction (capacitance only); hs_bias, hs_phases, the synthesised
+sequencer and the kit's buffers from their schematics, with junction areas and estimated wire
+loads. The column "From" says what made each figure: "extracted core" is that mixed netlist in
+ngspice, "model" is the real-number model with parameters from block runs on it, "logic" is the
+sequencer in Icarus (RTL and Yosys netlist), and "flow" is the routed sequencer in OpenROAD. The
+noise rows are an estimate from .noise of the phase-1 and phase-2 loops plus kT/C of C2, C_X and
+C_R, at 105 C at every corner; ngspice has no periodic noise analysis.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | From |
+|---|---|---|---|---|---|---|---|
+| function_tt (span, V) | 0.882 to 0.918 | 0.900 | – | – | – | – | extracted core |
+| function (span, V) | 0.72 to 1.08 | 0.900 | 0.793 | 0.795 | 1.027 | 1.023 | extracted core |
+| settling (error at 400 ns, %) | ≤ 0.1 | 0.0356 | 0.0551 | 0.0614 | 0.0603 | 0.0619 | extracted core |
+| settling_2msps (stretch, %) | ≤ 0.1 | 0.0779 | 0.103 | 0.0902 | 0.0988 | 0.114 | extracted core |
+| inl (mV) | ≤ 2.25 | 0.708 | 0.941 | 0.826 | 0.471 | 0.307 | extracted core |
+| noise (fF rms, estimate) | ≤ 0.4 | 0.386 | 0.354 | 0.354 | 0.399 | 0.365 | extracted core |
+| noise_stretch (fF rms) | ≤ 0.25 | 0.386 | 0.354 | 0.354 | 0.399 | 0.365 | extracted core |
+| offset (mV, mean ± 3σ, 30 samples) | −25 to 25 | −2.43 / −0.67 | – | – | – | – | extracted core |
+| offset_corners (mV, mean ± 3σ, 10 samples) | −25 to 25 | – | −2.17 / −0.87 | −1.55 / −0.18 | −2.32 / +0.33 | −1.54 / +0.34 | extracted core |
+| wakeup (µs, count = 3) | ≤ 5 | 4.39 | 4.39 | 4.39 | 4.39 | 4.39 | extracted core |
+| wakeup_ext_tt (µs, bias_ext = 1) | ≤ 5 | 4.39 | – | – | – | – | extracted core |
+| ready_error (%) | ≤ 0.1 | 0.0226 | 0.0159 | 0.0116 | 0.0133 | 0.0191 | extracted core |
+| pd_current (µA) | ≤ 2 | 0.0258 | 0.0218 | 0.0265 | 0.162 | 0.112 | extracted core |
+| pd_ibias (µA) | ≤ 0.1 | 3.7e-6 | 1.6e-6 | 5.1e-5 | 1.7e-4 | 1.6e-4 | extracted core |
+| phase_margin (phase-2 loop, deg) | ≥ 60 | 77.9 | 77.4 | 77.8 | 77.8 | 77.7 | extracted core |
+| phase_margin_phase1 (deg) | ≥ 45 | 82.6 | 57.7 | 72.8 | 81.9 | 70.8 | extracted core |
+| startup (bias on a supply ramp, µs) | ≤ 5 | 0.0759 | 0.129 | 0.115 | 0.0528 | 0.0855 | extracted core |
+| power (mW) | ≤ 2.2 | 0.526 | – | – | – | – | extracted core |
+| function_ext_tt (span, V, bias_ext = 1) | 0.882 to 0.918 | 0.900 | – | – | – | – | extracted core |
+| phase_gap (ns) | ≥ 2 | 7.97 | 9.81 | 12.7 | 7.47 | 9.54 | extracted core |
+| phase_gap_max (ns) | ≤ 15 | 8.35 | 10.2 | 13.3 | 7.74 | 10.0 | extracted core |
+| phase_early (ns) | ≥ 1 | 2.36 | 3.60 | 3.36 | 1.91 | 2.82 | extracted core |
+| strobe_lead (ns) | ≥ 2 | 5.04 | 7.90 | 7.13 | 3.92 | 5.84 | extracted core |
+| phase_gap_mismatch (ns, 10 samples) | ≥ 2 | 7.86 to 8.16 | 9.73 to 10.1 | – | – | – | extracted core |
+| strobe_lead_mismatch (ns, 10 samples) | ≥ 2 | 4.84 to 5.26 | 7.49 to 8.38 | – | – | – | extracted core |
+| model_agreement (mV, 11 steps) | ≤ 4.5 | 0.636 | 0.740 | 0.840 | 1.218 | 0.557 | model against extracted core |
+| model_gain_tt (model span, V) | 0.882 to 0.918 | 0.899 | – | – | – | – | model |
+| logic_bench (failures) | 0 | 0 | | | | | logic |
+| logic_reset (unknown outputs) | 0 | 0 | | | | | logic |
+| flow_violations (DRC and antenna) | 0 | 0 | | | | | flow |
+| flow_slack_slow (ns) | ≥ 0 | 0.598 | | | | | flow, ss −40 C 1.60 V |
+| flow_slack_fast (ns) | ≥ 0 | 0.159 | | | | | flow, ff −40 C 1.95 V |
+
+Every row is met but the two stretch rows: settling at 2 MS/s misses at ss_cold (0.103%) and
+ff_hot_1v62 (0.114%), and the noise is above the 0.25 fF stretch goal at every corner. On the
+schematic alone (every block from its SPICE, `signoff sim ... --schematic` on commit 14f16b3),
+function_tt reads 0.929 V and noise 0.411 fF at ff_hot, because the 6.4 fF of drawn wiring across
+C2 is in the extracted netlist only. The README compares the two netlists row by row.
+
+## Power and area
+
+At tt the readout takes 0.526 mW from vdd at 1 MS/s (row power), and 0.026 µA in power-down with
+the clock running (0.162 µA at ff_hot, row pd_current).
+
+| Block | Area | From |
+|---|---|---|
+| hs_ota | 16385 µm² (bounding box) | drawn, `layout/core.py` |
+| hs_switches with C2 | 1513.6 µm² | drawn, `layout/core.py` |
+| hs_sequencer | 50 × 50 µm die, 45 cells of 453 µm² | routed by the stock flow (seqflow bench) |
+| hs_bias, hs_phases | not drawn | schematic only |
+
+The whole macro is not drawn yet, so no macro area is given. ![Drawn core](core_layout.png)
+
+## The model
+
+model/hs_readout.sv is a real-number SystemVerilog model of one sample. The sequencer's RTL
+drives its phase_req, and its output at the end of phase 2 is
+
+    Vo = vref + v_os + dC · V_R / C2 + bow · (dC / 100 fF)² + n,  settled as 1 − exp(−T2 / τ)
+
+where T2 is the time from phase 2 closing to strobe falling, which follows the clock, and n is
+kT/C of C2, C_X and C_R and the OTA's phase-1 and phase-2 noise, drawn from seeded Gaussians.
+The model bench (`model`) takes every parameter from block runs at the corner it runs at: C2
+from the settled ends of the ±100 fF phase-2 steps of the settle bench, bow from their mean
+against the offset bench's output at dC = 0, v_os from that bench, τ as the first-order time
+constant that leaves the settle bench's error at the end of the 400 ns phase 2, the phase delays
+from the same waveforms, and the noise from the noise bench's .noise. It then runs the model and
+the transistors (the inl deck) over the same 11 steps and prints the largest difference.
+
+The parameters that the CI run above gave:
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
+|---|---|---|---|---|---|
+| C2 (fF) | 200.15 | 227.08 | 226.61 | 175.36 | 175.56 |
+| v_os (mV) | −1.44 | −1.47 | −0.84 | −0.99 | −0.57 |
+| bow (mV) | +0.50 | +0.64 | +0.10 | +0.14 | −0.18 |
+| τ, effective (ns) | 47.9 | 49.7 | 50.0 | 51.6 | 51.0 |
+| τ, main pole (ns) | 13.3 | 16.0 | 16.0 | 11.8 | 14.1 |
+| phase_req falling to phase 2 (ns) | 20.0 | 27.0 | 30.2 | 17.4 | 23.4 |
+| phase_req rising to strobe falling (ns) | 0.31 | 0.43 | 0.45 | 0.25 | 0.33 |
+| sense capacitance in phase 2 (fF) | 2766 | 2843 | 2810 | 2732 | 2754 |
+| OTA noise held on sense, phase 1 (µV rms) | 97.6 | 66.0 | 95.8 | 116.6 | 103.2 |
+| OTA noise at vout, phase 2 (µV rms) | 558 | 446 | 576 | 717 | 717 |
+| temperature of the run (C) | 27 | −40 | 105 | 105 | 105 |
+| model against transistors (mV) | 0.64 | 0.74 | 0.84 | 1.22 | 0.56 |
+
+The loop does not settle as one pole. It reaches 0.1% within about 110 ns on a main pole of 12
+to 16 ns, then sits on a slow tail of about 0.3 mV (plot below). The model's single τ is set to
+carry the error at 1 MS/s, so for a shorter phase 2 it overstates the settling error and for a
+longer one it understates it. Its only term that is not linear is the bow, so its INL is the
+bow's share of the transistors' INL alone.
+
+Two records use the model, with parameters from the model bench at every corner:
+
+- doc/linearity.md (`make linearity`): 201 steps over ±100 fF. The model's INL is 0.07 to
+  0.43 mV, against 0.31 to 0.94 mV of the transistors over 11 steps.
+- doc/noise_record.md (`make noise-record`): 2^20 samples at dC = 0 and 105 C. The record's rms
+  lies within 0.2% of the noise row's estimate at every corner; the dynamic range in a 100 Hz
+  band is 81.5 to 84.7 dB against a full-scale sine. The five corners share seed 1, so their band
+  figures share one draw's scatter, which lies about 7% below the white-noise value.
+
+## The sequencer
+
+hs_sequencer is 45 cells of sky130_fd_sc_hd after the flow's synthesis. pd resets it
+asynchronously; after pd falls, the first falling edge of clk arms it, and the next rising edge
+releases it. ready rises at the rising edge max(count, 1) − 1 periods after the release edge,
+and the first phase 2 begins at the falling edge after that.
+
+| count | ready rises after pd falls | first valid sample after pd falls (1 MS/s) |
+|---|---|---|
+| 0 or 1 | 0.4 to 1.4 µs | 1.4 to 2.4 µs |
+| 3 | 2.4 to 3.4 µs | 3.4 to 4.4 µs |
+| 15 | 14.4 to 15.4 µs | 15.4 to 16.4 µs |
+
+The range is set by where pd falls in the clock period. With count = 3 the analog core has
+settled before the first valid sample at every corner (rows wakeup and ready_error). The
+seqbench bench checks this timing on the RTL and on the Yosys netlist with the kit's Verilog
+models: counts 0, 1, 3 and 15, pd falling mid-phase and within 0, 1 and 3 ns of both clock edges,
+pd glitches of 50 to 390 ns in both directions, and phase_req free of any pulse shorter than its
+clock phase. Its reset test starts every register unknown. The seqflow bench takes the block
+through the stock OpenROAD flow on sky130hd, routed, with a 500 ns clock (300 ns high, the 2 MS/s
+phases), 5% derate and the pd recovery and removal checks. Setup slack is 148 ns at both corners;
+the figures in the table above are hold slacks. The flow's LVS (`make lvs`) fails as installed
+and is not run.
+
+The reset test has one case kept as a listed miss. With clk stopped low from power-up and pd
+falling before the clock first runs, the netlist's outputs read X after the clock starts (204
+samples, RTL clean). The falling-edge gate's latch has never been open, and the kit's flop model
+turns armed to X when its reset lifts under an X clock, though a static clock pin cannot clock
+it. The figure is printed as unknown_outputs_late_clock and is not part of logic_reset. We
+recommend running clk while pd is high, as the power-down row does.
+
+## Plots
+
+The plots are made by `make datasheet` from one `signoff sim` run of the inl, settle, noise and
+wake benches at tt, on the extracted core, into build/datasheet (a clean clone of commit c67a695, 2026-12-25, 204 s).
+
+![Transfer and INL](transfer_inl.png)
+
+![Phase-2 settling step](settling.png)
+
+![Noise estimate by contribution](noise_terms.png)
+
+![Wake-up](wake.png)
