@@ -102,7 +102,7 @@ C_R, at 105 C at every corner; ngspice has no periodic noise analysis.
 | startup (bias on a supply ramp, µs) | ≤ 5 | 0.0759 | 0.129 | 0.115 | 0.0528 | 0.0855 | extracted core |
 | power (mW) | ≤ 2.2 | 0.526 | – | – | – | – | extracted core |
 | function_ext_tt (span, V, bias_ext = 1) | 0.882 to 0.918 | 0.900 | – | – | – | – | extracted core |
-| phase_gap (ns) | ≥ 2 | 7.97 | 9.81 | 12.7 | 7.47 | 9.54 | extracted core |
+| phase_gap (ns) | ≥ 2 | 7.97 | 9.82 | 12.7 | 7.47 | 9.54 | extracted core |
 | phase_gap_max (ns) | ≤ 15 | 8.35 | 10.2 | 13.3 | 7.74 | 10.0 | extracted core |
 | phase_early (ns) | ≥ 1 | 2.36 | 3.60 | 3.36 | 1.91 | 2.82 | extracted core |
 | strobe_lead (ns) | ≥ 2 | 5.04 | 7.90 | 7.13 | 3.92 | 5.84 | extracted core |
