@@ -105,7 +105,7 @@ The planted faults of that run were each caught:
 | Fault | Kind | Patch on | Caught by |
 |---|---|---|---|
 | drive pins of hs_switches swapped at the top level | circuit | circuit/hinge_sense.spice | function_tt |
-| C2 drawn at twice its area (L typed as twice W) | circuit | layout/core.py | model_gain_tt (the model's C2 reads 392 fF) |
+| C2 drawn at twice its area (L typed as twice W) | circuit | layout/core.py | model_gain_tt (the model's C2 read 392 fF in a run of the model bench at tt on a patched copy) |
 | drive switches drawn on swapped phases | layout | layout/core.py | function_tt |
 | C2's plates swapped in the layout script | layout | layout/core.py | LVS of hs_switches |
 | count captured one rising edge late | logic | rtl/hs_sequencer.sv | logic_bench |
