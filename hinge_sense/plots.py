@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import inl, raw  # noqa: E402
-from .post import FIGURE, INL_STEPS  # noqa: E402
+from .post import INL_STEPS, printed  # noqa: E402
 from .waveform import MeasurementError, crossings, samples  # noqa: E402
 
 THRESHOLD = 0.9
@@ -25,15 +25,6 @@ def folder_of(spec, bench, corner):
     if not folders:
         raise MeasurementError(f"no run of {bench} at {corner} in {spec}")
     return folders[0]
-
-
-def printed(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
 
 
 def save(figure, path, caption):

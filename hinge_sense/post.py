@@ -34,19 +34,25 @@ def run_folder():
     return folder
 
 
+def printed(path):
+    """Every 'name = number' line of a log, the last one of each name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
 def logged(folder, name):
     """Last 'name = number' line of the run's log."""
-    log = folder / "run.log"
-    if not log.is_file():
-        raise MeasurementError(f"{log} is missing")
-    found = None
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) == name:
-            found = float(match.group(2))
-    if found is None:
+    values = printed(folder / "run.log")
+    if name not in values:
         raise MeasurementError(f"run.log has no line '{name} = number'")
-    return found
+    return values[name]
 
 
 def threshold():

@@ -13,7 +13,7 @@ import numpy as np
 
 from . import inl, spectrum
 from .model_bench import MODEL_PARAMETERS, run_model
-from .post import FIGURE, FULL_SCALE_FF
+from .post import FULL_SCALE_FF, printed
 from .waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,12 +57,7 @@ def bench_figures(corners, out, at=None):
                    if re.fullmatch(rf"{corner}(_temp_[0-9.]+)?", folder.name)]
         if len(folders) != 1:
             raise MeasurementError(f"no single run folder of the model bench at {corner}")
-        log = folders[0] / "command.log"
-        values = {}
-        for line in log.read_text().splitlines() if log.is_file() else []:
-            match = FIGURE.match(line)
-            if match:
-                values[match.group(1)] = float(match.group(2))
+        values = printed(folders[0] / "command.log")
         missing = [name for name in MODEL_PARAMETERS if name.lower() not in values]
         if missing or "error_mv" not in values:
             raise MeasurementError(f"model bench at {corner} printed no {', '.join(missing) or 'error_mv'}")

@@ -108,8 +108,7 @@ module hs_readout #(
         if (!pd && strobe) begin
             #(STROBE_DELAY_NS);
             if (mine == epoch) begin
-                vout = final_v + (start_v - final_v) * $exp(-($realtime - phase2_start_ns) / TAU_NS);
-                held = vout;
+                held = final_v + (start_v - final_v) * $exp(-($realtime - phase2_start_ns) / TAU_NS);
                 strobe = 1'b0;
                 p2 = 1'b0;
                 p1 = 1'b1;
