@@ -6,15 +6,23 @@
 * nbias carries the wideband noise of the bias diode, which the mirrors would copy onto the tail and vout.
 XRfilter nbias nbias_quiet vss sky130_fd_pr__res_high_po_0p35 L=50  $ about 50 kOhm, corner near 1 MHz
 XMfilter vss nbias_quiet vss vss sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ gate capacitor, 4.2 pF at 0.7 V
+* SINK REFERENCE
+* The sink runs from a diode of its own at about gm/ID 6, so that its channel noise, which reaches
+* sense through S1 above the phase-1 crossover, is half what a copy of nbias would give.
+XMsrefn sref_p nbias vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 10 uA, as the nbias diode
+XMsrefd sref_p sref_p vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsrefm sink_ref sref_p vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1
+XMsinkref sink_ref sink_ref vss vss sky130_fd_pr__nfet_01v8 W=1.25 L=1 ad=0.363 as=0.363 pd=3.08 ps=3.08  $ 8 uA/um, strong inversion
+
 * The sink has a filter of its own, so that vout steps kicking its gate do not reach the tail.
 * A large RC keeps both the kick and its recovery small within one phase 2.
-XRsinkfilter nbias nbias_sink vss sky130_fd_pr__res_high_po_0p35 L=200  $ about 200 kOhm, corner near 100 kHz
+XRsinkfilter sink_ref nbias_sink vss sky130_fd_pr__res_high_po_0p35 L=200  $ about 200 kOhm, corner near 100 kHz
 XMsinkfilter1 vss nbias_sink vss vss sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 4.2 pF
 XMsinkfilter2 vss nbias_sink vss vss sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 4.2 pF
 * The sink filter takes about 8 us to charge after power-down, so it is bypassed until ready rises.
 * Its bypass opens in phase 1, with vout at rest, and leaves about 0.2 mV of charge on 8.4 pF.
-XMsinkfastn nbias readyb nbias_sink vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsinkfastp nbias ready nbias_sink vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsinkfastn sink_ref readyb nbias_sink vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsinkfastp sink_ref ready nbias_sink vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT PAIR AND MIRROR LOAD
 XMin1 mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt W=50 L=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ gm/ID 16.5, 60 uA; L = 1 halves the load on sense
@@ -28,7 +36,7 @@ XMtailcap vdd tail vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=10 ad=8.7 as=8.7 pd=60
 
 * SECOND STAGE
 XMdrive vout stage1 vdd vdd sky130_fd_pr__pfet_01v8 W=600 L=1 ad=174 as=174 pd=1200.58 ps=1200.58  $ 120 uA, weak inversion: saturated at vout 1.45 V, vdd 1.62 V
-XMsink vout nbias_sink vss vss sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 120 uA from nbias
+XMsink vout nbias_sink vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 120 uA, 12 times XMsinkref
 
 * COMPENSATION
 XRnull stage1 zero vss sky130_fd_pr__res_high_po_0p35 L=0.6  $ 1.5 kOhm, mostly contact; Magic reads L = 0.5 as under 0.35 um
@@ -39,8 +47,10 @@ XMslown stage1 p1 slow_switch vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 ad=11.
 XMslowp stage1 p1b slow_switch vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRslow1 slow_switch slow vss sky130_fd_pr__res_high_po_0p35 L=1  $ two in parallel, 1 kOhm: zero near 12 MHz
 XRslow2 slow_switch slow vss sky130_fd_pr__res_high_po_0p35 L=1
-XCslow1 slow vout sky130_fd_pr__cap_mim_m3_1 W=58 L=58  $ half of 13.5 pF, 11 MHz in phase 1
-XCslow2 slow vout sky130_fd_pr__cap_mim_m3_1 W=58 L=58  $ half of 13.5 pF
+XCslow1 slow vout sky130_fd_pr__cap_mim_m3_1 W=58 L=58  $ a quarter of 27 pF, 6 MHz in phase 1
+XCslow2 slow vout sky130_fd_pr__cap_mim_m3_1 W=58 L=58  $ a quarter of 27 pF
+XCslow3 slow vout sky130_fd_pr__cap_mim_m3_1 W=58 L=58  $ a quarter of 27 pF
+XCslow4 slow vout sky130_fd_pr__cap_mim_m3_1 W=58 L=58  $ a quarter of 27 pF
 
 * POWER-DOWN AND READY
 XMpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -8,8 +8,11 @@ XC2 sense bottom sky130_fd_pr__cap_mim_m3_1 W=9.72 L=9.72  $ 195 fF at tt, one p
 * S1, AUTOZERO
 * S1 opens on the early phase, ahead of the plate and drive switches, so their charge never
 * reaches the sense island: what they inject is reset when phase 2 drives those nodes.
-XMs1n vout p1e sense vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ alone at ss_cold: 5.5 kOhm, pole above the phase-1 crossover
-XMs1p vout p1eb sense vdd sky130_fd_pr__pfet_01v8 W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ standard Vt: off with vout at 1.49 V, 1.62 V
+* S1's own resistance spans 1.1 kOhm at ff_hot to 5.5 kOhm at ss_cold. The poly in series sets a
+* floor, so that S1 and the sense node filter the OTA's output-stage noise at the fast corners too.
+XRs1 vout s1_drain vss sky130_fd_pr__res_high_po_0p35 L=1  $ 2 kOhm at tt, mostly contact
+XMs1n s1_drain p1e sense vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ alone at ss_cold: 5.5 kOhm, pole above the phase-1 crossover
+XMs1p s1_drain p1eb sense vdd sky130_fd_pr__pfet_01v8 W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ standard Vt: off with vout at 1.49 V, 1.62 V
 * Half-size dummies on the opposite phase cancel S1's channel and overlap charge. The PMOS dummy
 * has long diffusions, so that its p+ junctions on sense cancel the n+ junctions' leakage at 105 C.
 XMdummyn sense p1eb sense vss sky130_fd_pr__nfet_01v8_lvt W=5.3 L=0.35 ad=1.54 as=1.54 pd=11.18 ps=11.18  $ set in the offset bench over corners
