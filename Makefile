@@ -1,33 +1,48 @@
-PYTHON ?= python3
+PYTHON_BASE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hinge_sense.toml
 
+# python environment
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+ifeq ($(origin PYTHON),command line)
+$(error PYTHON is $(VENV)/bin/python, which signoff runs by name; PYTHON_BASE picks the interpreter that makes it)
+endif
+
 .PHONY: all deps gmid gmid-corners sequencer layout picture sizes test signoff check run-tt crossings clean \
-	linearity noise-record datasheet
+	linearity noise-record datasheet FORCE
 
 all: gmid sequencer layout
 
-deps: build/.deps
+deps: $(VENV)/stamp
 
-build/.deps: requirements.txt
+# base interpreter, rewritten only when it changes
+# It is read through venvs and links, so a shell with build/venv activated names the same one.
+build/python-base: FORCE
+	@mkdir -p build
+	@identity=$$($(PYTHON_BASE) -c 'import os, sys; print(os.path.realpath(sys._base_executable), sys.version.split()[0])') && \
+	  { [ "$$identity" = "$$(cat $@ 2>/dev/null)" ] || echo "$$identity" > $@; }
+
+$(VENV)/stamp: requirements.txt build/python-base
+	$(PYTHON_BASE) -m venv --clear $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	mkdir -p build && touch $@
+	cp build/python-base $@
 
 gmid: build/gmid/tt/nfet_01v8.csv
 
-build/gmid/tt/nfet_01v8.csv: sizing/gmid.py
+build/gmid/tt/nfet_01v8.csv: sizing/gmid.py | deps
 	$(PYTHON) sizing/gmid.py --corners tt
 
-gmid-corners: sizing/gmid.py
+gmid-corners: sizing/gmid.py deps
 	$(PYTHON) sizing/gmid.py --corners all
 
 sequencer: build/hs_sequencer.spice
 
-build/hs_sequencer.spice: rtl/hs_sequencer.sv rtl/build_sequencer.py $(wildcard rtl/synth.*)
+build/hs_sequencer.spice: rtl/hs_sequencer.sv rtl/build_sequencer.py $(wildcard rtl/synth.*) | deps
 	$(PYTHON) rtl/build_sequencer.py
 
 # printed sizes of every block, from the gm/ID tables
-sizes: gmid
+sizes: gmid deps
 	for script in sizing/size_*.py; do echo "== $$script"; $(PYTHON) $$script || exit 1; done
 
 test: deps
