@@ -174,8 +174,24 @@ Icarus Verilog, OpenROAD and `signoff` are part of the machine image):
 
 | Command | What it does |
 |---|---|
-| `make run-tt` | installs the Python requirements (numpy, pytest, matplotlib and gdstk, all from PyPI), builds the gm/ID tables, the sequencer netlist and the core's GDS, and runs the whole readout at tt (convert, power and wake benches), printing their figures |
+| `make run-tt` | makes a virtual environment in build/venv from requirements.txt with `python3 -m venv` (numpy, pytest, matplotlib and gdstk, all from PyPI), builds the gm/ID tables, the sequencer netlist and the core's GDS, and runs the whole readout at tt (convert, power and wake benches), printing their figures |
 | `bash .ci/run` | what CI runs: installs what it uses, builds everything from source, runs the tests (`make check`: pytest, then `signoff run` on every configuration in `signoff/`) and prints `signoff/pending` |
+
+Every Python step runs from build/venv. The Makefile calls `build/venv/bin/python`, and the
+sign-off configurations call it by the same path from the project root, so the copies that signoff
+makes to plant faults run their own copy of the environment. The environment is made again when
+requirements.txt changes or when the base interpreter does (build/venv/stamp holds its path and
+version). The base interpreter is the `python3` on PATH, and `make PYTHON_BASE=/usr/bin/python3`
+picks another one. A fault's `make layout` sees the same PATH, so signoff should be run where
+`python3` is the interpreter that made build/venv, or each fault remakes its copy's environment.
+Debian's python3 needs the python3-venv package for `python3 -m venv`, and `.ci/run` installs it
+where it is missing.
+
+On a clean clone, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, `make run-tt` took
+596 s on two of this machine's eight cores (taskset) while other work was running. Of that,
+build/venv took 15 s, the gm/ID tables, the sequencer netlist and the GDS 30 s, and the three
+benches the rest. `signoff sim` writes each bench's runs into
+build/signoff/hinge_sense.sim.BENCH/spec/ and names that folder in its last line.
 
 The test command is `make check`. `make test` runs pytest alone, and
 `signoff sim signoff/hinge_sense.toml BENCH --corner tt` runs one bench at one corner.
