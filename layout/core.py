@@ -21,12 +21,17 @@ SWITCHES = {
     "XMrvrn": ("nfet_01v8_lvt", 12, 0.35, 4),
     "XMrvrp": ("pfet_01v8_lvt", 48, 0.35, 12),
     "XMrvss": ("nfet_01v8", 5, 0.15, 2),
+    "XRs1": ("res_high_po_0p35", 0.35, 1, 1),
 }
 
 OTA = {
-    "XRfilter": ("res_high_po_0p35", 0.35, 50, 4),
+    "XRfilter": ("res_high_po_0p35", 0.35, 50, 5),
     "XMfilter": ("nfet_01v8", 30, 20, 2),
-    "XRsinkfilter": ("res_high_po_0p35", 0.35, 200, 16),
+    "XMsrefn": ("nfet_01v8", 5, 1, 1),
+    "XMsrefd": ("pfet_01v8", 4, 2, 1),
+    "XMsrefm": ("pfet_01v8", 4, 2, 1),
+    "XMsinkref": ("nfet_01v8", 1.25, 1, 1),
+    "XRsinkfilter": ("res_high_po_0p35", 0.35, 200, 17),
     "XMsinkfilter1": ("nfet_01v8", 30, 20, 2),
     "XMsinkfilter2": ("nfet_01v8", 30, 20, 2),
     "XMsinkfastn": ("nfet_01v8_lvt", 1, 0.35, 1),
@@ -35,10 +40,10 @@ OTA = {
     "XMin2": ("nfet_01v8_lvt", 50, 1, 8),
     "XMload1": ("pfet_01v8", 87, 1, 12),
     "XMload2": ("pfet_01v8", 87, 1, 12),
-    "XMtail": ("nfet_01v8", 60, 1, 8),
+    "XMtail": ("nfet_01v8", 60, 1, 4),
     "XMtailcap": ("pfet_01v8", 30, 10, 4),
     "XMdrive": ("pfet_01v8", 600, 1, 60),
-    "XMsink": ("nfet_01v8", 60, 1, 8),
+    "XMsink": ("nfet_01v8", 15, 1, 2),
     "XRnull": ("res_high_po_0p35", 0.35, 0.6, 1),
     "XCmiller": ("cap_mim_m3_1", 24, 24, 1),
     "XMslown": ("nfet_01v8_lvt", 40, 0.35, 8),
@@ -47,6 +52,8 @@ OTA = {
     "XRslow2": ("res_high_po_0p35", 0.35, 1, 1),
     "XCslow1": ("cap_mim_m3_1", 58, 58, 1),
     "XCslow2": ("cap_mim_m3_1", 58, 58, 1),
+    "XCslow3": ("cap_mim_m3_1", 58, 58, 1),
+    "XCslow4": ("cap_mim_m3_1", 58, 58, 1),
     "XMpdn": ("nfet_01v8", 0.42, 0.15, 1),
     "XMpdp": ("pfet_01v8", 0.84, 0.15, 1),
     "XMoffload": ("pfet_01v8", 0.84, 0.15, 1),
@@ -63,6 +70,7 @@ NSDM, PSDM, LVTN, NPC, RPM, POLYRES, CAPM = (93, 44), (94, 20), (125, 44), (95, 
 M3PIN = (70, 16)
 
 TRACK, SPINE, GAP = 0.6, 0.8, 1.0
+SETBACK = 3.0  # contact column from the gates, where a filtered net meets another
 
 
 def snap(value):
@@ -102,6 +110,7 @@ class Row:
     def __init__(self, block, x):
         self.block, self.cell, self.x = block, gdstk.Cell("row"), x
         self.pins, self.taps, self.spans = [], [], []
+        self.lift = 0.0  # empty height under the tracks below the row
 
     def fet(self, names, gates, columns, dummy=False):
         """One diffusion: a gate net for each finger and a net for each column between them."""
@@ -109,52 +118,74 @@ class Row:
         assert all(self.block.sizes[other] == self.block.sizes[name] for other in others)
         self.block.drawn.update([] if dummy else [name] + others)
         model, w, l, nf, *ends = self.block.sizes[name]
-        wf, pitch, end = snap(w / nf), l + 0.29, (ends or [0.29])[0]
-        x = snap(self.x) + end - 0.29
-        width = len(gates) * pitch + 0.29
+        wf, end = snap(w / nf), (ends or [0.29])[0]
         pmos = model.startswith("pfet")
+        body = "vdd" if pmos else "vss"
+        if self.spans and self.spans[-1] and self.spans[-1][3] != body:
+            self.x += GAP  # wells and implants of the two runs apart
         grow = end - 0.29
+        x = snap(self.x) + grow
+
+        # COLUMN PLACES
+        # A column that pairs a filtered net with another net across a gate stands back from the
+        # gate: Magic extracts the fringe of its contacts to the gate as wiring capacitance.
+        back = [self.block.apart(net, gates[max(i - 1, 0):i + 1]) for i, net in enumerate(columns)]
+        lefts = [x]
+        for i in range(len(gates)):
+            lefts.append(snap(lefts[-1] + 0.29 + 2 * SETBACK * back[i] + l))
+        width = lefts[-1] + 0.29 + 2 * SETBACK * back[-1] - x
         rect(self.cell, DIFF, x - grow, 0, x + width + grow, wf)
         rect(self.cell, PSDM if pmos else NSDM, x - grow - 0.125, -0.125, x + width + grow + 0.125, wf + 0.125)
         if model.endswith("lvt"):
             rect(self.cell, LVTN, x - grow - 0.18, -0.18, x + width + grow + 0.18, wf + 0.18)
 
         # SOURCE AND DRAIN
+        # A column that stands back carries first metal only at its foot.
         rows = max(1, int((wf - 0.12 + 0.17) / 0.34 + 1e-6))
         low = snap((wf - rows * 0.34 + 0.17) / 2)
         bottom, top = low - 0.08, low + rows * 0.34 - 0.09
         if top - bottom < 0.36:
             bottom, top = snap((bottom + top) / 2) - 0.18, snap((bottom + top) / 2) + 0.18
         for i, net in enumerate(columns):
-            cx = x + 0.145 + i * pitch
+            cx = lefts[i] + 0.145 + SETBACK * back[i]
+            reach = min(top, bottom + 0.9) if back[i] else top
             cuts(self.cell, LICON, cx - 0.085, low, cx + 0.085, low + rows * 0.34 - 0.17, 0.17, 0.17)
             rect(self.cell, LI, cx - 0.085, bottom, cx + 0.085, top)
-            cuts(self.cell, MCON, cx - 0.085, bottom, cx + 0.085, top, 0.17, 0.19)
-            self.pins.append((net, cx, top + 0.06, False))
+            cuts(self.cell, MCON, cx - 0.085, bottom, cx + 0.085, reach, 0.17, 0.19)
+            self.pins.append((net, cx, reach + 0.06, False))
 
         # GATES
         top = wf + 0.25
-        for i in range(len(gates)):
-            rect(self.cell, POLY, x + 0.29 + i * pitch, -0.13, x + 0.29 + i * pitch + l, top)
+        starts = [lefts[i] + 0.29 + 2 * SETBACK * back[i] for i in range(len(gates))]
+        for start in starts:
+            rect(self.cell, POLY, start, -0.13, start + l, top)
         rect(self.cell, NPC, x, top - 0.01, x + width, top + 0.36)
         first = 0
         for i in range(1, len(gates) + 1):
             if i < len(gates) and gates[i] == gates[first]:
                 continue
-            x0, x1 = x + 0.29 + first * pitch, x + 0.29 + (i - 1) * pitch + l
+            x0, x1 = starts[first], starts[i - 1] + l
             if x1 - x0 < 0.33:
                 x0, x1 = snap((x0 + x1) / 2) - 0.165, snap((x0 + x1) / 2) + 0.165
             rect(self.cell, POLY, x0, top, x1, top + 0.35)
-            cuts(self.cell, LICON, x0 + 0.08, top + 0.09, x1 - 0.08, top + 0.26, 0.17, 0.17)
-            rect(self.cell, LI, x0, top + 0.09, x1, top + 0.26)
-            chunks = (i - first + 3) // 4
-            for k in range(chunks):
-                cx = snap(x0 + (x1 - x0) * (k + 0.5) / chunks)
-                rect(self.cell, MCON, cx - 0.085, top + 0.09, cx + 0.085, top + 0.26)
-                self.pins.append((gates[first], cx, top + 0.03, True))
+
+            # contacts only over fingers, none over a column that stands back
+            parts = [[first]]
+            for k in range(first + 1, i):
+                if back[k]:
+                    parts.append([])
+                parts[-1].append(k)
+            for part in parts:
+                p0, p1 = (x0, x1) if len(parts) == 1 else (starts[part[0]], starts[part[-1]] + l)
+                cuts(self.cell, LICON, p0 + 0.08, top + 0.09, p1 - 0.08, top + 0.26, 0.17, 0.17)
+                rect(self.cell, LI, p0, top + 0.09, p1, top + 0.26)
+                chunks = (len(part) + 3) // 4
+                for k in range(chunks):
+                    cx = snap(p0 + (p1 - p0) * (k + 0.5) / chunks)
+                    rect(self.cell, MCON, cx - 0.085, top + 0.09, cx + 0.085, top + 0.26)
+                    self.pins.append((gates[first], cx, top + 0.03, True))
             first = i
 
-        body = "vdd" if pmos else "vss"
         if body not in columns:
             self.pins.append((body, x - grow - 0.35, -0.35, False))
         self.spans.append((x - grow - 0.6, x + width + grow, wf, body))
@@ -198,11 +229,14 @@ class Row:
         self.spans.append(None)
 
     def finish(self):
-        """Tap strips under each run of transistors, and above it where a device is too tall for latch-up,
-        and the n-well of a PMOS run."""
+        """Tap strips under each run of transistors of one body, and above it where a device is too tall
+        for latch-up, and the n-well of a PMOS run."""
         runs = [[]]
         for span in self.spans:
-            runs[-1].append(span) if span else runs.append([])
+            if not span or runs[-1] and runs[-1][-1][3] != span[3]:
+                runs.append([])
+            if span:
+                runs[-1].append(span)
         for run in filter(None, runs):
             x0, x1, body = run[0][0], run[-1][1], run[0][3]
             high = max(s[2] for s in run)
@@ -216,39 +250,101 @@ class Row:
 
 
 class Block:
-    def __init__(self, name, sizes, ports, quiet):
+    def __init__(self, name, sizes, ports, quiet, columns, shielded="", calm=""):
         self.name, self.sizes, self.ports, self.quiet = name, sizes, ports.split(), quiet
+        self.columns, self.shielded, self.calm = columns, set(shielded.split()), {"vdd", "vss", *calm.split()}
         self.cell, self.rows, self.stubs, self.taps = gdstk.Cell(name), [], [], []
-        self.tracks, self.risers, self.drawn = {}, [], set()
+        self.tracks, self.reach, self.risers, self.drawn = {}, {}, [], set()
 
     def row(self, x=0.0):
         self.rows.append(Row(self, x))
         return self.rows[-1]
+
+    def apart(self, net, gates):
+        """Whether a source or drain column of this net stands back from these gates."""
+        return any(net != gate and {net, gate} & self.shielded and not {net, gate} & self.calm for gate in gates)
 
     def order(self, nets):
         """The quiet net nearest its row, a supply beside it, so that its wires stay short and no
         switching track runs next to it; listed from the row outward."""
         return sorted(set(nets), key=lambda net: (net != self.quiet, net not in ("vdd", "vss"), net))
 
+    def channel(self, row, up):
+        """Tracks on one side of a row, from the row outward, each with the x where it ends.
+
+        A filtered net runs between two vss tracks: nearest the row where its pins lie left of those of
+        every other net that is not calm, outermost where they lie right of them, so that no riser of
+        such a net crosses it. Both sides of a row with a filtered net begin and end on vss."""
+        ends = {}
+        for net, x, _, side in row.pins:
+            if side == up:
+                x0, x1 = ends.get(net, (x, x))
+                ends[net] = (min(x0, x), max(x1, x))
+        nets = self.order(ends)
+        loud = [ends[net] for net in nets if net not in self.shielded | self.calm]
+        near, far = [], []
+        for net in sorted(self.shielded & set(ends), key=lambda net: ends[net]):
+            if all(ends[net][1] < x0 for x0, _ in loud):
+                near.append(net)
+            else:
+                assert all(ends[net][0] > x1 for _, x1 in loud), f"{self.name}: risers would cross {net}"
+                far.append(net)
+
+        names = []
+        for net in near:
+            names += ["vss", net]
+        names += ["vss"] * bool(near)
+        names += [net for net in nets if net not in self.shielded and not (near and net == "vss")]
+        for net in far:
+            names += ["vss", net]
+        names += ["vss"] * bool(far)
+        fenced = bool(names) and any(pin[0] in self.shielded for pin in row.pins)
+        if fenced:
+            names = ["vss"] + names + ["vss"]
+        names = [net for i, net in enumerate(names) if not i or net != "vss" or names[i - 1] != "vss"]
+
+        # shields run as far as the filtered net beside them, fences as far as the longest track
+        reach = [ends[net][1] if net in ends and names.index(net) == i else 0.0 for i, net in enumerate(names)]
+        for i, net in enumerate(names):
+            for k in (i - 1, i + 1):
+                if net == "vss" and 0 <= k < len(names) and names[k] in self.shielded:
+                    reach[i] = max(reach[i], reach[k] + 0.6)
+        if fenced:
+            reach[0] = reach[-1] = max(reach)
+        keys = [(row, up, net) + ((i,) if names.index(net) < i else ()) for i, net in enumerate(names)]
+        return list(zip(keys, reach))
+
     def place(self):
         """Stacks the rows from the bottom: under each row the tracks of its sources and drains, over it
         those of its gates."""
         y, below = 0.0, []
+
+        def lay(tracks):
+            nonlocal y
+            for key, reach in tracks:
+                if key:
+                    self.tracks[key], self.reach[key] = y + 0.3, reach
+                y += TRACK
+
         for row in reversed(self.rows):
             row.finish()
             (_, low), (_, high) = row.cell.bounding_box()
-            down = [(row, False, net) for net in reversed(self.order(p[0] for p in row.pins if not p[3]))]
-            for key in below + [None] * bool(below and down) + down:
-                self.tracks[key] = y + 0.3
-                y += TRACK
+            down = self.channel(row, False)[::-1]
+
+            # two rows that face each other on vss share the track, unless both have risers on it
+            touching = below and down and below[-1][0][2] == down[0][0][2] == "vss"
+            if touching and (len(below[-1][0]) > 3 or len(down[0][0]) > 3):
+                keep = below[-1][0] if len(down[0][0]) > 3 else down[0][0]
+                below[-1], down = (keep, max(below[-1][1], down[0][1])), down[1:]
+            lay(below + [(None, 0.0)] * bool(below and down and not touching))
+            y += row.lift
+            lay(down)
             row.y = snap(y + 0.6 - low)
             self.cell.add(*[p.copy().translate(0, row.y) for p in row.cell.polygons])
             self.taps += [(net, x0, y0 + row.y, x1, y1 + row.y) for net, x0, y0, x1, y1 in row.taps]
             y = row.y + high + 0.6
-            below = [(row, True, net) for net in self.order(p[0] for p in row.pins if p[3])]
-        for key in below:
-            self.tracks[key] = y + 0.3
-            y += TRACK
+            below = self.channel(row, True)
+        lay(below)
         self.height = y
 
     def ring(self, rows, x0, x1, margin=0.6):
@@ -308,28 +404,38 @@ class Block:
                     rect(cell, MCON, x - 0.085, ty0, x + 0.085, ty0 + 0.17)
 
         # SPINES ON THE LEFT, PORTS LABELLED ON THEM
-        nets = ["vdd", self.quiet, "vss"] + [net for net in self.ports if net not in ("vdd", self.quiet, "vss")]
-        used = {key[2] for key in self.tracks if key} | {stub[0] for stub in self.stubs}
-        nets = [net for net in nets if net in used] + sorted(used - set(nets))
-        for k, net in enumerate(nets):
+        # Nets of rows far apart may share a column, and vss may take more than one.
+        used = {key[2] for key in self.tracks} | {stub[0] for stub in self.stubs}
+        inner = [column.split() for column in self.columns]
+        named = {net for column in inner for net in column}
+        outer = [net for net in self.ports if net not in named] + sorted(used - named - set(self.ports))
+        columns = [[net for net in column if net in used] for column in inner + [[net] for net in outer]]
+        columns = [column for column in columns if column]
+        places = {}
+        for k, column in enumerate(columns):
+            for net in column:
+                places.setdefault(net, []).append(-1.5 - k * SPINE)
+        spans = {}
+        for key, y in self.tracks.items():
+            net = key[2]
+            rect(cell, M2, min(places[net]) - 0.2, y - 0.15, self.reach[key] + 0.2, y + 0.15)
+            for x in places[net]:
+                rect(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            spans.setdefault(net, []).append(y)
+        for name, x1, y in self.stubs:
+            x = max(places[name])
+            rect(cell, M4, x - 0.3, y, x1, y + 0.6)
+            rect(cell, VIA3, x - 0.1, y + 0.2, x + 0.1, y + 0.4)
+            spans.setdefault(name, []).extend([y, y + 0.6])
+        for k, column in enumerate(columns):
             x = -1.5 - k * SPINE
-            ys = []
-            for key, y in self.tracks.items():
-                if key and key[2] == net:
-                    row, up, name = key
-                    xs = [p[1] for p in row.pins if p[0] == net and p[3] == up]
-                    rect(cell, M2, x - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
-                    rect(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-                    ys.append(y)
-            for name, x1, y in self.stubs:
-                if name == net:
-                    rect(cell, M4, x - 0.3, y, x1, y + 0.6)
-                    rect(cell, VIA3, x - 0.1, y + 0.2, x + 0.1, y + 0.4)
-                    ys += [y, y + 0.6]
-            rect(cell, M3, x - 0.165, min(ys) - 0.45, x + 0.165, max(ys) + 0.45)
-            if net in self.ports:
-                rect(cell, M3PIN, x - 0.165, max(ys) - 0.45, x + 0.165, max(ys) + 0.45)
-                cell.add(gdstk.Label(net, (snap(x), snap(max(ys))), layer=M3PIN[0], texttype=M3PIN[1]))
+            ranges = sorted((min(spans[net]) - 0.45, max(spans[net]) + 0.45, net) for net in column)
+            assert all(a[1] + 1.0 < b[0] for a, b in zip(ranges, ranges[1:])), f"{self.name}: spines overlap"
+            for y0, y1, net in ranges:
+                rect(cell, M3, x - 0.165, y0, x + 0.165, y1)
+                if net in self.ports and x == places[net][0]:
+                    rect(cell, M3PIN, x - 0.165, y1 - 0.9, x + 0.165, y1)
+                    cell.add(gdstk.Label(net, (snap(x), snap(y1 - 0.45)), layer=M3PIN[0], texttype=M3PIN[1]))
 
     def write(self, folder):
         assert self.drawn == set(self.sizes), f"{self.name}: drawn and listed devices differ"
@@ -342,16 +448,16 @@ class Block:
 # HS_SWITCHES
 def switches():
     ports = "vdd vss vr vref sense vout drive_x drive_r p1 p1b p1e p1eb p2 p2b p2e p2eb"
-    block = Block("hs_switches", SWITCHES, ports, "sense")
+    block = Block("hs_switches", SWITCHES, ports, "sense", ["vdd", "sense", "vss"])
     row = block.row()
-    row.mos("XMs1p", "vout p1eb sense")
+    row.mos("XMs1p", "s1_drain p1eb sense")
     row.mos("XMdummyp", "sense p1e sense")
     row.mos("XMoutp", "vout p2b bottom")
     row.mos("XMrefp", "vref p1b bottom")
     row.mos("XMxvrp", "vr p1b drive_x")
     row.mos("XMrvrp", "vr p2eb drive_r")
     row = block.row()
-    row.mos("XMs1n", "vout p1e sense")
+    row.mos("XMs1n", "s1_drain p1e sense")
     row.mos("XMdummyn", "sense p1eb sense")
     row.mos("XMoutn", "vout p2 bottom")
     row.mos("XMrefn", "vref p1 bottom")
@@ -359,6 +465,7 @@ def switches():
     row.mos("XMxvss", "drive_x p2e vss")
     row.mos("XMrvrn", "vr p2e drive_r")
     row.mos("XMrvss", "drive_r p1 vss")
+    row.res("XRs1", "vout", "s1_drain")
     block.place()
     # C2 over the drive switches, away from the wires of sense
     block.mim(["XC2"], "sense", "bottom", block.rows[0].x - GAP - 10.05, block.height - 10.1)
@@ -376,11 +483,14 @@ def interleave(pattern, drains, gates, source):
 
 
 def ota():
-    block = Block("hs_ota", OTA, "vdd vss inp inn vout nbias pd p1 p1b ready", "inn")
+    ports = "vdd vss inp inn vout nbias pd p1 p1b ready"
+    columns = ["vss", "inn nbias_quiet nbias_sink", "vss", "vdd"]
+    block = Block("hs_ota", OTA, ports, "inn", columns, "nbias_quiet nbias_sink", "nbias sink_ref")
     row = block.row()
     load = {"A": "mirror", "B": "stage1"}, {"A": "mirror", "B": "mirror"}
     row.fet("XMload1 XMload2", *interleave("ABBAABBAABBA", *load, "vdd"))
     row.mos("XMdrive", "vout stage1 vdd")
+    row.lift = 30.0  # under the upper pair of slow plates
     row = block.row()
     row.mos("XMtailcap", "vdd tail vdd")
     row.mos("XMslowp", "stage1 p1b slow_switch")
@@ -388,24 +498,36 @@ def ota():
     row.mos("XMoffdrive", "stage1 pdb vdd")
     row.mos("XMpdp", "pdb pd vdd")
     row.mos("XMreadyp", "readyb ready vdd")
-    row.mos("XMsinkfastp", "nbias ready nbias_sink")
+    row.mos("XMsrefd", "sref_p sref_p vdd")
+    row.mos("XMsrefm", "sink_ref sref_p vdd")
     row = block.row()
-    mirrors = {"A": "tail", "B": "vout"}, {"A": "nbias_quiet", "B": "nbias_sink"}
-    row.fet("XMtail XMsink", *interleave("ABBAABBA", *mirrors, "vss"))
     row.mos("XMslown", "stage1 p1 slow_switch")
     row.mos("XMoffout", "vout pd vss")
     row.mos("XMpdn", "pdb pd vss")
     row.mos("XMreadyn", "readyb ready vss")
-    row.mos("XMsinkfastn", "nbias readyb nbias_sink")
+    row.mos("XMsrefn", "sref_p nbias vss")
+    row.mos("XMsinkref", "sink_ref sink_ref vss")
     row.res("XRnull", "stage1", "zero")
     for name in ("XRslow1", "XRslow2"):
         row.res(name, "slow_switch", "slow")
-    row.res("XRfilter", "nbias", "nbias_quiet")
-    row.res("XRsinkfilter", "nbias", "nbias_sink")
-    filters = block.row()
-    filters.mos("XMfilter", "vss nbias_quiet vss")
-    filters.mos("XMsinkfilter1", "vss nbias_sink vss")
-    filters.mos("XMsinkfilter2", "vss nbias_sink vss")
+
+    # FILTERED BIASES
+    # The tail's and the sink's gates are filtered nodes of high impedance. Each has rows of its own,
+    # fenced with vss, under no capacitor plate; the bypass of the sink filter sits between them, so
+    # that ready and readyb run beside neither.
+    quiet = block.row()
+    quiet.res("XRfilter", "nbias", "nbias_quiet")
+    quiet.mos("XMtail", "tail nbias_quiet vss")
+    quiet.mos("XMfilter", "vss nbias_quiet vss")
+    bypass = block.row()
+    bypass.mos("XMsinkfastn", "sink_ref readyb nbias_sink")
+    bypass.mos("XMsinkfastp", "sink_ref ready nbias_sink")
+    sink = block.row()
+    sink.res("XRsinkfilter", "sink_ref", "nbias_sink")
+    sink.mos("XMsink", "vout nbias_sink vss")
+    sink.mos("XMsinkfilter1", "vss nbias_sink vss")
+    sink.mos("XMsinkfilter2", "vss nbias_sink vss")
+    sink.lift = 6.6  # the Miller capacitor's wires, and its plates 7 um clear of the sink's gates
 
     # INPUT PAIR, COMMON CENTROID IN TWO ROWS
     pair = {"A": "mirror", "B": "stage1"}, {"A": "inn", "B": "inp"}
@@ -418,9 +540,14 @@ def ota():
     block.ring([upper, lower], 0.0, lower.x - GAP + 1.3)
 
     # CAPACITORS OVER THE TRANSISTORS
-    # Neither they nor their wires pass over the input pair and the tracks of inn.
-    block.mim(["XCslow1", "XCslow2"], "slow", "vout", 2.0, block.height - 58.3)
-    block.mim(["XCmiller"], "zero", "vout", lower.x + 6.0, filters.y - 24.0, low=False)
+    # Neither they nor their wires pass over the input pair, the tracks of inn or the filtered rows.
+    # Magic's fringe reaches 8 um, so the slow plates start 6 um above the fence over the tail's
+    # filter, and the Miller capacitor stays low, its wires just above the input pair's tracks.
+    floor = max(y for key, y in block.tracks.items() if key[0] is quiet and key[1]) + 6.0
+    block.mim(["XCslow1", "XCslow2"], "slow", "vout", 2.0, floor)
+    block.mim(["XCslow3", "XCslow4"], "slow", "vout", 2.0, floor + 60.5)
+    top = max(y for key, y in block.tracks.items() if key[0] is upper and key[1])
+    block.mim(["XCmiller"], "zero", "vout", lower.x + 6.0, top + 2.8 - 24.0, low=False)
     block.wire()
     return block
 
