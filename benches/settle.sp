@@ -1,11 +1,13 @@
-settle: phase-2 step error against a 4 us phase 2, dC = +100 and -100 fF
+settle: phase-2 step error against a 4 us phase 2, dC = +100 and -100 fF, and memory of earlier samples
 .include ../circuit/hs_bias.spice
 .include ../circuit/hs_ota.spice
 .include ../circuit/hs_switches.spice
 .include ../circuit/hs_phases.spice
 .include lib/bench_parts.spice
 .param clock_mhz=1
+.param period={1u/clock_mhz}
 .param dc_ff=100
+.param dc_history=100
 * The error sought is 0.45 mV in 0.9 V: the default reltol leaves 0.1 mV of numerical noise.
 .option reltol=1e-5 vntol=1e-7
 
@@ -16,22 +18,31 @@ Vvref vref_source 0 {vref}
 Vhigh high 0 {vdd}
 
 * PHASE REQUEST
-* 2 us of phase 1 for the bias and OTA, three normal periods, then a 4 us phase 2.
+* 2 us of phase 1 for the bias and OTA, nine normal periods, then a 4 us phase 2.
 * Phase 2 lasts 0.4 and phase 1 0.6 of a period.
 Vreq req_source 0 PWL(0 {vdd}
-+ {2u} {vdd} {2u+1n} 0 {2u+0.4u/clock_mhz} 0 {2u+0.4u/clock_mhz+1n} {vdd}
-+ {2u+1u/clock_mhz} {vdd} {2u+1u/clock_mhz+1n} 0 {2u+1.4u/clock_mhz} 0 {2u+1.4u/clock_mhz+1n} {vdd}
-+ {2u+2u/clock_mhz} {vdd} {2u+2u/clock_mhz+1n} 0 {2u+2.4u/clock_mhz} 0 {2u+2.4u/clock_mhz+1n} {vdd}
-+ {2u+3u/clock_mhz} {vdd} {2u+3u/clock_mhz+1n} 0 {6u+3u/clock_mhz} 0 {6u+3u/clock_mhz+1n} {vdd})
++ {2u} {vdd} {2u+1n} 0 {2u+0.4*period} 0 {2u+0.4*period+1n} {vdd}
++ {2u+1*period} {vdd} {2u+1*period+1n} 0 {2u+1*period+0.4*period} 0 {2u+1*period+0.4*period+1n} {vdd}
++ {2u+2*period} {vdd} {2u+2*period+1n} 0 {2u+2*period+0.4*period} 0 {2u+2*period+0.4*period+1n} {vdd}
++ {2u+3*period} {vdd} {2u+3*period+1n} 0 {2u+3*period+0.4*period} 0 {2u+3*period+0.4*period+1n} {vdd}
++ {2u+4*period} {vdd} {2u+4*period+1n} 0 {2u+4*period+0.4*period} 0 {2u+4*period+0.4*period+1n} {vdd}
++ {2u+5*period} {vdd} {2u+5*period+1n} 0 {2u+5*period+0.4*period} 0 {2u+5*period+0.4*period+1n} {vdd}
++ {2u+6*period} {vdd} {2u+6*period+1n} 0 {2u+6*period+0.4*period} 0 {2u+6*period+0.4*period+1n} {vdd}
++ {2u+7*period} {vdd} {2u+7*period+1n} 0 {2u+7*period+0.4*period} 0 {2u+7*period+0.4*period+1n} {vdd}
++ {2u+8*period} {vdd} {2u+8*period+1n} 0 {2u+8*period+0.4*period} 0 {2u+8*period+0.4*period+1n} {vdd}
++ {2u+9*period} {vdd} {2u+9*period+1n} 0 {6u+9*period} 0 {6u+9*period+1n} {vdd})
 Xreq req_source phase_req vbench bench_driver
 
 * READOUT
 Xcore vdd vbench vr_source vref_source vref 0 high p1 p1b p1e p1eb p2 p2b p2e p2eb sense vout vout
 + drive_x drive_r bench_core
 Xphases vdd 0 phase_req p1 p1b p1e p1eb p2 p2b p2e p2eb strobe hs_phases
-Xsensor drive_x drive_r sense bench_sensor dc_ff={dc_ff}
+* dC (1 V = 1 fF) holds dc_history for eight samples and moves to dc_ff in the phase 1 before the
+* ninth, the sample that is measured
+Vdc dc 0 PWL(0 {dc_history} {2u+7.7*period} {dc_history} {2u+7.7*period+10n} {dc_ff})
+Xsensor drive_x drive_r sense dc bench_sensor_moving
 Xnext vout held strobe vbench bench_sampler
-.csparam stop={6.1u+3u/clock_mhz}
+.csparam stop={6.1u+9*period}
 
 .control
 set num_threads=1
@@ -39,8 +50,15 @@ save v(vout) v(held) v(strobe) v(phase_req)
 tran 0.1n $&stop 0 0.5n
 write settle_pos.raw v(vout) v(held) v(strobe) v(phase_req)
 alterparam dc_ff=-100
+alterparam dc_history=-100
 reset
 tran 0.1n $&stop 0 0.5n
 write settle_neg.raw v(vout) v(held) v(strobe) v(phase_req)
+
+* +100 fF after eight samples at -100 fF, against settle_pos
+alterparam dc_ff=100
+reset
+tran 0.1n $&stop 0 0.5n
+write settle_memory.raw v(vout) v(held) v(strobe) v(phase_req)
 .endc
 .end

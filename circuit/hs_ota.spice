@@ -9,10 +9,11 @@ XMfilter vss nbias_quiet vss vss sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7
 * SINK REFERENCE
 * The sink runs from a diode of its own at about gm/ID 6, so that its channel noise, which reaches
 * sense through S1 above the phase-1 crossover, is half what a copy of nbias would give.
-XMsrefn sref_p nbias vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 10 uA, as the nbias diode
-XMsrefd sref_p sref_p vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsrefm sink_ref sref_p vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1
-XMsinkref sink_ref sink_ref vss vss sky130_fd_pr__nfet_01v8 W=1.25 L=1 ad=0.363 as=0.363 pd=3.08 ps=3.08  $ 8 uA/um, strong inversion
+XMsrefn sref_p nbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 40 uA, four nbias units
+XMsrefd sref_p sref_p vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMsrefm sink_ref sref_p vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 1:1
+* 40 uA, so that sink_ref charges the sink filter within the first microsecond after power-down
+XMsinkref sink_ref sink_ref vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 8 uA/um, strong inversion
 
 * The sink has a filter of its own, so that vout steps kicking its gate do not reach the tail.
 * A large RC keeps both the kick and its recovery small within one phase 2.
@@ -36,7 +37,7 @@ XMtailcap vdd tail vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=10 ad=8.7 as=8.7 pd=60
 
 * SECOND STAGE
 XMdrive vout stage1 vdd vdd sky130_fd_pr__pfet_01v8 W=600 L=1 ad=174 as=174 pd=1200.58 ps=1200.58  $ 120 uA, weak inversion: saturated at vout 1.45 V, vdd 1.62 V
-XMsink vout nbias_sink vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 120 uA, 12 times XMsinkref
+XMsink vout nbias_sink vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 120 uA, three times XMsinkref
 
 * COMPENSATION
 XRnull stage1 zero vss sky130_fd_pr__res_high_po_0p35 L=0.6  $ 1.5 kOhm, mostly contact; Magic reads L = 0.5 as under 0.35 um

@@ -17,6 +17,7 @@ SENSOR_F = 2e-12          # bench sensor, C_X + C_R
 FULL_SCALE_FF = 100.0
 INL_STEPS = np.linspace(-FULL_SCALE_FF, FULL_SCALE_FF, 11)
 SETTLE_TOLERANCE_PCT = 0.1
+MEMORY_HISTORY = 8          # samples of -100 fF before the +100 fF one
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -60,16 +61,21 @@ def threshold():
 
 
 def settle_figures(folder):
-    errors = {}
-    for polarity in ("pos", "neg"):
+    errors, runs = {}, {}
+    for polarity in ("pos", "neg", "memory"):
         plot = raw.read_one(folder / f"settle_{polarity}.raw")
+        runs[polarity] = (plot.scale, plot["v(held)"], plot["v(strobe)"])
+        if polarity == "memory":
+            continue
         error, step = settling.step_error_pct(
             plot.scale, plot["v(vout)"], plot["v(held)"], plot["v(strobe)"],
             plot["v(phase_req)"], threshold())
         if (step > 0) != (polarity == "pos"):
             raise MeasurementError(f"settle_{polarity}: step of {step:+.3f} V has the wrong sign")
         errors[f"error_{polarity}_pct"] = error
-    return {"error_pct": settling.worst(errors.values()), **errors}
+    memory = settling.memory_v(runs["pos"], runs["memory"], threshold(),
+                               float(environment("SIGNOFF_VREF")), MEMORY_HISTORY)
+    return {"error_pct": settling.worst(errors.values()), **errors, "memory_mv": 1e3 * memory}
 
 
 def noise_figures(folder):

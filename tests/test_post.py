@@ -7,7 +7,7 @@ from hinge_sense import post
 from rawwrite import write_raw
 from waves import VDD, VREF, conversion, square
 
-LONG = [(0.6e-6, 1.0e-6), (1.6e-6, 2.0e-6), (2.6e-6, 3.0e-6), (3.6e-6, 7.6e-6)]
+LONG = [(0.6e-6 + k * 1e-6, 1.0e-6 + k * 1e-6) for k in range(9)] + [(9.6e-6, 13.6e-6)]
 
 
 @pytest.fixture
@@ -32,17 +32,42 @@ def write_settle(folder, name, step, tau):
                               "v(strobe)": strobe, "v(phase_req)": phase_req})
 
 
+def write_memory(folder, memory, tau=40e-9):
+    steps = [-0.45] * 8 + [0.45 + memory, 0.45]
+    time, vout, held, strobe, phase_req = conversion(LONG, steps, tau)
+    write_raw(folder / "settle_memory.raw", {"time": time, "v(vout)": vout, "v(held)": held,
+                                             "v(strobe)": strobe, "v(phase_req)": phase_req})
+
+
 @pytest.mark.parametrize("taus", [(80e-9, 40e-9), (40e-9, 80e-9)])
 def test_settle_takes_worst_polarity(run, capsys, taus):
     write_settle(run, "settle_pos.raw", 0.45, taus[0])
     write_settle(run, "settle_neg.raw", -0.45, taus[1])
+    write_memory(run, 0.0)
     result = figures(capsys, "settle")
     assert result["error_pct"] == pytest.approx(100 * math.exp(-5), rel=0.02)
+
+
+@pytest.mark.parametrize("memory", [0.15e-3, -0.05e-3])
+def test_settle_memory(run, capsys, memory):
+    write_settle(run, "settle_pos.raw", 0.45, 40e-9)
+    write_settle(run, "settle_neg.raw", -0.45, 40e-9)
+    write_memory(run, memory)
+    result = figures(capsys, "settle")
+    assert result["memory_mv"] == pytest.approx(1e3 * memory, rel=0.02)
+
+
+def test_settle_missing_memory_fails(run, capsys):
+    write_settle(run, "settle_pos.raw", 0.45, 40e-9)
+    write_settle(run, "settle_neg.raw", -0.45, 40e-9)
+    assert post.main(["settle"]) == 1
+    assert "settle_memory.raw" in capsys.readouterr().err
 
 
 def test_settle_swapped_sign_fails(run, capsys):
     write_settle(run, "settle_pos.raw", -0.45, 40e-9)
     write_settle(run, "settle_neg.raw", 0.45, 40e-9)
+    write_memory(run, 0.0)
     assert post.main(["settle"]) == 1
     assert "wrong sign" in capsys.readouterr().err
 
@@ -55,6 +80,7 @@ def test_settle_missing_file_fails(run, capsys):
 def test_settle_truncated_file_fails(run, capsys):
     write_settle(run, "settle_pos.raw", 0.45, 40e-9)
     write_settle(run, "settle_neg.raw", -0.45, 40e-9)
+    write_memory(run, 0.0)
     data = (run / "settle_neg.raw").read_bytes()
     (run / "settle_neg.raw").write_bytes(data[:len(data) // 2])
     assert post.main(["settle"]) == 1
