@@ -10,7 +10,7 @@ $(error PYTHON is $(VENV)/bin/python, which signoff runs by name; PYTHON_BASE pi
 endif
 
 .PHONY: all deps gmid gmid-corners sequencer layout picture sizes test signoff check run-tt crossings clean \
-	linearity noise-record datasheet FORCE
+	linearity noise-record datasheet loaded FORCE
 
 all: gmid sequencer layout
 
@@ -69,6 +69,12 @@ clean:
 # each block's shortest bench at the crossing corners, outside CI
 crossings: all
 	$(PYTHON) crossings/run.py
+
+# every block on its schematic with its drawn wiring, outside CI
+LOADED_RUN := build/loaded/run
+loaded: all
+	$(PYTHON) loaded/view.py build/loaded
+	$(SIGNOFF) sim loaded/hinge_sense.toml convert settle inl noise --out $(LOADED_RUN)
 
 # core layout: hs_ota and hs_switches, drawn by script into build/layout
 layout: deps

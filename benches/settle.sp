@@ -8,6 +8,9 @@ settle: phase-2 step error against a 4 us phase 2, dC = +100 and -100 fF, and me
 .param period={1u/clock_mhz}
 .param dc_ff=100
 .param dc_history=100
+* The model bench, which needs only the two steps, sets memory_run=0.
+.param memory_run=1
+.csparam memory_run={memory_run}
 * The error sought is 0.45 mV in 0.9 V: the default reltol leaves 0.1 mV of numerical noise.
 .option reltol=1e-5 vntol=1e-7
 
@@ -37,9 +40,9 @@ Xreq req_source phase_req vbench bench_driver
 Xcore vdd vbench vr_source vref_source vref 0 high p1 p1b p1e p1eb p2 p2b p2e p2eb sense vout vout
 + drive_x drive_r bench_core
 Xphases vdd 0 phase_req p1 p1b p1e p1eb p2 p2b p2e p2eb strobe hs_phases
-* dC (1 V = 1 fF) holds dc_history for eight samples and moves to dc_ff in the phase 1 before the
-* ninth, the sample that is measured
-Vdc dc 0 PWL(0 {dc_history} {2u+7.7*period} {dc_history} {2u+7.7*period+10n} {dc_ff})
+* dC (1 V = 1 fF) holds dc_history for eight samples and moves to dc_ff 0.2 periods into the phase 1
+* before the ninth, the sample that is measured, as the inl bench steps it
+Vdc dc 0 PWL(0 {dc_history} {2u+7.6*period} {dc_history} {2u+7.6*period+10n} {dc_ff})
 Xsensor drive_x drive_r sense dc bench_sensor_moving
 Xnext vout held strobe vbench bench_sampler
 .csparam stop={6.1u+9*period}
@@ -56,9 +59,11 @@ tran 0.1n $&stop 0 0.5n
 write settle_neg.raw v(vout) v(held) v(strobe) v(phase_req)
 
 * +100 fF after eight samples at -100 fF, against settle_pos
+if memory_run
 alterparam dc_ff=100
 reset
 tran 0.1n $&stop 0 0.5n
 write settle_memory.raw v(vout) v(held) v(strobe) v(phase_req)
+end
 .endc
 .end

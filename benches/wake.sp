@@ -3,6 +3,8 @@ wake: power-down release to the first settled sample, two clock alignments, whol
 .include lib/bench_parts.spice
 .param bias_ext=0
 .param pd_fall=1.59u
+* The samples are judged to 0.45 mV: the default reltol left up to 0.56 mV of numerical error in them.
+.option reltol=1e-5 vntol=1e-7
 
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}

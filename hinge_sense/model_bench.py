@@ -43,8 +43,14 @@ def top_level_subcircuit():
     return match.group(0) + "\n"
 
 
-def compose(deck, folder):
+def compose(deck, folder, parameters=None):
+    """The deck with the run's header and cells, and the given .param lines set anew."""
     lines = deck.read_text().splitlines()
+    for name, value in (parameters or {}).items():
+        found = [i for i, line in enumerate(lines) if re.match(rf"\.param\s+{name}\s*=", line, re.I)]
+        if len(found) != 1:
+            raise MeasurementError(f"{deck.name} has {len(found)} lines '.param {name}=', not one")
+        lines[found[0]] = f".param {name}={value}"
     composed = [lines[0],
                 f".include {environment('SIGNOFF_HEADER')}",
                 f".include {environment('SIGNOFF_NETLIST')}",
@@ -54,13 +60,13 @@ def compose(deck, folder):
     return "\n".join(composed) + "\n"
 
 
-def simulate(name, folder):
+def simulate(name, folder, parameters=None):
     """Runs benches/NAME.sp in its own folder, with its log as run.log."""
     work = folder / name
     work.mkdir(exist_ok=True)
     (work / "top.spice").write_text(top_level_subcircuit())
     deck = work / f"{name}.sp"
-    deck.write_text(compose(ROOT / "benches" / f"{name}.sp", work))
+    deck.write_text(compose(ROOT / "benches" / f"{name}.sp", work, parameters))
     with open(work / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=log,
                                 stderr=subprocess.STDOUT)
@@ -143,7 +149,7 @@ def model_parameters(folder):
     reference = float(environment("SIGNOFF_VREF"))
     temperature = float(environment("SIGNOFF_TEMP"))
 
-    settled, main_tau, tau, (p2_delay, strobe_delay) = step_parameters(simulate("settle", folder))
+    settled, main_tau, tau, (p2_delay, strobe_delay) = step_parameters(simulate("settle", folder, {"memory_run": 0}))
     vos_mv = logged(simulate("offset", folder), "vo_offset_mv")
     c2_ff, bow_mv = gain_and_bow(settled["pos"], settled["neg"], reference + 1e-3 * vos_mv, STEP_FF, drive)
     noise_p1, noise_p2, csense_ff = noise_parameters(simulate("noise", folder))

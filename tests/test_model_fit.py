@@ -175,3 +175,27 @@ def test_largest_difference_of_short_sweep_fails():
 def test_largest_difference_of_nan_fails():
     with pytest.raises(MeasurementError):
         model_fit.largest_difference([-100.0, 100.0], [0.45, math.nan], [0.45, 1.35])
+
+
+# DECK PARAMETERS
+
+@pytest.fixture
+def deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    path = tmp_path / "bench.sp"
+    path.write_text("bench: title\n.include ../circuit/x.spice\n.param memory_run=1\n.param dc_ff=100\n.end\n")
+    return path
+
+
+def test_compose_sets_a_parameter(deck):
+    from hinge_sense import model_bench
+    text = model_bench.compose(deck, deck.parent, {"memory_run": 0})
+    assert ".param memory_run=0" in text and ".param memory_run=1" not in text
+    assert ".param dc_ff=100" in text and "../circuit/x.spice" not in text
+
+
+def test_compose_fails_on_a_missing_parameter(deck):
+    from hinge_sense import model_bench
+    with pytest.raises(MeasurementError, match="memory_runs"):
+        model_bench.compose(deck, deck.parent, {"memory_runs": 0})
