@@ -14,8 +14,8 @@ Vvref vref_source 0 {vref}
 Vhigh high 0 {vdd}
 
 * PHASE REQUEST
-* 2 us of phase 1 for the bias and OTA, then 1 MHz with phase 2 (low) 400 ns
-Vreq req_source 0 PULSE({vdd} 0 2u 1n 1n 399n 1u)
+* 1 us of phase 1 from the operating point, then 1 MHz with phase 2 (low) 400 ns
+Vreq req_source 0 PULSE({vdd} 0 1u 1n 1n 399n 1u)
 Xreq req_source phase_req vbench bench_driver
 
 * READOUT
@@ -29,8 +29,8 @@ Xnext vout held strobe vbench bench_sampler
 .control
 set num_threads=1
 save v(held) v(strobe) v(vref)
-tran 0.1n 4.5u 0 0.5n
-* third sample, 20 ns after strobe falls at about 4.4 us
+tran 0.1n 3.5u 0 0.5n
+* third sample, 20 ns after strobe falls at about 3.4 us
 meas tran strobe_end when v(strobe)=half fall=3
 let instant = strobe_end + 20n
 meas tran held_sample find v(held) at=$&instant

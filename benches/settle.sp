@@ -8,8 +8,9 @@ settle: phase-2 step error against a 4 us phase 2, dC = +100 and -100 fF, and me
 .param period={1u/clock_mhz}
 .param dc_ff=100
 .param dc_history=100
-* The model bench, which needs only the two steps, sets memory_run=0.
-.param memory_run=1
+* The memory run serves the memory row at 1 MS/s. The 2 MS/s run and the model bench, which need
+* only the two steps, skip it.
+.param memory_run={clock_mhz < 1.5 ? 1 : 0}
 .csparam memory_run={memory_run}
 * The error sought is 0.45 mV in 0.9 V: the default reltol leaves 0.1 mV of numerical noise.
 .option reltol=1e-5 vntol=1e-7
@@ -21,19 +22,19 @@ Vvref vref_source 0 {vref}
 Vhigh high 0 {vdd}
 
 * PHASE REQUEST
-* 2 us of phase 1 for the bias and OTA, nine normal periods, then a 4 us phase 2.
+* 1 us of phase 1 from the operating point, nine normal periods, then a 4 us phase 2.
 * Phase 2 lasts 0.4 and phase 1 0.6 of a period.
 Vreq req_source 0 PWL(0 {vdd}
-+ {2u} {vdd} {2u+1n} 0 {2u+0.4*period} 0 {2u+0.4*period+1n} {vdd}
-+ {2u+1*period} {vdd} {2u+1*period+1n} 0 {2u+1*period+0.4*period} 0 {2u+1*period+0.4*period+1n} {vdd}
-+ {2u+2*period} {vdd} {2u+2*period+1n} 0 {2u+2*period+0.4*period} 0 {2u+2*period+0.4*period+1n} {vdd}
-+ {2u+3*period} {vdd} {2u+3*period+1n} 0 {2u+3*period+0.4*period} 0 {2u+3*period+0.4*period+1n} {vdd}
-+ {2u+4*period} {vdd} {2u+4*period+1n} 0 {2u+4*period+0.4*period} 0 {2u+4*period+0.4*period+1n} {vdd}
-+ {2u+5*period} {vdd} {2u+5*period+1n} 0 {2u+5*period+0.4*period} 0 {2u+5*period+0.4*period+1n} {vdd}
-+ {2u+6*period} {vdd} {2u+6*period+1n} 0 {2u+6*period+0.4*period} 0 {2u+6*period+0.4*period+1n} {vdd}
-+ {2u+7*period} {vdd} {2u+7*period+1n} 0 {2u+7*period+0.4*period} 0 {2u+7*period+0.4*period+1n} {vdd}
-+ {2u+8*period} {vdd} {2u+8*period+1n} 0 {2u+8*period+0.4*period} 0 {2u+8*period+0.4*period+1n} {vdd}
-+ {2u+9*period} {vdd} {2u+9*period+1n} 0 {6u+9*period} 0 {6u+9*period+1n} {vdd})
++ {1u} {vdd} {1u+1n} 0 {1u+0.4*period} 0 {1u+0.4*period+1n} {vdd}
++ {1u+1*period} {vdd} {1u+1*period+1n} 0 {1u+1*period+0.4*period} 0 {1u+1*period+0.4*period+1n} {vdd}
++ {1u+2*period} {vdd} {1u+2*period+1n} 0 {1u+2*period+0.4*period} 0 {1u+2*period+0.4*period+1n} {vdd}
++ {1u+3*period} {vdd} {1u+3*period+1n} 0 {1u+3*period+0.4*period} 0 {1u+3*period+0.4*period+1n} {vdd}
++ {1u+4*period} {vdd} {1u+4*period+1n} 0 {1u+4*period+0.4*period} 0 {1u+4*period+0.4*period+1n} {vdd}
++ {1u+5*period} {vdd} {1u+5*period+1n} 0 {1u+5*period+0.4*period} 0 {1u+5*period+0.4*period+1n} {vdd}
++ {1u+6*period} {vdd} {1u+6*period+1n} 0 {1u+6*period+0.4*period} 0 {1u+6*period+0.4*period+1n} {vdd}
++ {1u+7*period} {vdd} {1u+7*period+1n} 0 {1u+7*period+0.4*period} 0 {1u+7*period+0.4*period+1n} {vdd}
++ {1u+8*period} {vdd} {1u+8*period+1n} 0 {1u+8*period+0.4*period} 0 {1u+8*period+0.4*period+1n} {vdd}
++ {1u+9*period} {vdd} {1u+9*period+1n} 0 {5u+9*period} 0 {5u+9*period+1n} {vdd})
 Xreq req_source phase_req vbench bench_driver
 
 * READOUT
@@ -42,27 +43,28 @@ Xcore vdd vbench vr_source vref_source vref 0 high p1 p1b p1e p1eb p2 p2b p2e p2
 Xphases vdd 0 phase_req p1 p1b p1e p1eb p2 p2b p2e p2eb strobe hs_phases
 * dC (1 V = 1 fF) holds dc_history for eight samples and moves to dc_ff 0.2 periods into the phase 1
 * before the ninth, the sample that is measured, as the inl bench steps it
-Vdc dc 0 PWL(0 {dc_history} {2u+7.6*period} {dc_history} {2u+7.6*period+10n} {dc_ff})
+Vdc dc 0 PWL(0 {dc_history} {1u+7.6*period} {dc_history} {1u+7.6*period+10n} {dc_ff})
 Xsensor drive_x drive_r sense dc bench_sensor_moving
 Xnext vout held strobe vbench bench_sampler
-.csparam stop={6.1u+9*period}
+.csparam stop={5.1u+9*period}
 
 .control
 set num_threads=1
 save v(vout) v(held) v(strobe) v(phase_req)
-tran 0.1n $&stop 0 0.5n
+tran 0.1n $&stop 0 1n
 write settle_pos.raw v(vout) v(held) v(strobe) v(phase_req)
 alterparam dc_ff=-100
 alterparam dc_history=-100
 reset
-tran 0.1n $&stop 0 0.5n
+tran 0.1n $&stop 0 1n
 write settle_neg.raw v(vout) v(held) v(strobe) v(phase_req)
 
 * +100 fF after eight samples at -100 fF, against settle_pos
+echo "memory_run = $&memory_run"
 if memory_run
 alterparam dc_ff=100
 reset
-tran 0.1n $&stop 0 0.5n
+tran 0.1n $&stop 0 1n
 write settle_memory.raw v(vout) v(held) v(strobe) v(phase_req)
 end
 .endc

@@ -6,9 +6,11 @@
 * nbias carries the wideband noise of the bias diode, which the mirrors would copy onto the tail and vout.
 XRfilter nbias nbias_quiet vss sky130_fd_pr__res_high_po_0p35 L=50  $ about 50 kOhm, corner near 1 MHz
 XMfilter vss nbias_quiet vss vss sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ gate capacitor, 4.2 pF at 0.7 V
+
 * SINK REFERENCE
-* The sink runs from a diode of its own at about gm/ID 6, so that its channel noise, which reaches
-* sense through S1 above the phase-1 crossover, is half what a copy of nbias would give.
+* The sink runs from a diode of its own (gm/ID 7.7 at tt, 5.4 at ff_hot), so that its channel
+* noise, which reaches sense through S1 above the phase-1 crossover, is half what a copy of nbias
+* would give.
 XMsrefn sref_p nbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 40 uA, four nbias units
 XMsrefd sref_p sref_p vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMsrefm sink_ref sref_p vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 1:1
@@ -46,7 +48,7 @@ XCmiller zero vout sky130_fd_pr__cap_mim_m3_1 W=24 L=24  $ 1.2 pF, 120 MHz in ph
 * its zero fell inside the phase-1 loop and lifted the crossover.
 XMslown stage1 p1 slow_switch vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, node near mid-rail at 1.62 V
 XMslowp stage1 p1b slow_switch vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRslow1 slow_switch slow vss sky130_fd_pr__res_high_po_0p35 L=1  $ two in parallel, 1 kOhm: zero near 12 MHz
+XRslow1 slow_switch slow vss sky130_fd_pr__res_high_po_0p35 L=1  $ two in parallel, 1 kOhm: zero near 6 MHz with 27 pF
 XRslow2 slow_switch slow vss sky130_fd_pr__res_high_po_0p35 L=1
 XCslow1 slow vout sky130_fd_pr__cap_mim_m3_1 W=58 L=58  $ a quarter of 27 pF, 6 MHz in phase 1
 XCslow2 slow vout sky130_fd_pr__cap_mim_m3_1 W=58 L=58  $ a quarter of 27 pF

@@ -183,3 +183,131 @@ that nothing else relied on the old order: the phase-1 loop stays closed until S
 OTA's slow-capacitor switch still opens with the late phase, and the phases bench's gaps,
 early-to-late delay and strobe lead hold at every corner and under mismatch (rows phase_gap,
 phase_early, strobe_lead, phase_gap_mismatch and strobe_lead_mismatch).
+
+Review of the first release
+---------------------------
+
+The first release was reviewed with its netlists, layout extraction, benches and model, with
+settle, noise and a reversed-history settle run on the extracted core, and with the README's
+two commands in a clean environment. The figures named below as "extracted" come from the whole
+`signoff run signoff/hinge_sense.toml` after the fixes, with hs_ota and hs_switches simulated from
+their Magic extraction; "schematic" figures come from `signoff sim signoff/hinge_sense.toml
+BENCH --schematic` on the same commit, and "loaded" ones from `make loaded` (see the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - In the extracted hs_ota, vout coupled 6.5 fF to nbias_quiet and 12.6 fF to nbias_sink,
+       and nbias_quiet 13 fF to nbias_sink. Each vout step kicked the tail's bias. settle read
+       0.062% at ff_hot_1v62 extracted and 0.019% on the schematic, and 0.114% at 2 MS/s.
+     - serious
+     - Each filtered bias node has rows of its own with vss tracks and spines on both sides,
+       no plate over it, and source and drain columns set back from its gates. The coupling
+       from every net but vss, vdd, nbias, sink_ref and the filters' own segments is 0.13 fF
+       to nbias_quiet and 0.06 fF to nbias_sink, and none joins the two, read from
+       build/signoff/hs_ota/netlists/hs_ota.spice of `signoff run signoff/hs_ota.toml` (the
+       same layout as build/signoff/hinge_sense/netlists/hs_ota.spice). The settle bench
+       gained memory_mv, the +100 fF sample after eight at −100 fF less the same sample after
+       eight at +100 fF, held to ±0.1 mV by the row memory.
+     - settle at every corner, extracted: 0.0058% to 0.0305% at 1 MS/s, 0.0116% to 0.0331%
+       at 2 MS/s (settling_2msps met at every corner), memory −0.030 to −0.012 mV;
+       doc/failures/layout-bias-filter-coupling.md, settle-memory-step-timing.md
+   * - R16
+     - Noise read 0.399 fF at ff_hot extracted and 0.411 fF on the schematic, against
+       0.4 fF, and function_tt 0.929 V on the schematic, because the drawn wiring across C2
+       was in the extraction alone.
+     - serious
+     - The sink runs from a strong-inversion reference of its own, the phase-1 capacitance is
+       27 pF in four plates, and 2 kΩ of poly in series with S1 filters the output stage's
+       noise at the fast corners. Three attempts are recorded with their term-by-term
+       tables. The loaded view carries the drawn wiring for the schematic runs.
+     - noise row: 0.322 to 0.328 fF extracted, 0.329 to 0.335 fF on the schematic, and the
+       loaded view's figures in the README; doc/failures/ota-noise-margin-attempt-1.md to
+       attempt-3.md, noise-stretch-floor.md
+   * - R17
+     - The model's C2, bow and offset come from the settle and offset benches, which are the
+       transistors' own transfer at three of the eleven points it is compared at.
+     - moderate
+     - Open. It belongs to the next piece of work on the model.
+     - model_agreement and model_gain_tt as they stand
+   * - R18
+     - With a system Python 3.13 and a bare environment, the first make step stopped at
+       "externally-managed-environment" (PEP 668).
+     - serious
+     - The build makes build/venv from requirements.txt with the interpreter that
+       PYTHON_BASE names (python3 by default), and records that interpreter in the
+       environment's stamp, so a different one rebuilds it. The Makefile and every command of
+       signoff/*.toml run build/venv/bin/python by its relative path.
+     - `make layout`, `make test` and `.ci/run` in clean clones under
+       `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an empty HOME (README)
+   * - R19
+     - S1 is 5.5 kΩ at ss, 1.62 V, −40 C, and its pole sat on the 9.2 MHz phase-1 crossover:
+       pm1 = 47.6° at ss_cold_rc_low.
+     - moderate
+     - The 27 pF of slow capacitance puts the phase-1 crossover at 4.1 to 7.7 MHz, and the
+       slow branch's 1 kΩ zero near 6 MHz, with S1 and its poly as drawn.
+     - loop at the locked corners: pm1 = 72.8° to 90.0° extracted; `make crossings`, whose
+       record is doc/crossings.rst
+   * - R20
+     - crossings/run.py parses signoff's printed verdicts, the README and the datasheet keep
+       the same tables by hand, and the model types its sensor figures apart from the bench.
+     - minor
+     - Open. It belongs to the next piece of work on the model and records.
+     - none yet
+
+Review of the second-release plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Halving the OTA's phase-1 power left 0.343 fF, and the pair's gm cancels to first order,
+       so the plan's 0.34 fF needed a term-by-term budget.
+     - serious
+     - The budget was kept term by term in each attempt. The phase-1 capacitance with the tail
+       and pair scaled (the plan's lever) read 0.417 fF, because the noise above the
+       crossover comes from the output stage and reaches sense through S1. The fixes of R16
+       cut that share instead: at ff_hot extracted, phase 1 0.272 fF (switches 0.190, bench
+       0.102, OTA 0.166), phase 2 0.140 fF and kT/C 0.118 fF.
+     - noise row at every corner; doc/failures/ota-noise-margin-attempt-1.md to attempt-3.md
+   * - P2
+     - With S1's real resistance a larger phase-1 crossover would leave about 38°.
+     - serious
+     - The crossover went down, not up (R19), so pm1 holds 55° or more at the locked corners
+       and the crossings with S1 and its poly as drawn.
+     - loop at the locked corners; `make crossings`
+   * - P3
+     - The floorplan does not fit: the OTA's input pair is on its lower left and the
+       sequencer's routed die is 50 × 50 µm.
+     - serious
+     - Open. It belongs to the work that draws the whole macro. The OTA is now 138.5 ×
+       213.9 µm with its four slow plates, and its input pair stays on its lower left.
+     - none yet
+   * - P4
+     - Wire loads in the schematic break LVS, and growing XC2 to carry them fails the 1% size
+       rule.
+     - serious
+     - circuit/{cell}.spice stay free of ideal parts. loaded/view.py writes the loaded view
+       (build/loaded/{cell}.spice) with the drawn couplings of 2 fF or more on sense, vout and
+       across C2, and loaded/hinge_sense.toml, outside signoff/, simulates it.
+     - `make loaded` at the five corners, in the README beside the extracted figures
+   * - P5
+     - The routed sequencer will not match build/hs_sequencer.spice, since the stock flow
+       synthesises again and buffers ports.
+     - serious
+     - Open. It belongs to the work that draws the whole macro.
+     - none yet

@@ -4,6 +4,7 @@ transistors run the same 11-step sweep and the largest difference is printed.
 Usage: python3 -m hinge_sense.model_bench
 """
 
+import concurrent.futures
 import math
 import os
 import re
@@ -143,16 +144,24 @@ def run_model(parameters, folder, name="transfer", plusargs=()):
     return read_transfer(output)
 
 
-def model_parameters(folder):
-    """Every block run, and the model's parameters from them."""
+def simulate_all(folder):
+    """The block runs and the transistor sweep at once, one ngspice each."""
+    runs = {"settle": {"memory_run": 0}, "offset": None, "noise": None, "inl": None}
+    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+        futures = {name: pool.submit(simulate, name, folder, parameters) for name, parameters in runs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def model_parameters(folder, works):
+    """The model's parameters from the block runs."""
     drive = float(environment("SIGNOFF_VR"))
     reference = float(environment("SIGNOFF_VREF"))
     temperature = float(environment("SIGNOFF_TEMP"))
 
-    settled, main_tau, tau, (p2_delay, strobe_delay) = step_parameters(simulate("settle", folder, {"memory_run": 0}))
-    vos_mv = logged(simulate("offset", folder), "vo_offset_mv")
+    settled, main_tau, tau, (p2_delay, strobe_delay) = step_parameters(works["settle"])
+    vos_mv = logged(works["offset"], "vo_offset_mv")
     c2_ff, bow_mv = gain_and_bow(settled["pos"], settled["neg"], reference + 1e-3 * vos_mv, STEP_FF, drive)
-    noise_p1, noise_p2, csense_ff = noise_parameters(simulate("noise", folder))
+    noise_p1, noise_p2, csense_ff = noise_parameters(works["noise"])
 
     return {
         "VREF_V": reference, "VR_V": drive, "C2_FF": c2_ff, "VOS_MV": vos_mv, "BOW_MV": bow_mv,
@@ -163,8 +172,9 @@ def model_parameters(folder):
 
 
 def figures(folder):
-    parameters = model_parameters(folder)
-    transistors = transistor_sweep(simulate("inl", folder))
+    works = simulate_all(folder)
+    parameters = model_parameters(folder, works)
+    transistors = transistor_sweep(works["inl"])
 
     # The transistors make no noise in a transient, so the model is compared without it.
     model_only = {name: parameters[name] for name in MODEL_PARAMETERS}

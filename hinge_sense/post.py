@@ -61,8 +61,12 @@ def threshold():
 
 
 def settle_figures(folder):
+    """Step errors of both polarities, and the memory figure where the deck ran its memory run."""
+    memory_run = logged(folder, "memory_run")
+    if memory_run not in (0.0, 1.0):
+        raise MeasurementError(f"memory_run = {memory_run:g} in run.log, not 0 or 1")
     errors, runs = {}, {}
-    for polarity in ("pos", "neg", "memory"):
+    for polarity in ("pos", "neg", "memory")[:2 + int(memory_run)]:
         plot = raw.read_one(folder / f"settle_{polarity}.raw")
         runs[polarity] = (plot.scale, plot["v(held)"], plot["v(strobe)"])
         if polarity == "memory":
@@ -73,9 +77,12 @@ def settle_figures(folder):
         if (step > 0) != (polarity == "pos"):
             raise MeasurementError(f"settle_{polarity}: step of {step:+.3f} V has the wrong sign")
         errors[f"error_{polarity}_pct"] = error
-    memory = settling.memory_v(runs["pos"], runs["memory"], threshold(),
-                               float(environment("SIGNOFF_VREF")), MEMORY_HISTORY)
-    return {"error_pct": settling.worst(errors.values()), **errors, "memory_mv": 1e3 * memory}
+    figures = {"error_pct": settling.worst(errors.values()), **errors}
+    if memory_run:
+        memory = settling.memory_v(runs["pos"], runs["memory"], threshold(),
+                                   float(environment("SIGNOFF_VREF")), MEMORY_HISTORY)
+        figures["memory_mv"] = 1e3 * memory
+    return figures
 
 
 def noise_figures(folder):

@@ -13,7 +13,7 @@ UNIT_WIDTH = 5.0
 TAIL_CURRENT = 120e-6
 SINK_CURRENT = 120e-6
 UGF_PHASE2 = 120e6
-UGF_PHASE1 = 10.7e6
+UGF_PHASE1 = 6.0e6
 LOAD_PF = 1.2               # sampler 1 pF and C2 in series with the sense node
 MIM_F_PER_UM2 = 2.0e-15
 POLY_OHM_PER_UM = 1.0e3     # res_high_po_0p35, tt
@@ -21,12 +21,18 @@ POLY_CONTACT_OHM = 0.95e3   # both heads, dominates short pieces
 MOS_CAP_F_PER_UM2 = 7.0e-15 # nfet_01v8 gate at 0.7 V
 PMOS_CAP_F_PER_UM2 = 7.3e-15  # pfet_01v8 gate at 1.5 V
 SINK_FILTER_HZ = 95e3
-SLOW_ZERO_HZ = 12e6         # lifts the phase-1 crossover phase at ss_cold
+SLOW_ZERO_HZ = 6.5e6        # near the phase-1 crossover, for its phase at ss_cold
 SUPPLY_MIN = 1.62
 VOUT_TOP = 1.45             # full scale at the MIM's low corner, plus the offset allowance
 TAIL_CAP_PF = 2.2
 # Gate-drain of the drive device and the open slow-capacitor switch add to Cc.
 MILLER_PARASITIC_PF = 0.15
+
+SLOW_PLATES = 4
+# The sink runs from a diode of its own, in strong inversion at ff_hot (gm/ID 5.4), which halves its
+# channel noise there.
+SINK = ("nfet_01v8", 1.0, 7.7)
+SINK_REF_CURRENT = 40e-6
 
 PAIR = ("nfet_01v8_lvt", 1.0, 16.5)
 LOAD = ("pfet_01v8", 1.0, 12.0)
@@ -56,10 +62,8 @@ def main():
     load_w, load = width(*LOAD, TAIL_CURRENT / 2, corner)
     drive_w, drive = width(*DRIVE, SINK_CURRENT, corner)
     tail_w = UNIT_WIDTH * TAIL_CURRENT / UNIT_CURRENT
-    sink_w = UNIT_WIDTH * SINK_CURRENT / UNIT_CURRENT
-    sink = gmid.load("nfet_01v8", corner)
-    sink_row = min((r for r in sink if r["L_um"] == 1.0),
-                   key=lambda r: abs(r["id_per_w"] - UNIT_CURRENT / UNIT_WIDTH))
+    sink_w, sink_row = width(*SINK, SINK_CURRENT, corner)
+    sink_ref_w = sink_w * SINK_REF_CURRENT / SINK_CURRENT
 
     gm1 = PAIR[2] * TAIL_CURRENT / 2
     gm_load = LOAD[2] * TAIL_CURRENT / 2
@@ -89,9 +93,11 @@ def main():
     print(f"XMload1, 2     {LOAD[0]} W={drawn(load_w, 1):g} L={LOAD[1]:g}  gm/ID {LOAD[2]:g}")
     print(f"XMdrive        {DRIVE[0]} W={drawn(drive_w, 10):g} L={DRIVE[1]:g}  gm/ID {DRIVE[2]:g}, {SINK_CURRENT * 1e6:.0f} uA")
     print(f"XMtail         nfet_01v8 W={tail_w:g} L=1  {TAIL_CURRENT * 1e6:.0f} uA")
-    print(f"XMsink         nfet_01v8 W={sink_w:g} L=1  {SINK_CURRENT * 1e6:.0f} uA")
+    print(f"XMsink         {SINK[0]} W={drawn(sink_w, 1):g} L={SINK[1]:g}  gm/ID {SINK[2]:g}, {SINK_CURRENT * 1e6:.0f} uA")
+    print(f"XMsinkref      {SINK[0]} W={drawn(sink_ref_w, 0.25):g} L={SINK[1]:g}  {SINK_REF_CURRENT * 1e6:.0f} uA,"
+          f" fed by a 1:1 PMOS mirror from {SINK_REF_CURRENT / UNIT_CURRENT:.0f} nbias units")
     print(f"XCmiller       {miller_drawn * 1e12:.2f} pF drawn, side {mim_side(miller_drawn):g} um")
-    print(f"XCslow1, 2     {slow_total * 1e12:.2f} pF in two plates, side {mim_side(slow_total / 2):g} um")
+    print(f"XCslow1..{SLOW_PLATES}     {slow_total * 1e12:.2f} pF in {SLOW_PLATES} plates, side {mim_side(slow_total / SLOW_PLATES):g} um")
     print(f"XRslow1..{slow_pieces}     {slow_ohm:.0f} Ohm, {slow_pieces} of L={drawn(slow_length, 0.5):g} um in parallel")
     print(f"XRsinkfilter   {sink_filter_ohm / 1e3:.0f} kOhm, L={drawn((sink_filter_ohm - POLY_CONTACT_OHM) / POLY_OHM_PER_UM, 10):g} um,"
           f" with {sink_filter_cap * 1e12:.1f} pF of gate")

@@ -32,6 +32,12 @@ SETTLE_FRACTION = 1e-3
 # sits above the 7 MHz phase-1 crossover there, and the loop bench holds the phase margin.
 S1_TARGET_OHM = 6e3
 S1_P_PER_N = 1.0
+# A poly resistor in series sets a floor under S1's resistance at the fast corners, so that S1 and
+# sense filter the OTA's output-stage noise there too.
+S1_SERIES_OHM = 2.0e3
+POLY_OHM_PER_UM = 1.0e3         # res_high_po_0p35, tt
+POLY_CONTACT_OHM = 0.95e3       # both heads
+SENSE_F = 2.7e-12
 DUMMY_N_RATIO = 0.53           # set in the offset bench over the five corners
 DUMMY_P_RATIO = 0.5
 DUMMY_P_DIFFUSION_UM = 3.0     # p+ on sense that cancels the n+ junctions' leakage, leak bench
@@ -115,6 +121,12 @@ def main():
             f"C2 to {name}": widths for name, widths in PLATE_SIZES.items()}}.items():
         print(f"{name:14s} {widths[0]:5.1f} {widths[1]:5.1f} {on_resistance(widths, slow):9.0f} "
               f"{on_resistance(widths, typical):7.0f}")
+    series_length = (S1_SERIES_OHM - POLY_CONTACT_OHM) / POLY_OHM_PER_UM
+    for corner, conductance in (("ss_cold", s1_standard[0]), ("tt", s1_standard[1])):
+        total = on_resistance(s1, conductance) + S1_SERIES_OHM
+        print(f"S1 with its poly at {corner}: {total:.0f} Ohm, pole {1 / (2 * math.pi * total * SENSE_F) / 1e6:.1f} MHz"
+              f" with {SENSE_F * 1e12:g} pF of sense")
+    print(f"S1 series poly: res_high_po_0p35 L = {round(series_length * 2) / 2:g} um")
     print(f"S1 dummies: lvt NMOS W = {s1[0] * DUMMY_N_RATIO:g}, PMOS W = {s1[1] * DUMMY_P_RATIO:g} with "
           f"{DUMMY_P_DIFFUSION_UM:g} um diffusions (ad = as = {s1[1] * DUMMY_P_RATIO * DUMMY_P_DIFFUSION_UM:g})")
 

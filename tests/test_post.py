@@ -32,6 +32,10 @@ def write_settle(folder, name, step, tau):
                               "v(strobe)": strobe, "v(phase_req)": phase_req})
 
 
+def write_log(folder, memory_run=1):
+    (folder / "run.log").write_text(f"ngspice output\nmemory_run = {memory_run}\n")
+
+
 def write_memory(folder, memory, tau=40e-9):
     steps = [-0.45] * 8 + [0.45 + memory, 0.45]
     time, vout, held, strobe, phase_req = conversion(LONG, steps, tau)
@@ -44,6 +48,7 @@ def test_settle_takes_worst_polarity(run, capsys, taus):
     write_settle(run, "settle_pos.raw", 0.45, taus[0])
     write_settle(run, "settle_neg.raw", -0.45, taus[1])
     write_memory(run, 0.0)
+    write_log(run)
     result = figures(capsys, "settle")
     assert result["error_pct"] == pytest.approx(100 * math.exp(-5), rel=0.02)
 
@@ -53,6 +58,7 @@ def test_settle_memory(run, capsys, memory):
     write_settle(run, "settle_pos.raw", 0.45, 40e-9)
     write_settle(run, "settle_neg.raw", -0.45, 40e-9)
     write_memory(run, memory)
+    write_log(run)
     result = figures(capsys, "settle")
     assert result["memory_mv"] == pytest.approx(1e3 * memory, rel=0.02)
 
@@ -60,14 +66,34 @@ def test_settle_memory(run, capsys, memory):
 def test_settle_missing_memory_fails(run, capsys):
     write_settle(run, "settle_pos.raw", 0.45, 40e-9)
     write_settle(run, "settle_neg.raw", -0.45, 40e-9)
+    write_log(run)
     assert post.main(["settle"]) == 1
     assert "settle_memory.raw" in capsys.readouterr().err
+
+
+def test_settle_without_memory_run(run, capsys):
+    write_settle(run, "settle_pos.raw", 0.45, 40e-9)
+    write_settle(run, "settle_neg.raw", -0.45, 40e-9)
+    write_log(run, 0)
+    result = figures(capsys, "settle")
+    assert "memory_mv" not in result and result["error_pct"] > 0
+
+
+@pytest.mark.parametrize("log", [None, "memory_run = 2\n", "memory_run = yes\n"])
+def test_settle_memory_run_unread_fails(run, capsys, log):
+    write_settle(run, "settle_pos.raw", 0.45, 40e-9)
+    write_settle(run, "settle_neg.raw", -0.45, 40e-9)
+    write_memory(run, 0.0)
+    if log is not None:
+        (run / "run.log").write_text(log)
+    assert post.main(["settle"]) == 1
 
 
 def test_settle_swapped_sign_fails(run, capsys):
     write_settle(run, "settle_pos.raw", -0.45, 40e-9)
     write_settle(run, "settle_neg.raw", 0.45, 40e-9)
     write_memory(run, 0.0)
+    write_log(run)
     assert post.main(["settle"]) == 1
     assert "wrong sign" in capsys.readouterr().err
 
@@ -81,6 +107,7 @@ def test_settle_truncated_file_fails(run, capsys):
     write_settle(run, "settle_pos.raw", 0.45, 40e-9)
     write_settle(run, "settle_neg.raw", -0.45, 40e-9)
     write_memory(run, 0.0)
+    write_log(run)
     data = (run / "settle_neg.raw").read_bytes()
     (run / "settle_neg.raw").write_bytes(data[:len(data) // 2])
     assert post.main(["settle"]) == 1
