@@ -174,12 +174,17 @@ def judge(run):
 
 
 def complete(runs):
+    """Every point of a bench prints the figures that the other corners print under the same
+    conditions; a deck may print fewer figures under other conditions (settle at 2 MS/s)."""
     for bench in BENCHES:
         printed = [run for run in runs if run.bench == bench and run.output]
-        names = {name for run in printed for found in run.output.figures.values() for name in found}
+        names = {}
         for run in printed:
             for point, found in run.output.figures.items():
-                absent = sorted(names - set(found))
+                names.setdefault(point.partition(" ")[2], set()).update(found)
+        for run in printed:
+            for point, found in run.output.figures.items():
+                absent = sorted(names[point.partition(" ")[2]] - set(found))
                 if absent:
                     run.problems.append(f"{bench} {point}: did not print {', '.join(absent)}")
 

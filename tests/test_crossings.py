@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from crossings.run import parse
+from crossings.run import Output, Run, complete, parse
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -44,3 +44,23 @@ def test_garbled_output_raises(name, bench):
 def test_empty_output_raises():
     with pytest.raises(ValueError, match="no figure line"):
         parse("", "loop")
+
+
+def settle_run(corner, normal, fast):
+    output = Output(figures={corner: normal, f"{corner} clock_mhz=2": fast})
+    return Run("settle", corner, 0, output)
+
+
+def test_fewer_figures_under_other_conditions_pass():
+    runs = [settle_run(corner, {"error_pct": "0.01", "memory_mv": "-0.02"}, {"error_pct": "0.02"})
+            for corner in ("ss_cold_rc_low", "ff_cold_1v98")]
+    complete(runs)
+    assert not any(run.problems for run in runs)
+
+
+def test_figure_missing_under_the_same_conditions_fails():
+    runs = [settle_run("ss_cold_rc_low", {"error_pct": "0.01", "memory_mv": "-0.02"}, {"error_pct": "0.02"}),
+            settle_run("ff_cold_1v98", {"error_pct": "0.01"}, {"error_pct": "0.02"})]
+    complete(runs)
+    assert runs[0].problems == []
+    assert runs[1].problems == ["settle ff_cold_1v98: did not print memory_mv"]
