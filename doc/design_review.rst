@@ -190,7 +190,7 @@ Review of the first release
 The first release was reviewed with its netlists, layout extraction, benches and model, with
 settle, noise and a reversed-history settle run on the extracted core, and with the README's
 two commands in a clean environment. The figures named below as "extracted" come from the whole
-`signoff run signoff/hinge_sense.toml` after the fixes, with hs_ota and hs_switches simulated from
+`signoff run signoff/hinge_sense.toml` that `.ci/run` made on commit 20ccb24, with hs_ota and hs_switches simulated from
 their Magic extraction; "schematic" figures come from `signoff sim signoff/hinge_sense.toml
 BENCH --schematic` on the same commit, and "loaded" ones from `make loaded` (see the README).
 
@@ -216,8 +216,8 @@ BENCH --schematic` on the same commit, and "loaded" ones from `make loaded` (see
        same layout as build/signoff/hinge_sense/netlists/hs_ota.spice). The settle bench
        gained memory_mv, the +100 fF sample after eight at −100 fF less the same sample after
        eight at +100 fF, held to ±0.1 mV by the row memory.
-     - settle at every corner, extracted: 0.0058% to 0.0305% at 1 MS/s, 0.0116% to 0.0331%
-       at 2 MS/s (settling_2msps met at every corner), memory −0.030 to −0.012 mV;
+     - settle at every corner, extracted: 0.0059% to 0.0304% at 1 MS/s, 0.0131% to 0.0332%
+       at 2 MS/s (settling_2msps met at every corner), memory −0.028 to −0.012 mV;
        doc/failures/layout-bias-filter-coupling.md, settle-memory-step-timing.md
    * - R16
      - Noise read 0.399 fF at ff_hot extracted and 0.411 fF on the schematic, against

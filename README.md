@@ -15,7 +15,8 @@ that `sizing/gmid.py` builds from ngspice sweeps. The sequencer is SystemVerilog
 sky130_fd_sc_hd cells and simulated as the kit's transistors in the whole-circuit benches. The
 core, hs_ota and hs_switches with C2, is drawn by `layout/core.py` (gdstk), passes Magic and
 KLayout DRC and netgen LVS, and every row of the readout runs on its extracted netlist
-(capacitance only). A real-number SystemVerilog model of the readout (model/) takes its
+(capacitance only). The OTA's filtered bias nodes are drawn in rows of their own between
+grounded tracks, so that no switched or output net couples more than 0.13 fF into them. A real-number SystemVerilog model of the readout (model/) takes its
 parameters from block runs at each corner and is compared with the transistors; the sequencer
 has a self-checking Icarus bench around that model, on its RTL and on its gate netlist, and goes
 through the stock OpenROAD flow. doc/datasheet.md is the datasheet.
@@ -33,15 +34,16 @@ through the stock OpenROAD flow. doc/datasheet.md is the datasheet.
 ## Results
 
 The figures below come from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run`
-made on a clean clone of commit c67a695 (2026-12-25, wall time 1427 s), which ended SIGNOFF PASS.
-In that run the drawn core, hs_ota and hs_switches with C2, is simulated from its Magic extraction
-(capacitance only, `build/signoff/hinge_sense/netlists/hs_*.spice`, headed "extracted by Magic");
-hs_bias, hs_phases, the synthesised sequencer and the kit's buffers are simulated from their
-schematics with junction areas and estimated wire loads. The sign-off table labels every
-transistor row "on the schematic"; the figures are still those of the mixed netlist just
-described. The columns are the five locked corners: tt, ss_cold (1.62 V, −40 C), ss_hot (1.62 V,
-105 C), ff_hot (1.98 V, 105 C) and ff_hot_1v62 (1.62 V, 105 C), each with the resistor and
-capacitor corner that it names. The noise row is an estimate from .noise of the phase-1 and
+made on a clean clone of commit 20ccb24 (2026-12-25, wall time 1543 s), run under
+`env -i PATH=/usr/local/bin:/usr/bin:/bin` with an empty HOME and the system's Python 3.13, which
+ended SIGNOFF PASS. In that run the drawn core, hs_ota and hs_switches with C2, is simulated from
+its Magic extraction (capacitance only, `build/signoff/hinge_sense/netlists/hs_*.spice`, headed
+"extracted by Magic"); hs_bias, hs_phases, the synthesised sequencer and the kit's buffers are
+simulated from their schematics with junction areas and estimated wire loads. The sign-off table
+labels every transistor row "on the schematic"; the figures are still those of the mixed netlist
+just described. The columns are the five locked corners: tt, ss_cold (1.62 V, −40 C), ss_hot
+(1.62 V, 105 C), ff_hot (1.98 V, 105 C) and ff_hot_1v62 (1.62 V, 105 C), each with the resistor
+and capacitor corner that it names. The noise row is an estimate from .noise of the phase-1 and
 phase-2 loops plus kT/C, run at 105 C at every corner. model_agreement compares the real-number
 model with these transistors; the logic and flow rows come from Icarus and OpenROAD and have no
 corner of their own. doc/datasheet.md gives the same figures with the model's parameters, the
@@ -51,45 +53,48 @@ The rows from ready_error down are the project's own: the error of the sample th
 first, the external-bias mode entered through power-down, the current through the ibias pin in
 power-down, the phase generator's timing (which includes the strobe lead for the next stage), the
 model's nominal gain (the row that the planted C2 fault moves), the offset with mismatch at the
-other four corners, and the phase timing with mismatch. wake_us is the same at every corner
+other four corners, the phase timing with mismatch, and the memory between samples: the +100 fF
+sample after eight samples at −100 fF, less the same sample after eight at +100 fF, with dC
+stepped 0.2 µs into phase 1 as the inl bench steps it. wake_us is the same at every corner
 because the samples come once a microsecond: with count = 3 the analog core has settled before
 the first sample that the sequencer lets through.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.900 | – | – | – | – | met |
-| function | convert.span_v | ≥ 0.72, ≤ 1.08 V | 0.900 | 0.793 | 0.795 | 1.027 | 1.023 | met |
-| settling | settle.error_pct | ≤ 0.1 % | 0.0356 | 0.0551 | 0.0614 | 0.0603 | 0.0619 | met |
-| settling_2msps | settle.error_pct | ≤ 0.1 % | 0.0779 | 0.103 | 0.0902 | 0.0988 | 0.114 | missed at ss_cold and ff_hot_1v62 (stretch) |
-| inl | inl.inl_mv | ≤ 2.25 mV | 0.708 | 0.941 | 0.826 | 0.471 | 0.307 | met |
-| noise | noise.noise_ff | ≤ 0.4 fF | 0.386 | 0.354 | 0.354 | 0.399 | 0.365 | met |
-| noise_stretch | noise.noise_ff | ≤ 0.25 fF | 0.386 | 0.354 | 0.354 | 0.399 | 0.365 | missed (stretch) |
-| offset | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | mean +3σ −0.67, mean −3σ −2.43 (30 samples) | – | – | – | – | met |
+| function_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.899 | – | – | – | – | met |
+| function | convert.span_v | ≥ 0.72, ≤ 1.08 V | 0.899 | 0.793 | 0.794 | 1.03 | 1.02 | met |
+| settling | settle.error_pct | ≤ 0.1 % | 0.00591 | 0.0121 | 0.0248 | 0.0304 | 0.0258 | met |
+| settling_2msps | settle.error_pct | ≤ 0.1 % | 0.0131 | 0.0151 | 0.0251 | 0.0332 | 0.0308 | met (stretch) |
+| inl | inl.inl_mv | ≤ 2.25 mV | 0.637 | 0.400 | 0.624 | 0.566 | 0.453 | met |
+| noise | noise.noise_ff | ≤ 0.4 fF | 0.328 | 0.322 | 0.322 | 0.328 | 0.323 | met |
+| noise_stretch | noise.noise_ff | ≤ 0.25 fF | 0.328 | 0.322 | 0.322 | 0.328 | 0.323 | missed (stretch) |
+| offset | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | −2.90 / −0.0844 | – | – | – | – | met (mean −3σ / mean +3σ) |
 | wakeup | wake.wake_us | ≤ 5 us | 4.39 | 4.39 | 4.39 | 4.39 | 4.39 | met |
-| pd_current | pd.ipd_ua | ≤ 2 uA | 0.0258 | 0.0218 | 0.0265 | 0.162 | 0.112 | met |
-| phase_margin | loop.pm_deg | ≥ 60 deg | 77.9 | 77.4 | 77.8 | 77.8 | 77.7 | met |
-| phase_margin_phase1 | loop.pm1_deg | ≥ 45 deg | 82.6 | 57.7 | 72.8 | 81.9 | 70.8 | met |
+| pd_current | pd.ipd_ua | ≤ 2 uA | 0.0254 | 0.0219 | 0.0276 | 0.163 | 0.113 | met |
+| phase_margin | loop.pm_deg | ≥ 60 deg | 77.0 | 76.3 | 76.7 | 77.0 | 76.3 | met |
+| phase_margin_phase1 | loop.pm1_deg | ≥ 45 deg | 90.0 | 72.8 | 84.6 | 89.1 | 81.2 | met |
 | startup | startup.start_us | ≤ 5 us | 0.0759 | 0.129 | 0.115 | 0.0528 | 0.0855 | met |
-| power | power.power_mw | ≤ 2.2 mW | 0.526 | – | – | – | – | met |
-| model_agreement | model.error_mv | ≤ 4.5 mV | 0.636 | 0.740 | 0.840 | 1.22 | 0.557 | met |
+| power | power.power_mw | ≤ 2.2 mW | 0.682 | – | – | – | – | met |
+| model_agreement | model.error_mv | ≤ 4.5 mV | 1.24 | 1.11 | 1.66 | 1.48 | 1.75 | met |
 | logic_bench | seqbench.failures | ≤ 0 | 0 | – | – | – | – | met (RTL and netlist) |
 | logic_reset | seqbench.unknown_outputs | ≤ 0 | 0 | – | – | – | – | met (RTL and netlist) |
 | flow_violations | seqflow.violations | ≤ 0 | 0 | – | – | – | – | met |
 | flow_slack_slow | seqflow.slack_slow_ns | ≥ 0 ns | 0.598 | – | – | – | – | met (hold; ss, −40 C, 1.60 V) |
 | flow_slack_fast | seqflow.slack_fast_ns | ≥ 0 ns | 0.159 | – | – | – | – | met (hold; ff, −40 C, 1.95 V) |
-| core_area | hs_ota.area_um2 | reported | 16385 µm² | – | – | – | – | measured (stretch) |
-| ready_error | wake.ready_error_pct | ≤ 0.1 % | 0.0226 | 0.0159 | 0.0116 | 0.0133 | 0.0191 | met |
-| function_ext_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.900 | – | – | – | – | met |
+| ready_error | wake.ready_error_pct | ≤ 0.1 % | 0.00296 | 0.00626 | 0.00557 | 0.00336 | 0.00217 | met |
+| function_ext_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.899 | – | – | – | – | met |
 | wakeup_ext_tt | wake.wake_us | ≤ 5 us | 4.39 | – | – | – | – | met |
-| pd_ibias | pd.ipd_ibias_ua | ≤ 0.1 uA | 3.7e-06 | 1.6e-06 | 5.1e-05 | 1.7e-04 | 1.6e-04 | met |
+| pd_ibias | pd.ipd_ibias_ua | ≤ 0.1 uA | 3.7e−6 | 1.6e−6 | 5.1e−5 | 0.00017 | 0.00016 | met |
 | phase_gap | phases.gap_ns | ≥ 2 ns | 7.97 | 9.82 | 12.7 | 7.47 | 9.54 | met |
-| phase_gap_max | phases.gap_max_ns | ≤ 15 ns | 8.35 | 10.2 | 13.3 | 7.74 | 10.0 | met |
+| phase_gap_max | phases.gap_max_ns | ≤ 15 ns | 8.34 | 10.2 | 13.3 | 7.73 | 9.99 | met |
 | phase_early | phases.early_ns | ≥ 1 ns | 2.36 | 3.60 | 3.36 | 1.91 | 2.82 | met |
 | strobe_lead | phases.strobe_lead_ns | ≥ 2 ns | 5.04 | 7.90 | 7.13 | 3.92 | 5.84 | met |
 | model_gain_tt | model.span_v | ≥ 0.882, ≤ 0.918 V | 0.899 | – | – | – | – | met |
-| offset_corners | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | – | −2.17 / −0.87 | −1.55 / −0.18 | −2.32 / +0.33 | −1.54 / +0.34 | met (mean −3σ / mean +3σ, 10 samples) |
-| phase_gap_mismatch | phases.gap_ns | ≥ 2 ns | 7.86 to 8.16 | 9.73 to 10.1 | – | – | – | met (10 samples) |
-| strobe_lead_mismatch | phases.strobe_lead_ns | ≥ 2 ns | 4.84 to 5.26 | 7.49 to 8.38 | – | – | – | met (10 samples) |
+| offset_corners | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | – | −4.66 / −2.53 | −5.91 / −2.76 | 3.19 / +7.94 | −7.43 / −2.80 | met (mean −3σ / mean +3σ) |
+| phase_gap_mismatch | phases.gap_ns | ≥ 2 ns | 7.83 to 8.10 | 9.58 to 10.0 | – | – | – | met (10 samples) |
+| strobe_lead_mismatch | phases.strobe_lead_ns | ≥ 2 ns | 4.81 to 5.25 | 7.43 to 8.35 | – | – | – | met (10 samples) |
+| memory | settle.memory_mv | ≥ -0.1, ≤ 0.1 mV | −0.0232 | −0.0283 | −0.0118 | −0.0225 | −0.0282 | met |
+| core_area | hs_ota.area_um2 | reported | 29629 µm² | – | – | – | – | measured (stretch) |
 
 The two drawn blocks have configurations of their own (kind analog), each with a short bench of
 the block alone on its extracted netlist and its real load. Both ended SIGNOFF PASS in the same
@@ -97,57 +102,107 @@ CI run, with KLayout and Magic DRC, netgen LVS and extraction passed.
 
 | Block | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | Area |
 |---|---|---|---|---|---|---|---|---|
-| hs_ota | phase margin alone in its phase-2 network | ≥ 60 deg | 77.5 | 81.6 | 79.6 | 74.2 | 74.5 | 16385 µm² |
-| hs_switches (with C2) | net off-state current into sense at 105 C, vout 0.35 to 1.5 V | ≤ 10 pA | 6.82 | 6.10 | 6.10 | 7.54 | 6.11 | 1513.6 µm² |
+| hs_ota | phase margin alone in its phase-2 network | ≥ 60 deg | 76.6 | 80.5 | 78.7 | 73.3 | 73.1 | 29629 µm² (138.5 × 213.9 µm) |
+| hs_switches (with C2) | net off-state current into sense at 105 C, vout 0.35 to 1.5 V | ≤ 10 pA | 6.82 | 6.10 | 6.10 | 7.54 | 6.11 | 1620 µm² |
 
-The planted faults of that run were each caught:
+The planted faults of that run were each caught (137 s):
 
 | Fault | Kind | Patch on | Caught by |
 |---|---|---|---|
 | drive pins of hs_switches swapped at the top level | circuit | circuit/hinge_sense.spice | function_tt |
-| C2 drawn at twice its area (L typed as twice W) | circuit | layout/core.py | model_gain_tt (the model's C2 read 392 fF in a run of the model bench at tt on a patched copy) |
+| C2 drawn at twice its area (L typed as twice W) | circuit | layout/core.py | model_gain_tt |
 | drive switches drawn on swapped phases | layout | layout/core.py | function_tt |
 | C2's plates swapped in the layout script | layout | layout/core.py | LVS of hs_switches |
 | count captured one rising edge late | logic | rtl/hs_sequencer.sv | logic_bench |
 
-### Schematic against extracted
+### Margin
 
-To see what the layout moves, we ran `signoff sim signoff/hinge_sense.toml convert settle inl
-noise --schematic` on commit 14f16b3 (2026-12-25), with every block on its schematic; the
-circuits, benches, layout script and sequencer of that commit are those of c67a695. C2's
-schematic is 195 fF; the 6.4 fF of drawn wiring across it is in the extracted netlist alone, so
-the schematic's gain is 3% higher and its noise, referred to the input, 3% higher too.
+The first release met noise by 0.3% and settled on the extracted core to 0.062%, most of it
+from vout kicking the OTA's filtered bias nodes. We changed four things:
+- The filtered bias nodes nbias_quiet and nbias_sink are drawn in rows of their own, beside vss
+  tracks and spines and under no plate. Read from build/signoff/hs_ota/netlists/hs_ota.spice of
+  `signoff run signoff/hs_ota.toml`, every net but vss, vdd, nbias, sink_ref and the filters' own
+  segments couples 0.13 fF into nbias_quiet and 0.06 fF into nbias_sink, and nothing joins the two
+  (28 and 44 fF before). Settling at 1 MS/s is now 0.0059% to 0.0304% on the extracted core, and
+  the 2 MS/s stretch row is met at every corner (0.0131% to 0.0332%). We aimed at 0.03% at 1 MS/s;
+  ff_hot reads 0.0304%, most of it the droop of the extracted sense leakage over the bench's 4 µs
+  reference phase (the loaded view reads 0.0103% there; see below).
+- The OTA's sink runs from a strong-inversion reference of its own (40 µA), which halves its
+  channel noise, and the phase-1 capacitance is 27 pF in four plates.
+- 2 kΩ of poly in series with S1 sets a floor under S1's resistance, so that S1 and the sense node
+  filter the output stage's noise at the fast corners too.
+- The settle, offset and wake benches read their samples at reltol 1e-5; at 1e-4 the wake bench
+  showed up to 0.56 mV of the simulator's own error (doc/failures/wake-numerical-noise.md).
+
+The noise row is 0.322 to 0.328 fF on the extracted core and 0.329 to 0.335 fF on the schematic
+(`signoff sim signoff/hinge_sense.toml noise --schematic` on the circuits of commit 744542b),
+against the 0.34 fF that we aimed at. The plan's own lever, a larger phase-1 capacitor with the tail and pair scaled,
+made it worse (0.417 fF); the three attempts are in doc/failures/ota-noise-margin-attempt-1.md to
+attempt-3.md with their term-by-term tables. The phase-1 loop holds 72.8° to 90.0° at the locked
+corners on the extracted core and 62.5° or more at every crossing, against the plan's 55°. The
+OTA grew from 16385 to 29629 µm² and the supply power at tt from 0.526 to 0.682 mW.
+
+Two limits of the design at 2 MS/s are not rows: the memory figure reads 0.83 mV at ss_cold when
+dC steps 0.2 of a period into phase 1, since the 300 ns phase 1 leaves the autozero about eight
+of its 37 ns time constants (doc/failures/settle-memory-step-timing.md), and a proof mass that
+jumps full scale late in phase 1 leaves more. The settle bench skips its memory run at 2 MS/s, so
+CI prints no memory figure there; the figure above comes from copies of the CI's extracted ss_cold
+decks that keep the memory run.
+
+### Loaded view against extracted
+
+circuit/{cell}.spice are the LVS netlists and hold no ideal part, so the drawn wiring lives in
+the extraction alone. The loaded view (`loaded/view.py`, run by `make loaded`) writes each block's
+schematic into build/loaded/ with the couplings of 2 fF or more that Magic extracts on sense,
+vout and across C2, typed from build/signoff/hs_ota/netlists/hs_ota.spice and
+build/signoff/hs_switches/netlists/hs_switches.spice. loaded/hinge_sense.toml, outside signoff/,
+runs convert, settle, inl and noise on it at the five corners, so CI does not run them twice.
+The loaded figures come from `make loaded` on commit 744542b (2026-12-25), whose circuits,
+layout script, loaded view and benches are those of 20ccb24; the extracted ones from the CI run
+above.
 
 | Figure | Netlist | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
 |---|---|---|---|---|---|---|
-| convert.span_v (V) | schematic | 0.929 | 0.816 | 0.817 | 1.065 | 1.061 |
-| | extracted core | 0.900 | 0.793 | 0.795 | 1.027 | 1.023 |
-| settle.error_pct (%) | schematic | 0.0105 | 0.0158 | 0.0146 | 0.0183 | 0.0187 |
-| | extracted core | 0.0356 | 0.0551 | 0.0614 | 0.0603 | 0.0619 |
-| settle.error_pct at 2 MS/s (%) | schematic | 0.0142 | 0.0220 | 0.0219 | 0.0223 | 0.0246 |
-| | extracted core | 0.0779 | 0.103 | 0.0902 | 0.0988 | 0.114 |
-| inl.inl_mv (mV) | schematic | 0.691 | 0.742 | 0.774 | 0.496 | 0.320 |
-| | extracted core | 0.708 | 0.941 | 0.826 | 0.471 | 0.307 |
-| noise.noise_ff (fF) | schematic | 0.394 | 0.361 | 0.361 | 0.411 | 0.374 |
-| | extracted core | 0.386 | 0.354 | 0.354 | 0.399 | 0.365 |
+| convert.span_v (V) | loaded view | 0.8995 | 0.7927 | 0.7942 | 1.0265 | 1.0232 |
+|  | extracted core | 0.8989 | 0.7925 | 0.7939 | 1.0256 | 1.0229 |
+| settle.error_pct (%) | loaded view | 0.00625 | 0.00689 | 0.00737 | 0.0103 | 0.00408 |
+|  | extracted core | 0.00591 | 0.0121 | 0.0248 | 0.0304 | 0.0258 |
+| settle.error_pct at 2 MS/s (%) | loaded view | 0.00975 | 0.00951 | 0.00928 | 0.0144 | 0.00763 |
+|  | extracted core | 0.0131 | 0.0151 | 0.0251 | 0.0332 | 0.0308 |
+| inl.inl_mv (mV) | loaded view | 0.604 | 0.486 | 0.566 | 0.525 | 0.412 |
+|  | extracted core | 0.637 | 0.400 | 0.624 | 0.566 | 0.453 |
+| noise.noise_ff (fF) | loaded view | 0.330 | 0.325 | 0.325 | 0.333 | 0.328 |
+|  | extracted core | 0.328 | 0.322 | 0.322 | 0.328 | 0.323 |
 
-On the schematic alone function_tt reads 0.929 V, above its 0.918 V, and noise misses at ff_hot
-(0.411 fF); the locked rows are judged on the extracted core, where both are met, noise by 0.3%.
-The extracted settling error is three to five times the schematic's, and the extracted leakage
-into sense 6.1 to 7.5 pA against 0.9 to 2.0 pA. Magic gives the dummies on sense the whole net's
-diffusion as their source area (5.97 µm² n+ and 32.9 µm² p+ in the extracted hs_switches,
-against 1.54 and 15 µm² drawn), so S1's sense-side junctions are counted twice and the extracted
-droop over the 4 µs phase 2 is larger than the drawn circuit's. We keep the extracted figures as
-they are: they err on the safe side. The 2 MS/s
-stretch row, met on the schematic, misses on the extracted core at ss_cold and ff_hot_1v62.
+function_tt (0.8995 V loaded, 0.8989 V extracted) and noise (0.325 to 0.333 fF loaded, 0.322 to 0.328 fF extracted)
+are met on both netlists, and noise is within the 0.34 fF aim on both. The differences have three
+causes:
+- C2's schematic is 195 fF at tt. The extraction adds 3.4 fF of wiring between sense and C2's
+  bottom plate, of which about 2.3 fF is Magic counting the met4 strips over the MIM as wiring.
+  The loaded view carries the same 3.4 fF, so the spans agree within 0.1%. The bare schematic read 0.930 V at tt, above the row's
+  0.918 V, in a `signoff sim signoff/hinge_sense.toml convert --schematic` run of an earlier state
+  of this design (its sink reference at 10 µA, which does not move the gain).
+- Magic gives the S1 dummies on sense the whole net's diffusion as their source area (5.97 µm² n+
+  and 32.9 µm² p+ in the extracted hs_switches, against 1.54 and 15 µm² drawn). That adds about
+  20 fF to sense (2781 fF extracted, 2760 fF loaded, at tt) and triples the junction leakage into
+  it (6.1 to 7.5 pA extracted, 0.9 to 2.0 pA on the schematic). Over the settle bench's 4 µs
+  reference phase that leakage droops vout by about 0.15 mV at 105 C, which is why the extracted
+  settling error at the hot corners (0.025% to 0.030%) is two to four times the loaded one. We keep
+  the extracted figures as they are: they err on the safe side.
+- The loaded view holds only the couplings of 2 fF or more on sense, vout and C2. The many
+  smaller couplings and drawn areas of the extraction load sense and vout a little more, and filter
+  the switches' noise on sense a little more, so the extracted noise is 0.002 to 0.005 fF lower.
 
-Nothing is open in `signoff/pending`: every locked row is met at every locked corner, on the
-extracted core where a transistor row is concerned. The two stretch rows are printed and gate
-nothing; settling at 2 MS/s misses at ss_cold and ff_hot_1v62, and the noise is above 0.25 fF at
-every corner. `make crossings` runs the shortest benches at six more corners outside CI, on the
-extracted core as in sign-off; doc/crossings.rst holds what its run on commit 14f16b3 saw (980 s):
-of 42 runs none failed and every row is met but the 2 MS/s stretch row, at ss_cold and ss_hot
-with the passives low (0.148% and 0.111%).
+Nothing is open in `signoff/pending`: every locked row and every row of the project is met at
+every locked corner, on the extracted core where a transistor row is concerned. The two stretch
+rows are printed and gate nothing. settling_2msps is met at every corner. noise_stretch is missed
+at every corner (0.322 to 0.328 fF against 0.25 fF): under the estimate's method the switches on
+sense, the bench's own sources and kT/C alone come to 0.246 to 0.252 fF before any OTA noise
+(doc/failures/noise-stretch-floor.md). `make crossings` runs the shortest benches at six more
+corners outside CI, on the extracted core as in sign-off; doc/crossings.rst holds what its run on
+commit c09a7ae saw (about 18 minutes, beside the `make datasheet` run): of 42 runs none failed and
+no row was missed, the 2 MS/s stretch row and the memory row included, and the phase-1 margin is
+62.5° at ss_cold_rc_low, the lowest of the crossings.
 
 ### Listed misses
 
@@ -187,17 +242,20 @@ picks another one. A fault's `make layout` sees the same PATH, so signoff should
 Debian's python3 needs the python3-venv package for `python3 -m venv`, and `.ci/run` installs it
 where it is missing.
 
-On a clean clone, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, `make run-tt` took
-596 s on two of this machine's eight cores (taskset) while other work was running. Of that,
-build/venv took 15 s, the gm/ID tables, the sequencer netlist and the GDS 30 s, and the three
-benches the rest. `signoff sim` writes each bench's runs into
-build/signoff/hinge_sense.sim.BENCH/spec/ and names that folder in its last line.
+On a clean clone of commit 20ccb24, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME,
+`make run-tt` took 415 s of wall time on this machine with nothing else running: build/venv from
+the system's Python 3.13, the gm/ID tables, the sequencer netlist and the GDS in about half a
+minute, and the three benches the rest (the wake bench, two 10 µs whole-circuit runs at
+reltol 1e-5, is the longest). `signoff sim` writes each bench's runs into
+build/signoff/hinge_sense.sim.BENCH/spec/ (each run's deck, log and raw files, with table.md and
+values.csv) and names that folder in its last line.
 
 The test command is `make check`. `make test` runs pytest alone, and
 `signoff sim signoff/hinge_sense.toml BENCH --corner tt` runs one bench at one corner.
 `make layout` draws the core into build/layout/, `make picture` renders doc/core_layout.png from
-it, and `make sizes` prints every block's sizes from the gm/ID tables. Four targets make records
-outside CI and write them into doc/:
+it, and `make sizes` prints every block's sizes from the gm/ID tables. `make loaded` runs the
+loaded view at the five corners into build/loaded/run/spec (table.md and values.csv). Four targets
+make records outside CI and write them into doc/:
 
 | Target | Record |
 |---|---|
@@ -211,15 +269,22 @@ benches at every corner, compares the locked limits, and plants the faults liste
 configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`.
 
-That `.ci/run` took 1427 s of wall time on a clean clone of commit c67a695 on this machine
-(8 cores, nothing else running). The spec check of hinge_sense took 1150 s: the benches at five
-corners on the extracted core, the model bench at each corner (block runs, then the model and
-the 11-step transistor sweep, about five minutes a corner), 30 mismatch samples of the offset
-bench at tt and 10 at each other corner, 10 samples of the phase timing at tt and ss_cold, the
-sequencer's Icarus benches (under a second) and its stock flow (about 80 s). Its four planted
-faults took 238 s, and the two block configurations about 20 s together. Besides the kit,
+That `.ci/run` took 1543 s of wall time on a clean clone of commit 20ccb24 on this machine (8
+cores, nothing else running), under `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an empty
+HOME, so that build/venv was made from the system's Python 3.13. The spec check of hinge_sense
+took 1358 s: the benches at five corners on the extracted core, the model bench at each corner
+(its four block runs at once, then the model and the 11-step comparison, about five minutes a
+corner), 30 mismatch samples of the offset bench at tt and 10 at each other corner, 10 samples of
+the phase timing at tt and ss_cold, the sequencer's Icarus benches (under a second) and its stock
+flow (about 90 s). Its four planted faults took 137 s, the two block configurations about 15 s
+together, and the build and pytest the rest. The settle bench's memory run and the tighter
+tolerance of the wake bench had first taken the spec check to 2142 s; running the model bench's
+decks at once, starting the settle and offset benches after 1 µs of phase 1 instead of 2 µs,
+limiting settle's time step to 1 ns instead of 0.5 ns (on a copy of its extracted ss_cold deck
+the error moved by 0.0003% and the memory by 0.5 µV), and skipping the memory run at 2 MS/s, where
+no row reads it, brought it back. Besides the kit,
 ngspice, Yosys and `signoff`, CI needs Icarus Verilog and OpenROAD with its flow scripts in
-$FLOW_HOME, all on the machine image.
+$FLOW_HOME (/opt/orfs/flow where the variable is not set), all on the machine image.
 
 ## Layout of the repository
 
@@ -236,4 +301,5 @@ $FLOW_HOME, all on the machine image.
 | tests/ | pytest cases of the measurement code, of the crossings, sequencer-bench and flow scripts, and the planted faults |
 | signoff/ | the configurations (hinge_sense, and hs_ota and hs_switches of kind analog), the locked limits (an exact copy) and the pending list |
 | crossings/ | the configuration of the crossing corners and the script behind `make crossings` |
+| loaded/ | the loaded view's writer (the blocks with their drawn wiring) and its configuration, run by `make loaded` |
 | doc/ | the datasheet and its plots, the design-review table, the design failures met, the crossing record and the model's linearity and noise records |

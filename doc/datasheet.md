@@ -12,9 +12,13 @@ so that
 
     Vo = vref + dC · V_R / C2
 
-A beta multiplier biases a two-stage Miller OTA with an NMOS input pair. A cross-coupled
-non-overlap generator makes the phases, and a sequencer of sky130_fd_sc_hd cells holds phase 1
-for a pin-set number of clock periods after power-down before it raises ready.
+A beta multiplier biases a two-stage Miller OTA with an NMOS input pair. Its second stage's sink
+runs from a strong-inversion reference of its own, 27 pF of compensation is switched in for phase
+1, and 2 kΩ of poly in series with the autozero switch S1 filters the output stage's noise before
+it reaches the summing node. The OTA's filtered bias nodes are drawn between grounded tracks, so
+that vout does not kick them. A cross-coupled non-overlap generator makes the phases, and a
+sequencer of sky130_fd_sc_hd cells holds phase 1 for a pin-set number of clock periods after
+power-down before it raises ready.
 
 ## Block diagram
 
@@ -72,69 +76,79 @@ supply. Sign-off runs five corners, each with the resistor and capacitor corner 
 ## Performance
 
 Every figure below comes from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run` made
-on a clean clone of commit c67a695 (2026-12-25). In that run hs_ota and hs_switches with C2 are
+on a clean clone of commit 20ccb24 (2026-12-25). In that run hs_ota and hs_switches with C2 are
 simulated from their Magic extraction (capacitance only); hs_bias, hs_phases, the synthesised
 sequencer and the kit's buffers from their schematics, with junction areas and estimated wire
 loads. The column "From" says what made each figure: "extracted core" is that mixed netlist in
 ngspice, "model" is the real-number model with parameters from block runs on it, "logic" is the
 sequencer in Icarus (RTL and Yosys netlist), and "flow" is the routed sequencer in OpenROAD. The
 noise rows are an estimate from .noise of the phase-1 and phase-2 loops plus kT/C of C2, C_X and
-C_R, at 105 C at every corner; ngspice has no periodic noise analysis.
+C_R, at 105 C at every corner; ngspice has no periodic noise analysis. Ranges of two values are
+mean − 3σ and mean + 3σ, and those of sampled timing rows the least and the greatest sample.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | From |
 |---|---|---|---|---|---|---|---|
-| function_tt (span, V) | 0.882 to 0.918 | 0.900 | – | – | – | – | extracted core |
-| function (span, V) | 0.72 to 1.08 | 0.900 | 0.793 | 0.795 | 1.027 | 1.023 | extracted core |
-| settling (error at 400 ns, %) | ≤ 0.1 | 0.0356 | 0.0551 | 0.0614 | 0.0603 | 0.0619 | extracted core |
-| settling_2msps (stretch, %) | ≤ 0.1 | 0.0779 | 0.103 | 0.0902 | 0.0988 | 0.114 | extracted core |
-| inl (mV) | ≤ 2.25 | 0.708 | 0.941 | 0.826 | 0.471 | 0.307 | extracted core |
-| noise (fF rms, estimate) | ≤ 0.4 | 0.386 | 0.354 | 0.354 | 0.399 | 0.365 | extracted core |
-| noise_stretch (fF rms) | ≤ 0.25 | 0.386 | 0.354 | 0.354 | 0.399 | 0.365 | extracted core |
-| offset (mV, mean ± 3σ, 30 samples) | −25 to 25 | −2.43 / −0.67 | – | – | – | – | extracted core |
-| offset_corners (mV, mean ± 3σ, 10 samples) | −25 to 25 | – | −2.17 / −0.87 | −1.55 / −0.18 | −2.32 / +0.33 | −1.54 / +0.34 | extracted core |
+| function_tt (span, V) | 0.882 to 0.918 | 0.899 | – | – | – | – | extracted core |
+| function (span, V) | 0.72 to 1.08 | 0.899 | 0.793 | 0.794 | 1.03 | 1.02 | extracted core |
+| settling (error at 400 ns, %) | ≤ 0.1 | 0.00591 | 0.0121 | 0.0248 | 0.0304 | 0.0258 | extracted core |
+| settling_2msps (stretch, %) | ≤ 0.1 | 0.0131 | 0.0151 | 0.0251 | 0.0332 | 0.0308 | extracted core |
+| inl (mV) | ≤ 2.25 | 0.637 | 0.400 | 0.624 | 0.566 | 0.453 | extracted core |
+| noise (fF rms, estimate) | ≤ 0.4 | 0.328 | 0.322 | 0.322 | 0.328 | 0.323 | extracted core |
+| noise_stretch (fF rms) | ≤ 0.25 | 0.328 | 0.322 | 0.322 | 0.328 | 0.323 | extracted core |
+| offset (mV, mean ± 3σ, 30 samples) | −25 to 25 | −2.90 / −0.0844 | – | – | – | – | extracted core |
 | wakeup (µs, count = 3) | ≤ 5 | 4.39 | 4.39 | 4.39 | 4.39 | 4.39 | extracted core |
-| wakeup_ext_tt (µs, bias_ext = 1) | ≤ 5 | 4.39 | – | – | – | – | extracted core |
-| ready_error (%) | ≤ 0.1 | 0.0226 | 0.0159 | 0.0116 | 0.0133 | 0.0191 | extracted core |
-| pd_current (µA) | ≤ 2 | 0.0258 | 0.0218 | 0.0265 | 0.162 | 0.112 | extracted core |
-| pd_ibias (µA) | ≤ 0.1 | 3.7e-6 | 1.6e-6 | 5.1e-5 | 1.7e-4 | 1.6e-4 | extracted core |
-| phase_margin (phase-2 loop, deg) | ≥ 60 | 77.9 | 77.4 | 77.8 | 77.8 | 77.7 | extracted core |
-| phase_margin_phase1 (deg) | ≥ 45 | 82.6 | 57.7 | 72.8 | 81.9 | 70.8 | extracted core |
+| pd_current (µA) | ≤ 2 | 0.0254 | 0.0219 | 0.0276 | 0.163 | 0.113 | extracted core |
+| phase_margin (phase-2 loop, deg) | ≥ 60 | 77.0 | 76.3 | 76.7 | 77.0 | 76.3 | extracted core |
+| phase_margin_phase1 (deg) | ≥ 45 | 90.0 | 72.8 | 84.6 | 89.1 | 81.2 | extracted core |
 | startup (bias on a supply ramp, µs) | ≤ 5 | 0.0759 | 0.129 | 0.115 | 0.0528 | 0.0855 | extracted core |
-| power (mW) | ≤ 2.2 | 0.526 | – | – | – | – | extracted core |
-| function_ext_tt (span, V, bias_ext = 1) | 0.882 to 0.918 | 0.900 | – | – | – | – | extracted core |
+| power (mW) | ≤ 2.2 | 0.682 | – | – | – | – | extracted core |
+| model_agreement (mV, 11 steps) | ≤ 4.5 | 1.24 | 1.11 | 1.66 | 1.48 | 1.75 | model against extracted core |
+| logic_bench (failures) | 0 | 0 | – | – | – | – | logic |
+| logic_reset (unknown outputs) | 0 | 0 | – | – | – | – | logic |
+| flow_violations (DRC and antenna) | 0 | 0 | – | – | – | – | flow |
+| flow_slack_slow (ns) | ≥ 0 | 0.598 | – | – | – | – | flow, ss −40 C 1.60 V |
+| flow_slack_fast (ns) | ≥ 0 | 0.159 | – | – | – | – | flow, ff −40 C 1.95 V |
+| ready_error (%) | ≤ 0.1 | 0.00296 | 0.00626 | 0.00557 | 0.00336 | 0.00217 | extracted core |
+| function_ext_tt (span, V, bias_ext = 1) | 0.882 to 0.918 | 0.899 | – | – | – | – | extracted core |
+| wakeup_ext_tt (µs, bias_ext = 1) | ≤ 5 | 4.39 | – | – | – | – | extracted core |
+| pd_ibias (µA) | ≤ 0.1 | 3.7e−6 | 1.6e−6 | 5.1e−5 | 0.00017 | 0.00016 | extracted core |
 | phase_gap (ns) | ≥ 2 | 7.97 | 9.82 | 12.7 | 7.47 | 9.54 | extracted core |
-| phase_gap_max (ns) | ≤ 15 | 8.35 | 10.2 | 13.3 | 7.74 | 10.0 | extracted core |
+| phase_gap_max (ns) | ≤ 15 | 8.34 | 10.2 | 13.3 | 7.73 | 9.99 | extracted core |
 | phase_early (ns) | ≥ 1 | 2.36 | 3.60 | 3.36 | 1.91 | 2.82 | extracted core |
 | strobe_lead (ns) | ≥ 2 | 5.04 | 7.90 | 7.13 | 3.92 | 5.84 | extracted core |
-| phase_gap_mismatch (ns, 10 samples) | ≥ 2 | 7.86 to 8.16 | 9.73 to 10.1 | – | – | – | extracted core |
-| strobe_lead_mismatch (ns, 10 samples) | ≥ 2 | 4.84 to 5.26 | 7.49 to 8.38 | – | – | – | extracted core |
-| model_agreement (mV, 11 steps) | ≤ 4.5 | 0.636 | 0.740 | 0.840 | 1.218 | 0.557 | model against extracted core |
 | model_gain_tt (model span, V) | 0.882 to 0.918 | 0.899 | – | – | – | – | model |
-| logic_bench (failures) | 0 | 0 | | | | | logic |
-| logic_reset (unknown outputs) | 0 | 0 | | | | | logic |
-| flow_violations (DRC and antenna) | 0 | 0 | | | | | flow |
-| flow_slack_slow (ns) | ≥ 0 | 0.598 | | | | | flow, ss −40 C 1.60 V |
-| flow_slack_fast (ns) | ≥ 0 | 0.159 | | | | | flow, ff −40 C 1.95 V |
+| offset_corners (mV, mean ± 3σ, 10 samples) | −25 to 25 | – | −4.66 / −2.53 | −5.91 / −2.76 | 3.19 / +7.94 | −7.43 / −2.80 | extracted core |
+| phase_gap_mismatch (ns, 10 samples) | ≥ 2 | 7.83 to 8.10 | 9.58 to 10.0 | – | – | – | extracted core |
+| strobe_lead_mismatch (ns, 10 samples) | ≥ 2 | 4.81 to 5.25 | 7.43 to 8.35 | – | – | – | extracted core |
+| memory (mV, eight samples of history) | −0.1 to 0.1 | −0.0232 | −0.0283 | −0.0118 | −0.0225 | −0.0282 | extracted core |
 
-Every row is met but the two stretch rows: settling at 2 MS/s misses at ss_cold (0.103%) and
-ff_hot_1v62 (0.114%), and the noise is above the 0.25 fF stretch goal at every corner. On the
-schematic alone (every block from its SPICE, `signoff sim ... --schematic` on commit 14f16b3),
-function_tt reads 0.929 V and noise 0.411 fF at ff_hot, because the 6.4 fF of drawn wiring across
-C2 is in the extracted netlist only. The README compares the two netlists row by row.
+Every row is met but the noise stretch goal of 0.25 fF, which under this estimate lies below the
+floor that the switches on sense, the bench's sources and kT/C set (0.246 to 0.252 fF before any
+OTA noise). On the loaded view, every block's schematic with the wiring its layout adds on sense,
+vout and across C2 (`make loaded`), function_tt reads 0.8995 V and noise 0.325 to 0.333 fF; the
+README compares the two netlists row by row.
+
+At 2 MS/s the settling is met (0.0131% to 0.0332%), but the autozero in the 300 ns phase 1 leaves
+a sample's dependence on the ones before larger: the memory figure, +100 fF after eight samples at
+−100 fF against the same after eight at +100 fF with dC stepped 0.2 of a period into phase 1, is
+0.83 mV at ss_cold on copies of the extracted decks, against −0.028 to −0.012 mV at 1 MS/s. The
+later a full-scale step of the proof mass comes in phase 1, the more of it the next sample keeps.
 
 ## Power and area
 
-At tt the readout takes 0.526 mW from vdd at 1 MS/s (row power), and 0.026 µA in power-down with
-the clock running (0.162 µA at ff_hot, row pd_current).
+At tt the readout takes 0.682 mW from vdd at 1 MS/s (row power), and 0.025 µA in power-down with
+the clock running (0.163 µA at ff_hot, row pd_current).
 
 | Block | Area | From |
 |---|---|---|
-| hs_ota | 16385 µm² (bounding box) | drawn, `layout/core.py` |
-| hs_switches with C2 | 1513.6 µm² | drawn, `layout/core.py` |
+| hs_ota | 29629 µm² (138.5 × 213.9 µm bounding box) | drawn, `layout/core.py` |
+| hs_switches with C2 | 1620 µm² | drawn, `layout/core.py` |
 | hs_sequencer | 50 × 50 µm die, 45 cells of 453 µm² | routed by the stock flow (seqflow bench) |
 | hs_bias, hs_phases | not drawn | schematic only |
 
-The whole macro is not drawn yet, so no macro area is given. ![Drawn core](core_layout.png)
+Most of the OTA is its 27 pF of phase-1 capacitance in four 58 µm plates, which cover the main
+transistor rows only: the input pair and the filtered bias rows stay out from under them. The
+whole macro is not drawn yet, so no macro area is given. ![Drawn core](core_layout.png)
 
 ## The model
 
@@ -156,26 +170,30 @@ The parameters that the CI run above gave:
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
 |---|---|---|---|---|---|
-| C2 (fF) | 200.15 | 227.08 | 226.61 | 175.36 | 175.56 |
-| v_os (mV) | −1.44 | −1.47 | −0.84 | −0.99 | −0.57 |
-| bow (mV) | +0.50 | +0.64 | +0.10 | +0.14 | −0.18 |
-| τ, effective (ns) | 47.9 | 49.7 | 50.0 | 51.6 | 51.0 |
-| τ, main pole (ns) | 13.3 | 16.0 | 16.0 | 11.8 | 14.1 |
+| C2 (fF) | 200.26 | 227.16 | 226.73 | 175.51 | 175.70 |
+| v_os (mV) | −1.44 | −3.52 | −4.35 | +5.56 | −5.17 |
+| bow (mV) | +0.51 | +0.65 | +0.14 | +0.26 | +0.01 |
+| τ, effective (ns) | 39.1 | 41.4 | 44.6 | 47.3 | 45.6 |
+| τ, main pole (ns) | 12.9 | 15.6 | 15.4 | 11.9 | 13.5 |
 | phase_req falling to phase 2 (ns) | 20.0 | 27.0 | 30.2 | 17.4 | 23.4 |
 | phase_req rising to strobe falling (ns) | 0.31 | 0.43 | 0.45 | 0.25 | 0.33 |
-| sense capacitance in phase 2 (fF) | 2766 | 2843 | 2810 | 2732 | 2754 |
-| OTA noise held on sense, phase 1 (µV rms) | 97.6 | 66.0 | 95.8 | 116.6 | 103.2 |
-| OTA noise at vout, phase 2 (µV rms) | 558 | 446 | 576 | 717 | 717 |
+| sense capacitance in phase 2 (fF) | 2781 | 2857 | 2821 | 2751 | 2774 |
+| OTA noise held on sense, phase 1 (µV rms) | 77.7 | 60.5 | 83.7 | 89.1 | 86.5 |
+| OTA noise at vout, phase 2 (µV rms) | 552 | 439 | 566 | 711 | 710 |
 | temperature of the run (C) | 27 | −40 | 105 | 105 | 105 |
-| model against transistors (mV) | 0.64 | 0.74 | 0.84 | 1.22 | 0.56 |
+| model against transistors (mV) | 1.24 | 1.11 | 1.66 | 1.48 | 1.75 |
 
 The loop does not settle as one pole. It reaches 0.1% within about 110 ns on a main pole of 12
-to 16 ns, then sits on a slow tail of about 0.3 mV (plot below). The model's single τ is set to
+to 16 ns, then sits on a slow tail of a few µV at tt (plot below). The tail of about 0.3 mV that
+the first release showed came from vout kicking the OTA's filtered bias nodes, which its layout
+now shields. The model's single τ is set to
 carry the error at 1 MS/s, so for a shorter phase 2 it overstates the settling error and for a
 longer one it understates it. Its only term that is not linear is the bow, so its INL is the
 bow's share of the transistors' INL alone.
 
-Two records use the model, with parameters from the model bench at every corner:
+Two records use the model, with parameters from the model bench at every corner. Both were made
+on the first release's circuits (commits 00d44f4 and c67a695) and have not been run again on
+these:
 
 - doc/linearity.md (`make linearity`): 201 steps over ±100 fF. The model's INL is 0.07 to
   0.43 mV, against 0.31 to 0.94 mV of the transistors over 11 steps.
@@ -218,7 +236,8 @@ recommend running clk while pd is high, as the power-down row does.
 ## Plots
 
 The plots are made by `make datasheet` from one `signoff sim` run of the inl, settle, noise and
-wake benches at tt, on the extracted core, into build/datasheet (a clean clone of commit c67a695, 2026-12-25, 204 s).
+wake benches at tt, on the extracted core, into build/datasheet (the checkout at commit c09a7ae
+with a clean tree, 2026-12-25, beside the `make crossings` run).
 
 ![Transfer and INL](transfer_inl.png)
 
