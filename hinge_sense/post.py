@@ -65,12 +65,11 @@ def settle_figures(folder):
     memory_run = logged(folder, "memory_run")
     if memory_run not in (0.0, 1.0):
         raise MeasurementError(f"memory_run = {memory_run:g} in run.log, not 0 or 1")
-    errors, runs = {}, {}
-    for polarity in ("pos", "neg", "memory")[:2 + int(memory_run)]:
-        plot = raw.read_one(folder / f"settle_{polarity}.raw")
-        runs[polarity] = (plot.scale, plot["v(held)"], plot["v(strobe)"])
-        if polarity == "memory":
-            continue
+    plots = {polarity: raw.read_one(folder / f"settle_{polarity}.raw")
+             for polarity in ("pos", "neg", "memory")[:2 + int(memory_run)]}
+    errors = {}
+    for polarity in ("pos", "neg"):
+        plot = plots[polarity]
         error, step = settling.step_error_pct(
             plot.scale, plot["v(vout)"], plot["v(held)"], plot["v(strobe)"],
             plot["v(phase_req)"], threshold())
@@ -79,8 +78,8 @@ def settle_figures(folder):
         errors[f"error_{polarity}_pct"] = error
     figures = {"error_pct": settling.worst(errors.values()), **errors}
     if memory_run:
-        memory = settling.memory_v(runs["pos"], runs["memory"], threshold(),
-                                   float(environment("SIGNOFF_VREF")), MEMORY_HISTORY)
+        runs = [(plot.scale, plot["v(held)"], plot["v(strobe)"]) for plot in (plots["pos"], plots["memory"])]
+        memory = settling.memory_v(*runs, threshold(), float(environment("SIGNOFF_VREF")), MEMORY_HISTORY)
         figures["memory_mv"] = 1e3 * memory
     return figures
 

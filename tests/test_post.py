@@ -37,10 +37,7 @@ def write_log(folder, memory_run=1):
 
 
 def write_memory(folder, memory, tau=40e-9):
-    steps = [-0.45] * 8 + [0.45 + memory, 0.45]
-    time, vout, held, strobe, phase_req = conversion(LONG, steps, tau)
-    write_raw(folder / "settle_memory.raw", {"time": time, "v(vout)": vout, "v(held)": held,
-                                             "v(strobe)": strobe, "v(phase_req)": phase_req})
+    write_settle(folder, "settle_memory.raw", [-0.45] * 8 + [0.45 + memory, 0.45], tau)
 
 
 @pytest.mark.parametrize("taus", [(80e-9, 40e-9), (40e-9, 80e-9)])
