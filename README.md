@@ -123,7 +123,7 @@ from vout kicking the OTA's filtered bias nodes. We changed four things:
   tracks and spines and under no plate. Read from build/signoff/hs_ota/netlists/hs_ota.spice of
   `signoff run signoff/hs_ota.toml`, every net but vss, vdd, nbias, sink_ref and the filters' own
   segments couples 0.13 fF into nbias_quiet and 0.06 fF into nbias_sink, and nothing joins the two
-  (28 and 44 fF before). Settling at 1 MS/s is now 0.0059% to 0.0304% on the extracted core, and
+  (28 and 44 fF in the first release's extraction, `signoff run signoff/hs_ota.toml` on ec23672). Settling at 1 MS/s is now 0.0059% to 0.0304% on the extracted core, and
   the 2 MS/s stretch row is met at every corner (0.0131% to 0.0332%). We aimed at 0.03% at 1 MS/s;
   ff_hot reads 0.0304%, most of it the droop of the extracted sense leakage over the bench's 4 µs
   reference phase (the loaded view reads 0.0103% there; see below).
@@ -140,7 +140,8 @@ against the 0.34 fF that we aimed at. The plan's own lever, a larger phase-1 cap
 made it worse (0.417 fF); the three attempts are in doc/failures/ota-noise-margin-attempt-1.md to
 attempt-3.md with their term-by-term tables. The phase-1 loop holds 72.8° to 90.0° at the locked
 corners on the extracted core and 62.5° or more at every crossing, against the plan's 55°. The
-OTA grew from 16385 to 29629 µm² and the supply power at tt from 0.526 to 0.682 mW.
+OTA grew from 16385 to 29629 µm² and the supply power at tt from 0.526 to 0.682 mW (the CI runs
+of c67a695 and 20ccb24, extracted core).
 
 Two limits of the design at 2 MS/s are not rows: the memory figure reads 0.83 mV at ss_cold when
 dC steps 0.2 of a period into phase 1, since the 300 ns phase 1 leaves the autozero about eight
