@@ -36,7 +36,8 @@ through the stock OpenROAD flow. doc/datasheet.md is the datasheet.
 The figures below come from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run`
 made on a clean clone of commit 20ccb24 (2026-12-25, wall time 1543 s), run under
 `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an empty HOME and the system's Python 3.13, which
-ended SIGNOFF PASS. In that run the drawn core, hs_ota and hs_switches with C2, is simulated from
+ended SIGNOFF PASS. A second `.ci/run`, on a clean clone of commit 31c0d0c (wall time 1422 s, lock
+check passed beside ../shared), printed every figure of values.csv the same. In that run the drawn core, hs_ota and hs_switches with C2, is simulated from
 its Magic extraction (capacitance only, `build/signoff/hinge_sense/netlists/hs_*.spice`, headed
 "extracted by Magic"); hs_bias, hs_phases, the synthesised sequencer and the kit's buffers are
 simulated from their schematics with junction areas and estimated wire loads. The sign-off table
@@ -271,7 +272,8 @@ configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 failure is listed in `signoff/pending`.
 
 That `.ci/run` took 1543 s of wall time on a clean clone of commit 20ccb24 on this machine (8
-cores, nothing else running), under `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an empty
+cores, nothing else running), and 1422 s on a clean clone of 31c0d0c (spec check 1256 s, faults
+120 s), under `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an empty
 HOME, so that build/venv was made from the system's Python 3.13. The spec check of hinge_sense
 took 1358 s: the benches at five corners on the extracted core, the model bench at each corner
 (its four block runs at once, then the model and the 11-step comparison, about five minutes a
