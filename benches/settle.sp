@@ -8,9 +8,8 @@ settle: phase-2 step error against a 4 us phase 2, dC = +100 and -100 fF, and me
 .param period={1u/clock_mhz}
 .param dc_ff=100
 .param dc_history=100
-* The memory run serves the memory row at 1 MS/s. The 2 MS/s run and the model bench, which need
-* only the two steps, skip it.
-.param memory_run={clock_mhz < 1.5 ? 1 : 0}
+* The model bench needs only the two steps and skips the memory run.
+.param memory_run=1
 .csparam memory_run={memory_run}
 * The error sought is 0.45 mV in 0.9 V: the default reltol leaves 0.1 mV of numerical noise.
 .option reltol=1e-5 vntol=1e-7
@@ -41,9 +40,9 @@ Xreq req_source phase_req vbench bench_driver
 Xcore vdd vbench vr_source vref_source vref 0 high p1 p1b p1e p1eb p2 p2b p2e p2eb sense vout vout
 + drive_x drive_r bench_core
 Xphases vdd 0 phase_req p1 p1b p1e p1eb p2 p2b p2e p2eb strobe hs_phases
-* dC (1 V = 1 fF) holds dc_history for eight samples and moves to dc_ff 0.2 periods into the phase 1
-* before the ninth, the sample that is measured, as the inl bench steps it
-Vdc dc 0 PWL(0 {dc_history} {1u+7.6*period} {dc_history} {1u+7.6*period+10n} {dc_ff})
+* dC (1 V = 1 fF) holds dc_history for eight samples and moves to dc_ff 0.3 us before S1 opens
+* for the ninth, the sample that is measured: at 2 MS/s that is the start of its phase 1
+Vdc dc 0 PWL(0 {dc_history} {1u+8*period-0.3u} {dc_history} {1u+8*period-0.3u+10n} {dc_ff})
 Xsensor drive_x drive_r sense dc bench_sensor_moving
 Xnext vout held strobe vbench bench_sampler
 .csparam stop={5.1u+9*period}

@@ -28,29 +28,40 @@ XMsinkfastn sink_ref readyb nbias_sink vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.3
 XMsinkfastp sink_ref ready nbias_sink vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT PAIR AND MIRROR LOAD
-XMin1 mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt W=50 L=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ gm/ID 16.5, 60 uA; L = 1 halves the load on sense
-XMin2 stage1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=50 L=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ gm/ID 16.5, 60 uA
-XMload1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 W=87 L=1 ad=25.23 as=25.23 pd=174.58 ps=174.58  $ gm/ID 12, keeps XMin1 out of triode at ss_cold
-XMload2 stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8 W=87 L=1 ad=25.23 as=25.23 pd=174.58 ps=174.58  $ gm/ID 12
-XMtail tail nbias_quiet vss vss sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 120 uA from nbias
+XMin1 mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58  $ gm/ID 16.5, 120 uA; L = 1 halves the load on sense
+XMin2 stage1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58  $ gm/ID 16.5, 120 uA
+XMload1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 W=174 L=1 ad=50.46 as=50.46 pd=348.58 ps=348.58  $ gm/ID 12, keeps XMin1 out of triode at ss_cold
+XMload2 stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8 W=174 L=1 ad=50.46 as=50.46 pd=348.58 ps=348.58  $ gm/ID 12
+* 240 uA, so that the phase-1 loop crosses near 8 MHz at the ss corners with 27 pF
+XMtail tail nbias_quiet vss vss sky130_fd_pr__nfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 24 nbias units
 * Tail capacitor: the tail and pair current noise would otherwise reach sense through the pair's
 * gate-source capacitance above the loop bandwidth.
 XMtailcap vdd tail vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=10 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ gate capacitor, 2.2 pF
 
 * SECOND STAGE
-XMdrive vout stage1 vdd vdd sky130_fd_pr__pfet_01v8 W=600 L=1 ad=174 as=174 pd=1200.58 ps=1200.58  $ 120 uA, weak inversion: saturated at vout 1.45 V, vdd 1.62 V
-XMsink vout nbias_sink vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 120 uA, three times XMsinkref
+* The sink runs 1.5 times the tail. At the start of phase 1 the tail's whole current flows through
+* the slow capacitor into vout, and a sink no larger than the tail then cannot pull vout down.
+* L = 0.5 keeps the drive's gate capacitance small, so that the second pole stays well above the
+* slow branch's zero, where the phase-1 loop has only the Miller capacitor.
+XMdrive vout stage1 vdd vdd sky130_fd_pr__pfet_01v8 W=900 L=0.5 ad=261 as=261 pd=1800.58 ps=1800.58  $ 360 uA, weak inversion: saturated at vout 1.45 V, vdd 1.62 V
+XMsink vout nbias_sink vss vss sky130_fd_pr__nfet_01v8 W=45 L=1 ad=13.05 as=13.05 pd=90.58 ps=90.58  $ 360 uA, nine times XMsinkref
 
 * COMPENSATION
-XRnull stage1 zero vss sky130_fd_pr__res_high_po_0p35 L=0.6  $ 1.5 kOhm, mostly contact; Magic reads L = 0.5 as under 0.35 um
-XCmiller zero vout sky130_fd_pr__cap_mim_m3_1 W=24 L=24  $ 1.2 pF, 120 MHz in phase 2 with the drive gate-drain
+* Three pieces in parallel, 0.5 kOhm: near 1/gm of XMdrive, which now runs 360 uA. At 1.5 kOhm the
+* zero fell to 50 MHz and the phase-2 loop kept 10 to 15 dB of gain up to 100 MHz.
+XRnull1 stage1 zero vss sky130_fd_pr__res_high_po_0p35 L=0.6  $ 1.5 kOhm each, mostly contact; Magic reads L = 0.5 as under 0.35 um
+XRnull2 stage1 zero vss sky130_fd_pr__res_high_po_0p35 L=0.6
+XRnull3 stage1 zero vss sky130_fd_pr__res_high_po_0p35 L=0.6
+XCmiller zero vout sky130_fd_pr__cap_mim_m3_1 W=29 L=29  $ 1.7 pF: phase 2 crosses near 10 MHz at ss, 84 deg
 * The slow capacitor takes stage1 directly, through about 1/gm of XMdrive in all. Behind XRnull
 * its zero fell inside the phase-1 loop and lifted the crossover.
 XMslown stage1 p1 slow_switch vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, node near mid-rail at 1.62 V
 XMslowp stage1 p1b slow_switch vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRslow1 slow_switch slow vss sky130_fd_pr__res_high_po_0p35 L=1  $ two in parallel, 1 kOhm: zero near 6 MHz with 27 pF
+XRslow1 slow_switch slow vss sky130_fd_pr__res_high_po_0p35 L=1  $ four in parallel, 0.5 kOhm: zero near 11 MHz with 27 pF
 XRslow2 slow_switch slow vss sky130_fd_pr__res_high_po_0p35 L=1
-XCslow1 slow vout sky130_fd_pr__cap_mim_m3_1 W=58 L=58  $ a quarter of 27 pF, 6 MHz in phase 1
+XRslow3 slow_switch slow vss sky130_fd_pr__res_high_po_0p35 L=1
+XRslow4 slow_switch slow vss sky130_fd_pr__res_high_po_0p35 L=1
+XCslow1 slow vout sky130_fd_pr__cap_mim_m3_1 W=58 L=58  $ a quarter of 27 pF, 8 MHz in phase 1 at ss_cold
 XCslow2 slow vout sky130_fd_pr__cap_mim_m3_1 W=58 L=58  $ a quarter of 27 pF
 XCslow3 slow vout sky130_fd_pr__cap_mim_m3_1 W=58 L=58  $ a quarter of 27 pF
 XCslow4 slow vout sky130_fd_pr__cap_mim_m3_1 W=58 L=58  $ a quarter of 27 pF

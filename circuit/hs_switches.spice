@@ -8,15 +8,26 @@ XC2 sense bottom sky130_fd_pr__cap_mim_m3_1 W=9.72 L=9.72  $ 195 fF at tt, one p
 * S1, AUTOZERO
 * S1 opens on the early phase, ahead of the plate and drive switches, so their charge never
 * reaches the sense island: what they inject is reset when phase 2 drives those nodes.
-* S1's own resistance spans 1.1 kOhm at ff_hot to 5.5 kOhm at ss_cold. The poly in series sets a
-* floor, so that S1 and the sense node filter the OTA's output-stage noise at the fast corners too.
-XRs1 vout s1_drain vss sky130_fd_pr__res_high_po_0p35 L=1  $ 2 kOhm at tt, mostly contact
-XMs1n s1_drain p1e sense vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ alone at ss_cold: 5.5 kOhm, pole above the phase-1 crossover
-XMs1p s1_drain p1eb sense vdd sky130_fd_pr__pfet_01v8 W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ standard Vt: off with vout at 1.49 V, 1.62 V
-* Half-size dummies on the opposite phase cancel S1's channel and overlap charge. The PMOS dummy
-* has long diffusions, so that its p+ junctions on sense cancel the n+ junctions' leakage at 105 C.
-XMdummyn sense p1eb sense vss sky130_fd_pr__nfet_01v8_lvt W=5.3 L=0.35 ad=1.54 as=1.54 pd=11.18 ps=11.18  $ set in the offset bench over corners
-XMdummyp sense p1e sense vdd sky130_fd_pr__pfet_01v8 W=5 L=0.35 ad=15 as=15 pd=16 ps=16  $ 3 um diffusions, set in the leak bench
+* S1 is an NMOS alone. The standard-Vt PMOS beside it was off at 0.9 V at the ss corners, where
+* S1's resistance matters, and elsewhere added charge that no half-size dummy cancels over supply.
+* The poly in series filters the OTA's output-stage noise at the fast corners.
+XRs1 vout s1_drain vss sky130_fd_pr__res_high_po_0p35 L=0.6  $ 1.5 kOhm at tt, mostly contact
+XMs1n s1_drain p1e sense vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ 4 kOhm at ss_cold: pole near 10 MHz with the poly
+
+* S1 DUMMIES
+* With the poly on S1's vout side, about 80% of S1's channel charge reaches sense, and that share
+* grows with the supply. The dummies are sized at both supply ends of each process and temperature:
+* the NMOS one sets the change over supply, the PMOS one the level. Each turns on one slow
+* inverter after S1 has opened, so that its channel charge is drawn from sense alone.
+XMdummyn sense dummy_n sense vss sky130_fd_pr__nfet_01v8_lvt W=11.45 L=0.35 ad=3.32 as=3.32 pd=23.48 ps=23.48  $ set in the offset bench
+XMdummyp sense dummy_p sense vdd sky130_fd_pr__pfet_01v8 W=11.7 L=0.35 ad=3.39 as=3.39 pd=23.98 ps=23.98  $ set in the offset bench
+XMdelaynn dummy_n p1e vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 1 ns
+XMdelaynp dummy_n p1e vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdelaypn dummy_p p1eb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdelaypp dummy_p p1eb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* An off PMOS balances the leakage of S1 and the NMOS dummy into sense at 105 C, mostly
+* gate-induced drain leakage: its own flows the other way.
+XMleakp sense vdd sense vdd sky130_fd_pr__pfet_01v8 W=15 L=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ set in the leak bench
 
 * C2 BOTTOM PLATE
 XMrefn vref p1 bottom vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 200 fF only, small for low injection
