@@ -7,17 +7,17 @@ Vbench vbench 0 {vdd}
 Vibias ibias_supply vbench 0
 
 Vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n 599n 1u)
-* count = 1: the run samples from 3 us on and does not wait for READY
+* count = 1, which holds phase 1 as 3 does: ready rises at 3 us, and the run samples from 4 us on
 Vpd pd_src 0 PWL(0 {vdd} 0.2u {vdd} 0.201u 0)
 Vc0 count_src0 0 {vdd}
 Vc1 count_src1 0 0
 Vc2 count_src2 0 0
 Vc3 count_src3 0 0
 Vext bias_ext_src 0 0
-* dC (1 V = 1 fF) steps by 20 fF at 2.2 us + k us, in phase 1; sampled at 3 us + k us
-Vdc dc 0 PWL(0 -100 2.2u -100 2.21u -100 3.2u -100 3.21u -80 4.2u -80 4.21u -60 5.2u -60 5.21u -40
-+ 6.2u -40 6.21u -20 7.2u -20 7.21u 0 8.2u 0 8.21u 20 9.2u 20 9.21u 40 10.2u 40 10.21u 60
-+ 11.2u 60 11.21u 80 12.2u 80 12.21u 100)
+* dC (1 V = 1 fF) steps by 20 fF at 3.2 us + k us, in phase 1; sampled at 4 us + k us
+Vdc dc 0 PWL(0 -100 3.2u -100 3.21u -100 4.2u -100 4.21u -80 5.2u -80 5.21u -60 6.2u -60 6.21u -40
++ 7.2u -40 7.21u -20 8.2u -20 8.21u 0 9.2u 0 9.21u 20 10.2u 20 10.21u 40 11.2u 40 11.21u 60
++ 12.2u 60 12.21u 80 13.2u 80 13.21u 100)
 
 Xh vdd vbench ibias_supply clk_src pd_src count_src0 count_src1 count_src2 count_src3 bias_ext_src dc
 + held strobe ready pd vout bench_readout
@@ -25,7 +25,7 @@ Xh vdd vbench ibias_supply clk_src pd_src count_src0 count_src1 count_src2 count
 .control
 set num_threads=1
 save v(held) v(strobe) v(dc)
-tran 2n 13.1u
+tran 2n 14.1u
 write inl.raw v(held) v(strobe) v(dc)
 .endc
 .end

@@ -35,16 +35,16 @@ module hs_sequencer (
         else released <= armed;
 
     // HOLD COUNTER
-    // The release edge loads the count from armed, as released does, so that a count of 1
-    // ends the hold at that very edge. Until then every register keeps its reset value,
-    // which makes a runt edge from a gate that opens as pd falls harmless.
+    // The release edge loads the count from armed, as released does; until then hold and
+    // remaining keep their reset values, which makes a runt edge from a gate that opens as pd
+    // falls harmless. The hold ends max(count, 3) - 1 rising edges after the release edge, so
+    // counts 0 to 2, loaded as 3, wake exactly as 3 does.
     always_ff @(posedge rise_clock or posedge pd)
         if (pd) begin
             hold <= 1'b1;
             remaining <= 4'd0;
         end else if (armed && !released) begin
-            hold <= count > 4'd1;
-            remaining <= count > 4'd1 ? count - 4'd2 : 4'd0;
+            remaining <= count > 4'd3 ? count - 4'd2 : 4'd1;
         end else if (released) begin
             if (remaining != 4'd0) remaining <= remaining - 4'd1;
             else hold <= 1'b0;

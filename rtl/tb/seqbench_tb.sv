@@ -19,6 +19,9 @@ module seqbench_tb;
     logic [3:0] count = 4'd0;
     logic phase_req;
     logic ready;
+    logic [3:0] mirror_count;
+    logic mirror_phase_req;
+    logic mirror_ready;
     logic p1;
     logic p2;
     logic strobe;
@@ -28,6 +31,15 @@ module seqbench_tb;
 
     hs_sequencer sequencer (
         .clk(clk), .pd(pd), .count(count), .phase_req(phase_req), .ready(ready)
+    );
+
+    // MIRROR
+    // A second sequencer on the same clk and pd is set to 3 whenever count is 0, 1 or 2, and
+    // to count otherwise, so that counts 0 to 2 are held to count 3's waveforms edge for edge.
+    assign mirror_count = count < 4'd3 ? 4'd3 : count;
+
+    hs_sequencer mirror (
+        .clk(clk), .pd(pd), .count(mirror_count), .phase_req(mirror_phase_req), .ready(mirror_ready)
     );
 
     hs_readout #(
@@ -151,6 +163,16 @@ module seqbench_tb;
         if (watching && request_fall_ns < 0.0) request_fall_ns = $realtime;
     end
 
+    // MIRROR MONITOR
+    // Every edge is on a whole nanosecond, so 1 ps after any change both sequencers have
+    // settled; outputs that still differ then moved at different times or to different values.
+    always @(phase_req or ready or mirror_phase_req or mirror_ready) begin
+        #(0.001);
+        if (phase_req !== mirror_phase_req || ready !== mirror_ready)
+            fail($sformatf("count %0d: phase_req %b ready %b, but count %0d gives phase_req %b ready %b",
+                           count, phase_req, ready, mirror_count, mirror_phase_req, mirror_ready));
+    end
+
     // POWER-DOWN CHECK
     task automatic power_down(input real time_ns, input string label);
         #(time_ns - $realtime);
@@ -162,7 +184,7 @@ module seqbench_tb;
 
     // WAKE-UP CHECK
     // The first falling edge after pd falls arms, the next rising edge releases, and ready rises
-    // at the release edge for count 0 or 1, else count - 1 periods after it; phase_req then stays
+    // max(count, 3) - 1 periods after it, so counts 0 to 2 wake as 3 does; phase_req then stays
     // high to the next falling edge, and that phase 2 gives the first valid sample.
     task automatic wake(input integer setting, input real fall_ns, input string label);
         real early_ns;
@@ -176,7 +198,7 @@ module seqbench_tb;
         string subject;
 
         count = setting;
-        periods = setting > 1 ? setting : 1;
+        periods = setting > 3 ? setting : 3;
         #(fall_ns - $realtime);
         clear_record();
         watching = 1'b1;
@@ -186,7 +208,7 @@ module seqbench_tb;
         // ARMING EDGES
         // pd is asynchronous to clk: within a nanosecond of a falling edge the fall gate's latch,
         // closing on that edge, may or may not take enable, so that edge or the next one arms.
-        // Both keep phase 1 for count periods; no other edge may arm.
+        // Both keep phase 1 for max(count, 3) periods; no other edge may arm.
         if (magnitude(fall_ns - nearest_fall(fall_ns)) <= WINDOW_NS) begin
             candidates = 2;
             early_ns = nearest_fall(fall_ns) + LOW_NS + (periods - 1) * PERIOD_NS;
@@ -272,7 +294,8 @@ module seqbench_tb;
     endtask
 
     // SCHEDULE
-    integer counts[4] = '{0, 1, 3, 15};
+    // Every count from 0 to 15 wakes with pd mid-phase and near each clock edge; the glitches
+    // run at counts 0 to 3, where ready rises soonest.
     real middles[2] = '{300.0, 800.0};
     real offsets[10] = '{-3.0, -1.0, 0.0, 1.0, 3.0, 597.0, 599.0, 600.0, 601.0, 603.0};
     real glitch_starts[4] = '{200.0, 700.0, 550.0, 950.0};
@@ -293,41 +316,43 @@ module seqbench_tb;
         #(2.0 * PERIOD_NS + 300.0 - $realtime);
 
         // COUNTS, PD MID-PHASE
-        for (setting = 0; setting < 4; setting = setting + 1)
+        for (setting = 0; setting < 16; setting = setting + 1)
         for (index = 0; index < 2; index = index + 1) begin
             base = next_rise($realtime + PERIOD_NS);
-            wake(counts[setting], base + middles[index], "mid-phase");
+            wake(setting, base + middles[index], "mid-phase");
             power_down(next_rise($realtime) + 300.0, "power-down");
         end
 
         // PD NEAR CLOCK EDGES
-        for (index = 0; index < 10; index = index + 1) begin
+        for (index = 0; index < 10; index = index + 1)
+        for (setting = 0; setting < 16; setting = setting + 1) begin
             base = next_rise($realtime + PERIOD_NS);
-            wake(1, base + offsets[index], "near an edge");
-            power_down(next_rise($realtime) + 300.0, "power-down");
-            base = next_rise($realtime + PERIOD_NS);
-            wake(3, base + offsets[index], "near an edge");
+            wake(setting, base + offsets[index], "near an edge");
             power_down(next_rise($realtime) + 300.0, "power-down");
         end
 
         // PD HIGH GLITCHES WHILE RUNNING
-        base = next_rise($realtime + PERIOD_NS);
-        wake(3, base + 300.0, "before the glitches");
-        for (index = 0; index < 4; index = index + 1) begin
+        for (setting = 0; setting < 4; setting = setting + 1) begin
             base = next_rise($realtime + PERIOD_NS);
-            power_down(base + glitch_starts[index], "pd glitch while running");
-            wake(3, base + glitch_starts[index] + glitch_widths[index], "after a pd glitch");
+            wake(setting, base + 300.0, "before the glitches");
+            for (index = 0; index < 4; index = index + 1) begin
+                base = next_rise($realtime + PERIOD_NS);
+                power_down(base + glitch_starts[index], "pd glitch while running");
+                wake(setting, base + glitch_starts[index] + glitch_widths[index], "after a pd glitch");
+            end
+            power_down(next_rise($realtime) + 300.0, "power-down");
         end
-        power_down(next_rise($realtime) + 300.0, "power-down");
 
         // PD LOW GLITCHES IN POWER-DOWN
-        count = 4'd1;
-        for (index = 0; index < 5; index = index + 1) begin
-            base = next_rise($realtime + PERIOD_NS);
-            low_glitch(base + low_starts[index], low_widths[index], "in power-down");
-            base = next_rise($realtime + PERIOD_NS);
-            wake(1, base + 300.0, "after a low glitch");
-            power_down(next_rise($realtime) + 300.0, "power-down");
+        for (setting = 0; setting < 4; setting = setting + 1) begin
+            count = setting;
+            for (index = 0; index < 5; index = index + 1) begin
+                base = next_rise($realtime + PERIOD_NS);
+                low_glitch(base + low_starts[index], low_widths[index], "in power-down");
+                base = next_rise($realtime + PERIOD_NS);
+                wake(setting, base + 300.0, "after a low glitch");
+                power_down(next_rise($realtime) + 300.0, "power-down");
+            end
         end
 
         $display("failures = %0d", failures);

@@ -3,6 +3,8 @@
 
 module seqreset_case #(
     parameter integer STOPPED = 0,      // 0 running, 1 stopped low, 2 stopped high, 3 late
+    parameter integer COUNT = 3,
+    parameter real END_NS = 11000.0,
     parameter string NAME = "clock running"
 );
 
@@ -13,7 +15,6 @@ module seqreset_case #(
     localparam real COUNT_NS = 3000.0;
     localparam real START_NS = 4000.0;
     localparam real WAKE_NS = STOPPED == 3 ? 3500.0 : 5300.0;
-    localparam real END_NS = 11000.0;
     localparam real GRID_NS = 50.0;
 
     logic clk = STOPPED == 2 ? 1'b1 : 1'b0;   // case 3 stops it low
@@ -45,7 +46,7 @@ module seqreset_case #(
     // STIMULUS
     initial begin
         #(RESET_NS) pd = 1'b1;
-        #(COUNT_NS - RESET_NS) count = 4'd3;
+        #(COUNT_NS - RESET_NS) count = COUNT;
         #(WAKE_NS - COUNT_NS) pd = 1'b0;
     end
 
@@ -58,7 +59,8 @@ module seqreset_case #(
 
     task automatic note(input string output_name, input logic value, input string how);
         unknowns = unknowns + 1;
-        $display("UNKNOWN at %0.3f ns: %s, %s %s is %b", $realtime, NAME, how, output_name, value);
+        $display("UNKNOWN at %0.3f ns: %s, count %0d, %s %s is %b", $realtime, NAME, COUNT, how,
+                 output_name, value);
     endtask
 
     initial begin
@@ -77,15 +79,27 @@ module seqreset_case #(
 
 endmodule
 
+// Every count from 0 to 15, each run past the rising edge of ready at count 15 (20 us).
 module seqreset_tb;
 
-    seqreset_case #(.STOPPED(0), .NAME("clock running")) running ();
-    seqreset_case #(.STOPPED(1), .NAME("clock stopped low")) stopped_low ();
-    seqreset_case #(.STOPPED(2), .NAME("clock stopped high")) stopped_high ();
+    localparam real END_NS = 22000.0;
+
+    integer unknowns = 0;
+
+    for (genvar setting = 0; setting < 16; setting = setting + 1) begin : counts
+        seqreset_case #(.STOPPED(0), .COUNT(setting), .END_NS(END_NS), .NAME("clock running")) running ();
+        seqreset_case #(.STOPPED(1), .COUNT(setting), .END_NS(END_NS), .NAME("clock stopped low")) stopped_low ();
+        seqreset_case #(.STOPPED(2), .COUNT(setting), .END_NS(END_NS), .NAME("clock stopped high")) stopped_high ();
+
+        initial begin
+            #(END_NS + 0.5);
+            unknowns = unknowns + running.unknowns + stopped_low.unknowns + stopped_high.unknowns;
+        end
+    end
 
     initial begin
-        #(running.END_NS + 1.0);
-        $display("unknown_outputs = %0d", running.unknowns + stopped_low.unknowns + stopped_high.unknowns);
+        #(END_NS + 1.0);
+        $display("unknown_outputs = %0d", unknowns);
         $finish(0);
     end
 

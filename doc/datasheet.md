@@ -39,7 +39,7 @@ power-down before it raises ready.
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 | clk | input | sample clock, 1 MHz; high 600 ns (phase 1), low 400 ns (phase 2) |
 | pd | input | power-down, high = off, asynchronous; must be high while vdd ramps (the sequencer's only reset) |
-| count0 to count3 | input | wake-up hold: phase 1 lasts at least max(count, 1) clock periods after pd falls; static while pd is low |
+| count0 to count3 | input | wake-up hold: phase 1 lasts at least max(count, 3) clock periods after pd falls, so counts 0 to 2 hold it for three periods as count 3 does; at 2 MS/s the count must be 6 or more, since the analog core needs about 3 µs after power-down; static while pd is low |
 | ready | output | rises at the clock edge that ends the hold; the sample at the end of the next phase 2 is the first valid one (count of 3 or more at 1 MS/s) |
 | bias_ext | input | 0 = internal beta multiplier, 1 = external current on ibias; change only in power-down |
 | ibias | input | 10 µA from the chip's PMOS source, sunk by a diode-connected NMOS while pd is low; cut in power-down, so the source pulls the pin up and stops |
