@@ -71,6 +71,9 @@ M3PIN = (70, 16)
 
 TRACK, SPINE, GAP = 0.6, 0.8, 1.0
 SETBACK = 3.0  # contact column from the gates, where a filtered net meets another
+MARGIN = 6.0  # of the vss plane beyond the fences of a filtered row
+CLEAR = 8.0  # of plane between a filtered row's outer track and the tracks of the next row
+WIDE = 0.29  # spacing of metal 2 to a sheet wider than 3 um
 
 
 def snap(value):
@@ -111,6 +114,7 @@ class Row:
         self.block, self.cell, self.x = block, gdstk.Cell("row"), x
         self.pins, self.taps, self.spans = [], [], []
         self.lift = 0.0  # empty height under the tracks below the row
+        self.plane = False  # under a vss plane in metal 2, its filtered tracks in metal 1
 
     def fet(self, names, gates, columns, dummy=False):
         """One diffusion: a gate net for each finger and a net for each column between them."""
@@ -175,14 +179,20 @@ class Row:
                 if back[k]:
                     parts.append([])
                 parts[-1].append(k)
+            # A filtered gate has poly contacts under its metal contacts only: Magic counts each cut
+            # under the plane as coupling to the plate above it, about 4 aF a cut.
+            sparse = gates[first] in self.block.shielded
             for part in parts:
                 p0, p1 = (x0, x1) if len(parts) == 1 else (starts[part[0]], starts[part[-1]] + l)
-                cuts(self.cell, LICON, p0 + 0.08, top + 0.09, p1 - 0.08, top + 0.26, 0.17, 0.17)
+                if not sparse:
+                    cuts(self.cell, LICON, p0 + 0.08, top + 0.09, p1 - 0.08, top + 0.26, 0.17, 0.17)
                 rect(self.cell, LI, p0, top + 0.09, p1, top + 0.26)
                 chunks = (len(part) + 3) // 4
                 for k in range(chunks):
                     cx = snap(p0 + (p1 - p0) * (k + 0.5) / chunks)
                     rect(self.cell, MCON, cx - 0.085, top + 0.09, cx + 0.085, top + 0.26)
+                    if sparse:
+                        cuts(self.cell, LICON, cx - 0.26, top + 0.09, cx + 0.26, top + 0.26, 0.17, 0.17)
                     self.pins.append((gates[first], cx, top + 0.03, True))
             first = i
 
@@ -250,8 +260,9 @@ class Row:
 
 
 class Block:
-    def __init__(self, name, sizes, ports, quiet, columns, shielded="", calm=""):
+    def __init__(self, name, sizes, ports, quiet, columns, shielded="", calm="", edges=False):
         self.name, self.sizes, self.ports, self.quiet = name, sizes, ports.split(), quiet
+        self.edges = edges  # supply spines from edge to edge, for straps that keep off the plates
         self.columns, self.shielded, self.calm = columns, set(shielded.split()), {"vdd", "vss", *calm.split()}
         self.cell, self.rows, self.stubs, self.taps = gdstk.Cell(name), [], [], []
         self.tracks, self.reach, self.risers, self.drawn = {}, {}, [], set()
@@ -274,7 +285,8 @@ class Block:
 
         A filtered net runs between two vss tracks: nearest the row where its pins lie left of those of
         every other net that is not calm, outermost where they lie right of them, so that no riser of
-        such a net crosses it. Both sides of a row with a filtered net begin and end on vss."""
+        such a net crosses it. Under a plane, where the filtered track is in metal 1, no riser but
+        those of vss may cross it at all. Both sides of a row with a filtered net begin and end on vss."""
         ends = {}
         for net, x, _, side in row.pins:
             if side == up:
@@ -282,9 +294,10 @@ class Block:
                 ends[net] = (min(x0, x), max(x1, x))
         nets = self.order(ends)
         loud = [ends[net] for net in nets if net not in self.shielded | self.calm]
+        crossing = [ends[net] for net in nets if net not in self.shielded | ({"vss"} if row.plane else self.calm)]
         near, far = [], []
         for net in sorted(self.shielded & set(ends), key=lambda net: ends[net]):
-            if all(ends[net][1] < x0 for x0, _ in loud):
+            if all(ends[net][1] < x0 for x0, _ in crossing):
                 near.append(net)
             else:
                 assert all(ends[net][0] > x1 for _, x1 in loud), f"{self.name}: risers would cross {net}"
@@ -387,16 +400,22 @@ class Block:
         cuts(cell, VIA3, x - 1.5, corner + 0.1, x - 1.3, corner + 1.4, 0.2, 0.2)
         self.stubs += [(top, x + 1.195, y + l + 0.6), (bottom, x - 1.16, corner + 0.1 + 0.7 * (not low))]
 
+    def buried(self, key):
+        """Whether a track runs in metal 1, under the plane of its row."""
+        return key[0].plane and key[2] in self.shielded
+
     def wire(self):
         # RISERS
         cell = self.cell
         for row in self.rows:
             for net, x, y, up in row.pins:
                 y += row.y
-                track = self.tracks[(row, up, net)]
+                key = (row, up, net)
+                track = self.tracks[key]
                 y0, y1 = (y, track + 0.16) if up else (track - 0.16, y)
                 rect(cell, M1, x - 0.13, y0, x + 0.13, y1)
-                rect(cell, VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
+                if not self.buried(key):
+                    rect(cell, VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
                 self.risers.append((net, x, y0, y1))
         for net, x, y0, y1 in self.risers:
             for tap_net, tx0, ty0, tx1, ty1 in self.taps:
@@ -418,7 +437,13 @@ class Block:
         spans = {}
         for key, y in self.tracks.items():
             net = key[2]
-            rect(cell, M2, min(places[net]) - 0.2, y - 0.15, self.reach[key] + 0.2, y + 0.15)
+            if self.buried(key):
+                rect(cell, M1, min(places[net]) - 0.2, y - 0.15, self.reach[key] + 0.2, y + 0.15)
+                for x in places[net]:
+                    rect(cell, M2, x - 0.2, y - 0.15, x + 0.2, y + 0.15)
+                    rect(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+            else:
+                rect(cell, M2, min(places[net]) - 0.2, y - 0.15, self.reach[key] + 0.2, y + 0.15)
             for x in places[net]:
                 rect(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
             spans.setdefault(net, []).append(y)
@@ -427,6 +452,11 @@ class Block:
             rect(cell, M4, x - 0.3, y, x1, y + 0.6)
             rect(cell, VIA3, x - 0.1, y + 0.2, x + 0.1, y + 0.4)
             spans.setdefault(name, []).extend([y, y + 0.6])
+        self.planes(places)
+
+        (_, bottom), (_, top) = cell.bounding_box()
+        for net in ("vdd", "vss") if self.edges else ():
+            spans[net] += [bottom + 0.45, top - 0.45]
         for k, column in enumerate(columns):
             x = -1.5 - k * SPINE
             ranges = sorted((min(spans[net]) - 0.45, max(spans[net]) + 0.45, net) for net in column)
@@ -436,6 +466,35 @@ class Block:
                 if net in self.ports and x == places[net][0]:
                     rect(cell, M3PIN, x - 0.165, y1 - 0.9, x + 0.165, y1)
                     cell.add(gdstk.Label(net, (snap(x), snap(y1 - 0.45)), layer=M3PIN[0], texttype=M3PIN[1]))
+
+    def planes(self, places):
+        """A vss sheet in metal 2 over each row so marked and MARGIN beyond it, around the tracks of
+        other nets; the filtered tracks of the row run under it in metal 1."""
+        (_, bottom), (right, top) = self.cell.bounding_box()
+        sheet, holes = [], []
+        for row in filter(lambda row: row.plane, self.rows):
+            mine = {key: y for key, y in self.tracks.items() if key[0] is row}
+            ys = [mine[(row, up, "vss")] for up in (False, True) if (row, up, "vss") in mine]
+            ys += [y + d for key, y in mine.items() if self.buried(key) for d in (-0.6, 0.6)]
+            y0, y1 = min(ys) - 0.15, max(ys) + 0.15
+            for key in filter(self.buried, mine):
+                y = mine[key]
+                crossing = [r for r in self.risers if r[0] != key[2] and r[2] < y + 0.3 and r[3] > y - 0.3]
+                assert all(r[1] > self.reach[key] + 0.5 for r in crossing), f"{self.name}: riser across {key[2]}"
+            (_, _), (end, _) = row.cell.bounding_box()
+            end = min(right, max([end] + [self.reach[key] for key in mine]) + MARGIN)
+            sheet.append(gdstk.rectangle((max(places["vss"]) - 0.2, max(bottom, y0 - MARGIN)),
+                                         (end, min(top, y1 + MARGIN))))
+        for key, y in self.tracks.items():
+            if key[2] != "vss" or self.buried(key):
+                x0 = min(places[key[2]]) - 0.2 - WIDE
+                x1 = (max(places[key[2]]) + 0.2 if self.buried(key) else self.reach[key] + 0.2) + WIDE
+                holes.append(gdstk.rectangle((x0, y - 0.15 - WIDE), (x1, y + 0.15 + WIDE)))
+        plane = gdstk.boolean(sheet, holes, "not")
+        plane = gdstk.offset(gdstk.offset(plane, -0.1, join="miter"), 0.1, join="miter")
+        for polygon in plane:
+            polygon.layer, polygon.datatype = M2
+            self.cell.add(polygon)
 
     def write(self, folder):
         assert self.drawn == set(self.sizes), f"{self.name}: drawn and listed devices differ"
@@ -482,15 +541,23 @@ def interleave(pattern, drains, gates, source):
     return [gates[unit] for unit in pattern for _ in (0, 1)], columns
 
 
+def centroid(units, flip=False):
+    """ABBA order of two-finger units, as many of A as of B."""
+    return ("BAAB" if flip else "ABBA") * (units // 2) + ("BA" if flip else "AB") * (units % 2)
+
+
 def ota():
     ports = "vdd vss inp inn vout nbias pd p1 p1b ready"
     columns = ["vss", "inn nbias_quiet nbias_sink", "vss", "vdd"]
-    block = Block("hs_ota", OTA, ports, "inn", columns, "nbias_quiet nbias_sink", "nbias sink_ref")
+    block = Block("hs_ota", OTA, ports, "inn", columns, "nbias_quiet nbias_sink", "nbias sink_ref", edges=True)
+    load_units, pair_units = OTA["XMload1"][3] // 2, OTA["XMin1"][3] // 4
+    assert OTA["XMload1"][3] % 2 == 0 and OTA["XMin1"][3] % 4 == 0, "fingers of the matched devices"
+
+    # MAIN ROWS, UNDER THE SLOW PLATES
     row = block.row()
     load = {"A": "mirror", "B": "stage1"}, {"A": "mirror", "B": "mirror"}
-    row.fet("XMload1 XMload2", *interleave("ABBAABBAABBA", *load, "vdd"))
+    row.fet("XMload1 XMload2", *interleave(centroid(load_units), *load, "vdd"))
     row.mos("XMdrive", "vout stage1 vdd")
-    row.lift = 30.0  # under the upper pair of slow plates
     row = block.row()
     row.mos("XMtailcap", "vdd tail vdd")
     row.mos("XMslowp", "stage1 p1b slow_switch")
@@ -508,13 +575,15 @@ def ota():
     row.mos("XMsrefn", "sref_p nbias vss")
     row.mos("XMsinkref", "sink_ref sink_ref vss")
     row.res("XRnull", "stage1", "zero")
-    for name in ("XRslow1", "XRslow2"):
-        row.res(name, "slow_switch", "slow")
+    for name in block.sizes:
+        if name.startswith("XRslow"):
+            row.res(name, "slow_switch", "slow")
 
     # FILTERED BIASES
     # The tail's and the sink's gates are filtered nodes of high impedance. Each has rows of its own,
-    # fenced with vss, under no capacitor plate; the bypass of the sink filter sits between them, so
-    # that ready and readyb run beside neither.
+    # fenced with vss and under the plane, whose sheet of metal 2 keeps the plates off them. The bypass
+    # of the sink filter sits between them, so that ready and readyb run beside neither, and the rows
+    # over and under them stand CLEAR apart, since Magic's fringe reaches 8 um.
     quiet = block.row()
     quiet.res("XRfilter", "nbias", "nbias_quiet")
     quiet.mos("XMtail", "tail nbias_quiet vss")
@@ -528,26 +597,30 @@ def ota():
     sink.mos("XMsinkfilter1", "vss nbias_sink vss")
     sink.mos("XMsinkfilter2", "vss nbias_sink vss")
     sink.lift = 6.6  # the Miller capacitor's wires, and its plates 7 um clear of the sink's gates
+    quiet.plane = bypass.plane = sink.plane = True
+    block.rows[block.rows.index(quiet) - 1].lift = CLEAR
 
     # INPUT PAIR, COMMON CENTROID IN TWO ROWS
     pair = {"A": "mirror", "B": "stage1"}, {"A": "inn", "B": "inp"}
     upper, lower = block.row(1.3), block.row(1.3)
-    for row, pattern in ((upper, "ABBA"), (lower, "BAAB")):
+    for row, flip in ((upper, False), (lower, True)):
         row.dummy("XMin1")
-        row.fet("XMin1 XMin2", *interleave(pattern, *pair, "tail"))
+        row.fet("XMin1 XMin2", *interleave(centroid(pair_units, flip), *pair, "tail"))
         row.dummy("XMin1")
     block.place()
     block.ring([upper, lower], 0.0, lower.x - GAP + 1.3)
 
     # CAPACITORS OVER THE TRANSISTORS
-    # Neither they nor their wires pass over the input pair, the tracks of inn or the filtered rows.
-    # Magic's fringe reaches 8 um, so the slow plates start 6 um above the fence over the tail's
-    # filter, and the Miller capacitor stays low, its wires just above the input pair's tracks.
-    floor = max(y for key, y in block.tracks.items() if key[0] is quiet and key[1]) + 6.0
-    block.mim(["XCslow1", "XCslow2"], "slow", "vout", 2.0, floor)
-    block.mim(["XCslow3", "XCslow4"], "slow", "vout", 2.0, floor + 60.5)
+    # The slow plates, two abreast, cover the rows from the sink's upward. The Miller capacitor sits
+    # beside the input pair, its wires just above the pair's tracks, clear of inn.
+    floor = block.tracks[(sink, False, "vss")] + 0.05
+    slow = [name for name in block.sizes if name.startswith("XCslow")]
+    _, w, l, _ = block.sizes[slow[0]]
+    for k in range(0, len(slow), 2):
+        block.mim(slow[k:k + 2], "slow", "vout", 2.0, floor + k // 2 * (l + 2.5))
+    _, w, l, _ = block.sizes["XCmiller"]
     top = max(y for key, y in block.tracks.items() if key[0] is upper and key[1])
-    block.mim(["XCmiller"], "zero", "vout", lower.x + 6.0, top + 2.8 - 24.0, low=False)
+    block.mim(["XCmiller"], "zero", "vout", lower.x + 6.0, top + 2.8 - l, low=False)
     block.wire()
     return block
 
