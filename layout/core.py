@@ -567,23 +567,23 @@ def ota():
     row.mos("XMreadyp", "readyb ready vdd")
     row.mos("XMsrefd", "sref_p sref_p vdd")
     row.mos("XMsrefm", "sink_ref sref_p vdd")
-    row = block.row()
-    row.mos("XMslown", "stage1 p1 slow_switch")
-    row.mos("XMoffout", "vout pd vss")
-    row.mos("XMpdn", "pdb pd vss")
-    row.mos("XMreadyn", "readyb ready vss")
-    row.mos("XMsrefn", "sref_p nbias vss")
-    row.mos("XMsinkref", "sink_ref sink_ref vss")
-    row.res("XRnull", "stage1", "zero")
+    nmos = block.row()
+    nmos.mos("XMslown", "stage1 p1 slow_switch")
+    nmos.mos("XMoffout", "vout pd vss")
+    nmos.mos("XMpdn", "pdb pd vss")
+    nmos.mos("XMreadyn", "readyb ready vss")
+    nmos.mos("XMsrefn", "sref_p nbias vss")
+    nmos.mos("XMsinkref", "sink_ref sink_ref vss")
+    nmos.res("XRnull", "stage1", "zero")
     for name in block.sizes:
         if name.startswith("XRslow"):
-            row.res(name, "slow_switch", "slow")
+            nmos.res(name, "slow_switch", "slow")
 
     # FILTERED BIASES
     # The tail's and the sink's gates are filtered nodes of high impedance. Each has rows of its own,
     # fenced with vss and under the plane, whose sheet of metal 2 keeps the plates off them. The bypass
-    # of the sink filter sits between them, so that ready and readyb run beside neither, and the rows
-    # over and under them stand CLEAR apart, since Magic's fringe reaches 8 um.
+    # of the sink filter sits between them, so that ready and readyb run beside neither. The row above
+    # stands CLEAR off the tail's filtered track, since Magic's fringe reaches 8 um.
     quiet = block.row()
     quiet.res("XRfilter", "nbias", "nbias_quiet")
     quiet.mos("XMtail", "tail nbias_quiet vss")
@@ -598,7 +598,7 @@ def ota():
     sink.mos("XMsinkfilter2", "vss nbias_sink vss")
     sink.lift = 6.6  # the Miller capacitor's wires, and its plates 7 um clear of the sink's gates
     quiet.plane = bypass.plane = sink.plane = True
-    block.rows[block.rows.index(quiet) - 1].lift = CLEAR
+    nmos.lift = CLEAR
 
     # INPUT PAIR, COMMON CENTROID IN TWO ROWS
     pair = {"A": "mirror", "B": "stage1"}, {"A": "inn", "B": "inp"}
@@ -615,12 +615,10 @@ def ota():
     # beside the input pair, its wires just above the pair's tracks, clear of inn.
     floor = block.tracks[(sink, False, "vss")] + 0.05
     slow = [name for name in block.sizes if name.startswith("XCslow")]
-    _, w, l, _ = block.sizes[slow[0]]
     for k in range(0, len(slow), 2):
-        block.mim(slow[k:k + 2], "slow", "vout", 2.0, floor + k // 2 * (l + 2.5))
-    _, w, l, _ = block.sizes["XCmiller"]
+        block.mim(slow[k:k + 2], "slow", "vout", 2.0, floor + k // 2 * (block.sizes[slow[0]][2] + 2.5))
     top = max(y for key, y in block.tracks.items() if key[0] is upper and key[1])
-    block.mim(["XCmiller"], "zero", "vout", lower.x + 6.0, top + 2.8 - l, low=False)
+    block.mim(["XCmiller"], "zero", "vout", lower.x + 6.0, top + 2.8 - block.sizes["XCmiller"][2], low=False)
     block.wire()
     return block
 
