@@ -209,11 +209,12 @@ BENCH --schematic` on the same commit, and "loaded" ones from `make loaded` (see
        0.062% at ff_hot_1v62 extracted and 0.019% on the schematic, and 0.114% at 2 MS/s.
      - serious
      - Each filtered bias node has rows of its own with vss tracks and spines on both sides,
-       no plate over it, and source and drain columns set back from its gates. The coupling
-       from every net but vss, vdd, nbias, sink_ref and the filters' own segments is 0.13 fF
-       to nbias_quiet and 0.06 fF to nbias_sink, and none joins the two, read from
-       build/signoff/hs_ota/netlists/hs_ota.spice of `signoff run signoff/hs_ota.toml` (the
-       same layout as build/signoff/hinge_sense/netlists/hs_ota.spice). The settle bench
+       a grounded metal-2 plane between it and the plates over it, and source and drain
+       columns set back from its gates. The coupling from every net but vss, vdd, nbias,
+       sink_ref and the filters' own segments is 0.29 fF to nbias_quiet and 0.33 fF to
+       nbias_sink, and none joins the two, read from
+       build/signoff/hs_ota/netlists/hs_ota.spice of `signoff run signoff/hs_ota.toml` on the
+       compact layout (0.13 and 0.06 fF with no plate over them, on the layout of 20ccb24). The settle bench
        gained memory_mv, the +100 fF sample after eight at −100 fF less the same sample after
        eight at +100 fF, held to ±0.1 mV by the row memory.
      - settle at every corner, extracted: 0.0059% to 0.0304% at 1 MS/s, 0.0131% to 0.0332%
@@ -295,7 +296,8 @@ Review of the second-release plan
        sequencer's routed die is 50 × 50 µm.
      - serious
      - Open. It belongs to the work that draws the whole macro. The OTA is now 138.5 ×
-       213.9 µm with its four slow plates, and its input pair stays on its lower left.
+       156.4 µm with its four slow plates over every row but the input pair's, which stays on
+       its lower left.
      - none yet
    * - P4
      - Wire loads in the schematic break LVS, and growing XC2 to carry them fails the 1% size
@@ -303,7 +305,8 @@ Review of the second-release plan
      - serious
      - circuit/{cell}.spice stay free of ideal parts. loaded/view.py writes the loaded view
        (build/loaded/{cell}.spice) with the drawn couplings of 2 fF or more on sense, vout and
-       across C2, and loaded/hinge_sense.toml, outside signoff/, simulates it.
+       C2's plates, read from the current extraction of each drawn block, and
+       loaded/hinge_sense.toml, outside signoff/, simulates it.
      - `make loaded` at the five corners, in the README beside the extracted figures
    * - P5
      - The routed sequencer will not match build/hs_sequencer.spice, since the stock flow

@@ -16,7 +16,8 @@ sky130_fd_sc_hd cells and simulated as the kit's transistors in the whole-circui
 core, hs_ota and hs_switches with C2, is drawn by `layout/core.py` (gdstk), passes Magic and
 KLayout DRC and netgen LVS, and every row of the readout runs on its extracted netlist
 (capacitance only). The OTA's filtered bias nodes are drawn in rows of their own between
-grounded tracks, so that no switched or output net couples more than 0.13 fF into them. A real-number SystemVerilog model of the readout (model/) takes its
+grounded tracks and under a grounded metal-2 plane, so that the phase-1 plates may cover them
+while no switched or output net couples more than 0.33 fF into either. A real-number SystemVerilog model of the readout (model/) takes its
 parameters from block runs at each corner and is compared with the transistors; the sequencer
 has a self-checking Icarus bench around that model, on its RTL and on its gate netlist, and goes
 through the stock OpenROAD flow. doc/datasheet.md is the datasheet.
@@ -124,7 +125,8 @@ from vout kicking the OTA's filtered bias nodes. We changed four things:
   tracks and spines and under no plate. Read from build/signoff/hs_ota/netlists/hs_ota.spice of
   `signoff run signoff/hs_ota.toml`, every net but vss, vdd, nbias, sink_ref and the filters' own
   segments couples 0.13 fF into nbias_quiet and 0.06 fF into nbias_sink, and nothing joins the two
-  (28 and 44 fF in the first release's extraction, `signoff run signoff/hs_ota.toml` on ec23672). Settling at 1 MS/s is now 0.0059% to 0.0304% on the extracted core, and
+  (28 and 44 fF in the first release's extraction, `signoff run signoff/hs_ota.toml` on ec23672).
+  The compact layout below keeps them under the plates instead, at 0.29 and 0.33 fF. Settling at 1 MS/s is 0.0059% to 0.0304% on the extracted core of 20ccb24, and
   the 2 MS/s stretch row is met at every corner (0.0131% to 0.0332%). We aimed at 0.03% at 1 MS/s;
   ff_hot reads 0.0304%, most of it the droop of the extracted sense leakage over the bench's 4 µs
   reference phase (the loaded view reads 0.0103% there; see below).
@@ -142,7 +144,7 @@ made it worse (0.417 fF); the three attempts are in doc/failures/ota-noise-margi
 attempt-3.md with their term-by-term tables. The phase-1 loop holds 72.8° to 90.0° at the locked
 corners on the extracted core and 62.5° or more at every crossing, against the plan's 55°. The
 OTA grew from 16385 to 29629 µm² and the supply power at tt from 0.526 to 0.682 mW (the CI runs
-of c67a695 and 20ccb24, extracted core).
+of c67a695 and 20ccb24, extracted core). The compact layout below brings the OTA to 21667 µm².
 
 Two limits of the design at 2 MS/s are not rows: the memory figure reads 0.83 mV at ss_cold when
 dC steps 0.2 of a period into phase 1, since the 300 ns phase 1 leaves the autozero about eight
@@ -151,17 +153,57 @@ jumps full scale late in phase 1 leaves more. The settle bench skips its memory 
 CI prints no memory figure there; the figure above comes from copies of the CI's extracted ss_cold
 decks that keep the memory run.
 
+### Compact OTA layout
+
+After the CI runs above we redrew hs_ota so that its four phase-1 plates cover every row but the
+input pair's. A vss sheet of metal 2 lies between the plates and the three filtered rows (the
+tail's filter, the sink filter's bypass and the sink's filter), whose filtered tracks run under it
+in metal 1, and the filtered gates carry poly contacts only under their metal contacts
+(doc/failures/layout-plane-contact-coupling.md, layout-plane-neighbours.md). hs_switches is
+drawn as before and extracts the same line for line.
+
+The table compares the layout of 20ccb24, as drawn by commit 1bb415d, with the compact one. The
+couplings are summed from build/signoff/hs_ota/netlists/hs_ota.spice of `signoff run
+signoff/hs_ota.toml` over every net but vss, vdd, nbias, sink_ref and the filters' own segments.
+The bench figures come from `signoff sim signoff/hinge_sense.toml` on the extracted core
+(settle with -j 2).
+
+| Figure | Run | Before | Compact |
+|---|---|---|---|
+| hs_ota.area_um2 | `signoff run signoff/hs_ota.toml` | 29629 (138.5 × 213.9 µm) | 21667 (138.5 × 156.4 µm) |
+| into nbias_quiet (fF) | same, extraction | 0.13 | 0.29 |
+| into nbias_sink (fF) | same, extraction | 0.06 | 0.33 |
+| inn to vss (fF) | same, extraction | 9.66 | 9.67 |
+| vout to vss (fF) | same, extraction | 201.6 | 622.5 |
+| stage1 to vss (fF) | same, extraction | 35.5 | 34.0 |
+| slow to vss (fF) | same, extraction | 57.0 | 53.6 |
+| OTA alone, phase margin, worst corner (deg) | same, block bench | 73.1 (ff_hot_1v62) | 71.0 (ff_hot_1v62) |
+| settle.error_pct, ff_hot (%) | `settle --corner ff_hot` | 0.0304 | 0.0318 |
+| settle.error_pct at 2 MS/s, ff_hot (%) | same | 0.0332 | 0.0361 |
+| settle.memory_mv, ff_hot (mV) | same | −0.0225 | −0.0295 |
+| noise.noise_ff, ff_hot (fF) | `noise --corner ff_hot` | 0.328 | 0.328 |
+| loop.pm_deg, ss_cold (deg) | `loop --corner ss_cold` | 76.3 | 74.7 |
+| loop.pm1_deg, ss_cold (deg) | same | 72.8 | 72.5 |
+
+The plane lies under the plates' bottom plate, which is vout, and adds 421 fF from vout to vss.
+That costs about 2° of phase margin. The plane covers the filtered rows and 6 µm round them only,
+since the other rows were under the plates before and need no shield. Every other figure of this
+README comes from the layout of 20ccb24. We have not run the whole sign-off on the compact layout.
+
 ### Loaded view against extracted
 
 circuit/{cell}.spice are the LVS netlists and hold no ideal part, so the drawn wiring lives in
 the extraction alone. The loaded view (`loaded/view.py`, run by `make loaded`) writes each block's
 schematic into build/loaded/ with the couplings of 2 fF or more that Magic extracts on sense,
-vout and across C2, typed from build/signoff/hs_ota/netlists/hs_ota.spice and
-build/signoff/hs_switches/netlists/hs_switches.spice. loaded/hinge_sense.toml, outside signoff/,
+vout and across C2, read from the current build/signoff/hs_ota/netlists/hs_ota.spice and
+build/signoff/hs_switches/netlists/hs_switches.spice that `signoff run signoff/hs_ota.toml` and
+`signoff run signoff/hs_switches.toml` write. It stops with a message when either is missing or
+unreadable. C2's bottom plate now carries its own couplings of 2 fF or more too, which the
+earlier typed list left out. loaded/hinge_sense.toml, outside signoff/,
 runs convert, settle, inl and noise on it at the five corners, so CI does not run them twice.
 The loaded figures come from `make loaded` on commit 744542b (2026-12-25), whose circuits,
 layout script, loaded view and benches are those of 20ccb24; the extracted ones from the CI run
-above.
+above. Both are of the layout before the compact one.
 
 | Figure | Netlist | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
 |---|---|---|---|---|---|---|

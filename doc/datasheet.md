@@ -15,8 +15,8 @@ so that
 A beta multiplier biases a two-stage Miller OTA with an NMOS input pair. Its second stage's sink
 runs from a strong-inversion reference of its own, 27 pF of compensation is switched in for phase
 1, and 2 kΩ of poly in series with the autozero switch S1 filters the output stage's noise before
-it reaches the summing node. The OTA's filtered bias nodes are drawn between grounded tracks, so
-that vout does not kick them. A cross-coupled non-overlap generator makes the phases, and a
+it reaches the summing node. The OTA's filtered bias nodes are drawn between grounded tracks and
+under a grounded plane, so that vout does not kick them. A cross-coupled non-overlap generator makes the phases, and a
 sequencer of sky130_fd_sc_hd cells holds phase 1 for a pin-set number of clock periods after
 power-down before it raises ready.
 
@@ -141,14 +141,18 @@ the clock running (0.163 µA at ff_hot, row pd_current).
 
 | Block | Area | From |
 |---|---|---|
-| hs_ota | 29629 µm² (138.5 × 213.9 µm bounding box) | drawn, `layout/core.py` |
+| hs_ota | 21667 µm² (138.5 × 156.4 µm bounding box) | drawn, `layout/core.py` |
 | hs_switches with C2 | 1620 µm² | drawn, `layout/core.py` |
 | hs_sequencer | 50 × 50 µm die, 45 cells of 453 µm² | routed by the stock flow (seqflow bench) |
 | hs_bias, hs_phases | not drawn | schematic only |
 
-Most of the OTA is its 27 pF of phase-1 capacitance in four 58 µm plates, which cover the main
-transistor rows only: the input pair and the filtered bias rows stay out from under them. The
-whole macro is not drawn yet, so no macro area is given. ![Drawn core](core_layout.png)
+Most of the OTA is its 27 pF of phase-1 capacitance in four 58 µm plates, which cover every row
+but the input pair's. A grounded metal-2 plane lies between the plates and the filtered bias
+rows. The transistor figures of this datasheet come from the layout before this one, 29629 µm²
+with the filtered rows out from under the plates. On the compact layout the settle bench at
+ff_hot reads 0.0318% and −0.0295 mV of memory, noise at ff_hot 0.328 fF and the phase margins at
+ss_cold 74.7° and 72.5° (README, "Compact OTA layout"). The whole macro is not drawn yet, so no
+macro area is given. ![Drawn core](core_layout.png)
 
 ## The model
 
