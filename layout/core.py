@@ -179,8 +179,8 @@ class Row:
                 if back[k]:
                     parts.append([])
                 parts[-1].append(k)
-            # A filtered gate has poly contacts under its metal contacts only: Magic counts each cut
-            # under the plane as coupling to the plate above it, about 4 aF a cut.
+            # A filtered gate has poly contacts under its metal contacts only, since Magic counts each
+            # cut under the plane as coupling to the plate above it, about 4 aF a cut.
             sparse = gates[first] in self.block.shielded
             for part in parts:
                 p0, p1 = (x0, x1) if len(parts) == 1 else (starts[part[0]], starts[part[-1]] + l)
