@@ -1,4 +1,4 @@
-offset: output at dC = 0 less the vref pin, one mismatch sample a run
+offset: output at dC = 0 less the vref pin, one mismatch sample a run, and its change over supply
 .include ../circuit/hs_bias.spice
 .include ../circuit/hs_ota.spice
 .include ../circuit/hs_switches.spice
@@ -24,18 +24,59 @@ Xcore vdd vbench vr_source vref_source vref 0 high p1 p1b p1e p1eb p2 p2b p2e p2
 Xphases vdd 0 phase_req p1 p1b p1e p1eb p2 p2b p2e p2eb strobe hs_phases
 Xsensor drive_x drive_r sense bench_sensor dc_ff=0
 Xnext vout held strobe vbench bench_sampler
-.csparam half={vdd/2}
+.csparam corner_vdd={vdd}
+.csparam mismatch={MC_MM_SWITCH}
 
 .control
 set num_threads=1
 save v(held) v(strobe) v(vref)
-tran 0.1n 3.5u 0 0.5n
-* third sample, 20 ns after strobe falls at about 3.4 us
-meas tran strobe_end when v(strobe)=half fall=3
+
+* The first sample is read, 20 ns after strobe falls at about 1.4 us. The third one, after two
+* more periods, differed from it by 3 uV or less at tt and ss_cold at both supply ends.
+let half = corner_vdd/2
+tran 0.1n 1.5u 0 0.5n
+meas tran strobe_end when v(strobe)=half fall=1
 let instant = strobe_end + 20n
 meas tran held_sample find v(held) at=$&instant
 meas tran vref_pin find v(vref) at=$&strobe_end
 let offset = 1000 * (held_sample - vref_pin)
 echo "vo_offset_mv = $&offset"
+set offset_here = "$&offset"
+
+* CHANGE OVER SUPPLY
+* Without mismatch only: the offset at 1.98 V less that at 1.62 V, at this corner's process and
+* temperature. A corner at either end reuses its own run.
+if mismatch = 0
+  if corner_vdd < 1.63
+    set offset_low = "$offset_here"
+  else
+    alterparam vdd=1.62
+    reset
+    tran 0.1n 1.5u 0 0.5n
+    meas tran strobe_low when v(strobe)=0.81 fall=1
+    let instant_low = strobe_low + 20n
+    meas tran held_low find v(held) at=$&instant_low
+    meas tran vref_low find v(vref) at=$&strobe_low
+    let low = 1000 * (held_low - vref_low)
+    set offset_low = "$&low"
+  end
+  if corner_vdd > 1.97
+    set offset_high = "$offset_here"
+  else
+    alterparam vdd=1.98
+    reset
+    tran 0.1n 1.5u 0 0.5n
+    meas tran strobe_high when v(strobe)=0.99 fall=1
+    let instant_high = strobe_high + 20n
+    meas tran held_high find v(held) at=$&instant_high
+    meas tran vref_high find v(vref) at=$&strobe_high
+    let high = 1000 * (held_high - vref_high)
+    set offset_high = "$&high"
+  end
+  let change = ($offset_high) - ($offset_low)
+  echo "offset_low_mv = $offset_low"
+  echo "offset_high_mv = $offset_high"
+  echo "offset_supply_mv = $&change"
+end
 .endc
 .end

@@ -19,7 +19,7 @@ XMs1n s1_drain p1e sense vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.35 ad=4.06 as=
 * grows with the supply. The dummies are sized at both supply ends of each process and temperature:
 * the NMOS one sets the change over supply, the PMOS one the level. Each turns on one slow
 * inverter after S1 has opened, so that its channel charge is drawn from sense alone.
-XMdummyn sense dummy_n sense vss sky130_fd_pr__nfet_01v8_lvt W=11.45 L=0.35 ad=3.32 as=3.32 pd=23.48 ps=23.48  $ set in the offset bench
+XMdummyn sense dummy_n sense vss sky130_fd_pr__nfet_01v8_lvt W=11.55 L=0.35 ad=3.35 as=3.35 pd=23.68 ps=23.68  $ set in the offset bench
 XMdummyp sense dummy_p sense vdd sky130_fd_pr__pfet_01v8 W=11.7 L=0.35 ad=3.39 as=3.39 pd=23.98 ps=23.98  $ set in the offset bench
 XMdelaynn dummy_n p1e vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 1 ns
 XMdelaynp dummy_n p1e vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,7 +27,7 @@ XMdelaypn dummy_p p1eb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.1
 XMdelaypp dummy_p p1eb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * An off PMOS balances the leakage of S1 and the NMOS dummy into sense at 105 C, mostly
 * gate-induced drain leakage: its own flows the other way.
-XMleakp sense vdd sense vdd sky130_fd_pr__pfet_01v8 W=15 L=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ set in the leak bench
+XMleakp sense vdd sense vdd sky130_fd_pr__pfet_01v8 W=16.5 L=0.35 ad=4.785 as=4.785 pd=33.58 ps=33.58  $ set in the leak bench, schematic and extracted
 
 * C2 BOTTOM PLATE
 XMrefn vref p1 bottom vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 200 fF only, small for low injection

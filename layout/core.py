@@ -7,10 +7,14 @@ import gdstk
 # the outer diffusions; W is the whole device, split into equal fingers
 SWITCHES = {
     "XC2": ("cap_mim_m3_1", 9.72, 9.72, 1),
-    "XMs1n": ("nfet_01v8_lvt", 10, 0.35, 2),
-    "XMs1p": ("pfet_01v8", 10, 0.35, 2),
-    "XMdummyn": ("nfet_01v8_lvt", 5.3, 0.35, 1),
-    "XMdummyp": ("pfet_01v8", 5, 0.35, 1, 3.0),
+    "XMs1n": ("nfet_01v8_lvt", 14, 0.35, 2),
+    "XMdummyn": ("nfet_01v8_lvt", 11.55, 0.35, 2),
+    "XMdummyp": ("pfet_01v8", 11.7, 0.35, 2),
+    "XMdelaynn": ("nfet_01v8", 0.5, 1, 1),
+    "XMdelaynp": ("pfet_01v8", 1, 1, 1),
+    "XMdelaypn": ("nfet_01v8", 0.5, 1, 1),
+    "XMdelaypp": ("pfet_01v8", 1, 1, 1),
+    "XMleakp": ("pfet_01v8", 16.5, 0.35, 2),
     "XMrefn": ("nfet_01v8_lvt", 1, 0.35, 1),
     "XMrefp": ("pfet_01v8_lvt", 2, 0.35, 1),
     "XMoutn": ("nfet_01v8_lvt", 2, 0.35, 1),
@@ -21,7 +25,7 @@ SWITCHES = {
     "XMrvrn": ("nfet_01v8_lvt", 12, 0.35, 4),
     "XMrvrp": ("pfet_01v8_lvt", 48, 0.35, 12),
     "XMrvss": ("nfet_01v8", 5, 0.15, 2),
-    "XRs1": ("res_high_po_0p35", 0.35, 1, 1),
+    "XRs1": ("res_high_po_0p35", 0.35, 0.6, 1),
 }
 
 OTA = {
@@ -36,20 +40,24 @@ OTA = {
     "XMsinkfilter2": ("nfet_01v8", 30, 20, 2),
     "XMsinkfastn": ("nfet_01v8_lvt", 1, 0.35, 1),
     "XMsinkfastp": ("pfet_01v8_lvt", 1, 0.35, 1),
-    "XMin1": ("nfet_01v8_lvt", 50, 1, 8),
-    "XMin2": ("nfet_01v8_lvt", 50, 1, 8),
-    "XMload1": ("pfet_01v8", 87, 1, 12),
-    "XMload2": ("pfet_01v8", 87, 1, 12),
-    "XMtail": ("nfet_01v8", 60, 1, 4),
+    "XMin1": ("nfet_01v8_lvt", 100, 1, 16),
+    "XMin2": ("nfet_01v8_lvt", 100, 1, 16),
+    "XMload1": ("pfet_01v8", 174, 1, 24),
+    "XMload2": ("pfet_01v8", 174, 1, 24),
+    "XMtail": ("nfet_01v8", 120, 1, 8),
     "XMtailcap": ("pfet_01v8", 30, 10, 4),
-    "XMdrive": ("pfet_01v8", 600, 1, 60),
-    "XMsink": ("nfet_01v8", 15, 1, 2),
-    "XRnull": ("res_high_po_0p35", 0.35, 0.6, 1),
-    "XCmiller": ("cap_mim_m3_1", 24, 24, 1),
+    "XMdrive": ("pfet_01v8", 900, 0.5, 90),
+    "XMsink": ("nfet_01v8", 45, 1, 6),
+    "XRnull1": ("res_high_po_0p35", 0.35, 0.6, 1),
+    "XRnull2": ("res_high_po_0p35", 0.35, 0.6, 1),
+    "XRnull3": ("res_high_po_0p35", 0.35, 0.6, 1),
+    "XCmiller": ("cap_mim_m3_1", 29, 29, 1),
     "XMslown": ("nfet_01v8_lvt", 40, 0.35, 8),
     "XMslowp": ("pfet_01v8_lvt", 40, 0.35, 8),
     "XRslow1": ("res_high_po_0p35", 0.35, 1, 1),
     "XRslow2": ("res_high_po_0p35", 0.35, 1, 1),
+    "XRslow3": ("res_high_po_0p35", 0.35, 1, 1),
+    "XRslow4": ("res_high_po_0p35", 0.35, 1, 1),
     "XCslow1": ("cap_mim_m3_1", 58, 58, 1),
     "XCslow2": ("cap_mim_m3_1", 58, 58, 1),
     "XCslow3": ("cap_mim_m3_1", 58, 58, 1),
@@ -509,15 +517,19 @@ def switches():
     ports = "vdd vss vr vref sense vout drive_x drive_r p1 p1b p1e p1eb p2 p2b p2e p2eb"
     block = Block("hs_switches", SWITCHES, ports, "sense", ["vdd", "sense", "vss"])
     row = block.row()
-    row.mos("XMs1p", "s1_drain p1eb sense")
-    row.mos("XMdummyp", "sense p1e sense")
+    row.mos("XMdummyp", "sense dummy_p sense")
+    row.mos("XMleakp", "sense vdd sense")
+    row.mos("XMdelaynp", "dummy_n p1e vdd")
+    row.mos("XMdelaypp", "dummy_p p1eb vdd")
     row.mos("XMoutp", "vout p2b bottom")
     row.mos("XMrefp", "vref p1b bottom")
     row.mos("XMxvrp", "vr p1b drive_x")
     row.mos("XMrvrp", "vr p2eb drive_r")
     row = block.row()
     row.mos("XMs1n", "s1_drain p1e sense")
-    row.mos("XMdummyn", "sense p1eb sense")
+    row.mos("XMdummyn", "sense dummy_n sense")
+    row.mos("XMdelaynn", "dummy_n p1e vss")
+    row.mos("XMdelaypn", "dummy_p p1eb vss")
     row.mos("XMoutn", "vout p2 bottom")
     row.mos("XMrefn", "vref p1 bottom")
     row.mos("XMxvrn", "vr p1 drive_x")
@@ -574,7 +586,9 @@ def ota():
     nmos.mos("XMreadyn", "readyb ready vss")
     nmos.mos("XMsrefn", "sref_p nbias vss")
     nmos.mos("XMsinkref", "sink_ref sink_ref vss")
-    nmos.res("XRnull", "stage1", "zero")
+    for name in block.sizes:
+        if name.startswith("XRnull"):
+            nmos.res(name, "stage1", "zero")
     for name in block.sizes:
         if name.startswith("XRslow"):
             nmos.res(name, "slow_switch", "slow")

@@ -10,10 +10,12 @@ import gmid  # noqa: E402
 
 UNIT_CURRENT = 10e-6        # nbias diode, W = 5 um, L = 1 um
 UNIT_WIDTH = 5.0
-TAIL_CURRENT = 120e-6
-SINK_CURRENT = 120e-6
-UGF_PHASE2 = 120e6
-UGF_PHASE1 = 6.0e6
+TAIL_CURRENT = 240e-6
+# The sink runs 1.5 times the tail, so that it can pull vout down while the tail's whole current
+# flows through the slow capacitor at the start of phase 1.
+SINK_CURRENT = 360e-6
+UGF_PHASE2 = 170e6
+UGF_PHASE1 = 11e6
 LOAD_PF = 1.2               # sampler 1 pF and C2 in series with the sense node
 MIM_F_PER_UM2 = 2.0e-15
 POLY_OHM_PER_UM = 1.0e3     # res_high_po_0p35, tt
@@ -21,7 +23,8 @@ POLY_CONTACT_OHM = 0.95e3   # both heads, dominates short pieces
 MOS_CAP_F_PER_UM2 = 7.0e-15 # nfet_01v8 gate at 0.7 V
 PMOS_CAP_F_PER_UM2 = 7.3e-15  # pfet_01v8 gate at 1.5 V
 SINK_FILTER_HZ = 95e3
-SLOW_ZERO_HZ = 6.5e6        # near the phase-1 crossover, for its phase at ss_cold
+SLOW_ZERO_HZ = 11.5e6       # above the phase-1 crossover at the ss corners, so that no slow doublet is left
+NULL_PIECES = 3             # res_high_po_0p35, L = 0.6 um each, in parallel near 1/gm of the drive
 SUPPLY_MIN = 1.62
 VOUT_TOP = 1.45             # full scale at the MIM's low corner, plus the offset allowance
 TAIL_CAP_PF = 2.2
@@ -37,7 +40,7 @@ SINK_REF_CURRENT = 40e-6
 PAIR = ("nfet_01v8_lvt", 1.0, 16.5)
 LOAD = ("pfet_01v8", 1.0, 12.0)
 # Weak inversion, so that the drive stays saturated at the top of the output range.
-DRIVE = ("pfet_01v8", 1.0, 15.8)
+DRIVE = ("pfet_01v8", 0.5, 15.7)
 
 
 def width(device, length, gm_id, current, corner):
@@ -76,7 +79,7 @@ def main():
     miller_drawn = miller_total - MILLER_PARASITIC_PF * 1e-12
     slow_total = gm1 / (2 * math.pi * UGF_PHASE1) - miller_total
     slow_ohm = 1 / (2 * math.pi * SLOW_ZERO_HZ * slow_total)
-    slow_pieces = 2
+    slow_pieces = 4
     slow_length = (slow_pieces * slow_ohm - POLY_CONTACT_OHM) / POLY_OHM_PER_UM
     sink_filter_cap = 2 * MOS_CAP_F_PER_UM2 * 30 * 20
     sink_filter_ohm = 1 / (2 * math.pi * SINK_FILTER_HZ * sink_filter_cap)
@@ -89,14 +92,16 @@ def main():
 
     # SIZES
     print(f"corner {corner}")
-    print(f"XMin1, XMin2   {PAIR[0]} W={drawn(pair_w, 1):g} L={PAIR[1]:g}  gm/ID {PAIR[2]:g}, {TAIL_CURRENT / 2e-6:.0f} uA")
+    print(f"XMin1, XMin2   {PAIR[0]} W={drawn(pair_w, 5):g} L={PAIR[1]:g}  gm/ID {PAIR[2]:g}, {TAIL_CURRENT / 2e-6:.0f} uA")
     print(f"XMload1, 2     {LOAD[0]} W={drawn(load_w, 1):g} L={LOAD[1]:g}  gm/ID {LOAD[2]:g}")
-    print(f"XMdrive        {DRIVE[0]} W={drawn(drive_w, 10):g} L={DRIVE[1]:g}  gm/ID {DRIVE[2]:g}, {SINK_CURRENT * 1e6:.0f} uA")
+    print(f"XMdrive        {DRIVE[0]} W={drawn(drive_w, 50):g} L={DRIVE[1]:g}  gm/ID {DRIVE[2]:g}, {SINK_CURRENT * 1e6:.0f} uA")
     print(f"XMtail         nfet_01v8 W={tail_w:g} L=1  {TAIL_CURRENT * 1e6:.0f} uA")
     print(f"XMsink         {SINK[0]} W={drawn(sink_w, 1):g} L={SINK[1]:g}  gm/ID {SINK[2]:g}, {SINK_CURRENT * 1e6:.0f} uA")
     print(f"XMsinkref      {SINK[0]} W={drawn(sink_ref_w, 0.25):g} L={SINK[1]:g}  {SINK_REF_CURRENT * 1e6:.0f} uA,"
           f" fed by a 1:1 PMOS mirror from {SINK_REF_CURRENT / UNIT_CURRENT:.0f} nbias units")
     print(f"XCmiller       {miller_drawn * 1e12:.2f} pF drawn, side {mim_side(miller_drawn):g} um")
+    null_ohm = (POLY_CONTACT_OHM + 0.6 * POLY_OHM_PER_UM) / NULL_PIECES
+    print(f"XRnull1..{NULL_PIECES}     {null_ohm:.0f} Ohm, {NULL_PIECES} of L=0.6 in parallel, against 1/gm6 of {1 / (DRIVE[2] * SINK_CURRENT):.0f} Ohm")
     print(f"XCslow1..{SLOW_PLATES}     {slow_total * 1e12:.2f} pF in {SLOW_PLATES} plates, side {mim_side(slow_total / SLOW_PLATES):g} um")
     print(f"XRslow1..{slow_pieces}     {slow_ohm:.0f} Ohm, {slow_pieces} of L={drawn(slow_length, 0.5):g} um in parallel")
     print(f"XRsinkfilter   {sink_filter_ohm / 1e3:.0f} kOhm, L={drawn((sink_filter_ohm - POLY_CONTACT_OHM) / POLY_OHM_PER_UM, 10):g} um,"

@@ -27,20 +27,24 @@ VR_SOURCE_OHM = 1e3
 DRIVE_LOAD_F = 1e-12
 SETTLE_FRACTION = 1e-3
 
-# S1 is an lvt NMOS with a standard PMOS, which stays off with vout near vdd. At ss_cold the
-# PMOS is off at 0.9 V too, so the NMOS alone sets the pole with the 2.7 pF of sense. That pole
-# sits above the 7 MHz phase-1 crossover there, and the loop bench holds the phase margin.
-S1_TARGET_OHM = 6e3
-S1_P_PER_N = 1.0
+# S1 is an lvt NMOS alone: a standard PMOS beside it is off at 0.9 V at ss_cold, where the NMOS
+# sets the pole with the 2.9 pF of sense. That pole sits near 10 MHz with the poly, above the
+# slow branch's zero, and the loop bench holds the phase margin.
+S1_TARGET_OHM = 4e3
+S1_P_PER_N = 0.0
 # A poly resistor in series sets a floor under S1's resistance at the fast corners, so that S1 and
 # sense filter the OTA's output-stage noise there too.
-S1_SERIES_OHM = 2.0e3
+S1_SERIES_OHM = 1.5e3
 POLY_OHM_PER_UM = 1.0e3         # res_high_po_0p35, tt
 POLY_CONTACT_OHM = 0.95e3       # both heads
-SENSE_F = 2.7e-12
-DUMMY_N_RATIO = 0.53           # set in the offset bench over the five corners
-DUMMY_P_RATIO = 0.5
-DUMMY_P_DIFFUSION_UM = 3.0     # p+ on sense that cancels the n+ junctions' leakage, leak bench
+POLY_MIN_UM = 0.6               # Magic reads a shorter piece as narrower than 0.35 um
+SENSE_F = 2.9e-12
+# The dummies and the leakage balancer are set in benches, not from the tables: the offset bench
+# at both supply ends of each process and temperature, and the leak bench at 105 C.
+DUMMY_N_W = 11.55
+DUMMY_P_W = 11.7
+LEAK_P_W = 16.5
+DELAY_N_W, DELAY_P_W, DELAY_L = 0.5, 1.0, 1.0
 DRIVE_TARGET_OHM = 470.0
 DRIVE_P_PER_N = 4.0
 PLATE_SIZES = {"vref": (1.0, 2.0), "vout": (2.0, 4.0)}
@@ -126,9 +130,9 @@ def main():
         total = on_resistance(s1, conductance) + S1_SERIES_OHM
         print(f"S1 with its poly at {corner}: {total:.0f} Ohm, pole {1 / (2 * math.pi * total * SENSE_F) / 1e6:.1f} MHz"
               f" with {SENSE_F * 1e12:g} pF of sense")
-    print(f"S1 series poly: res_high_po_0p35 L = {round(series_length * 2) / 2:g} um")
-    print(f"S1 dummies: lvt NMOS W = {s1[0] * DUMMY_N_RATIO:g}, PMOS W = {s1[1] * DUMMY_P_RATIO:g} with "
-          f"{DUMMY_P_DIFFUSION_UM:g} um diffusions (ad = as = {s1[1] * DUMMY_P_RATIO * DUMMY_P_DIFFUSION_UM:g})")
+    print(f"S1 series poly: res_high_po_0p35 L = {max(POLY_MIN_UM, round(series_length * 2) / 2):g} um")
+    print(f"S1 dummies: lvt NMOS W = {DUMMY_N_W:g}, PMOS W = {DUMMY_P_W:g}, each behind an inverter of"
+          f" W = {DELAY_N_W:g}/{DELAY_P_W:g} L = {DELAY_L:g} um; off PMOS on sense W = {LEAK_P_W:g}")
 
     for corner, conductance in (("ss_cold", slow), ("tt", typical)):
         tau = (VR_SOURCE_OHM + on_resistance(drive, conductance)) * DRIVE_LOAD_F
@@ -150,19 +154,20 @@ def main():
 def gate_loads(s1=None, drive=None):
     """Switch gate capacitance on each phase net, the OTA's slow-capacitor switch aside."""
     if s1 is None:
-        s1 = (10.0, 10.0)
+        s1 = (14.0, 0.0)
     if drive is None:
         drive = (12.0, 48.0)
     n_lvt, _ = gate_farad_per_um("nfet_01v8_lvt", LVT_L)
     p_lvt, _ = gate_farad_per_um("pfet_01v8_lvt", LVT_L)
     p_standard, _ = gate_farad_per_um("pfet_01v8", LVT_L)
     n_rail, _ = gate_farad_per_um("nfet_01v8", RAIL_L)
+    delay = DELAY_N_W * gate_farad_per_um("nfet_01v8", DELAY_L)[0] + DELAY_P_W * gate_farad_per_um("pfet_01v8", DELAY_L)[0]
     vref, vout = PLATE_SIZES["vref"], PLATE_SIZES["vout"]
     return {
         "p1": (vref[0] + drive[0]) * n_lvt + RAIL_W * n_rail,
         "p1b": (vref[1] + drive[1]) * p_lvt,
-        "p1e": s1[0] * n_lvt + s1[1] * DUMMY_P_RATIO * p_standard,
-        "p1eb": s1[1] * p_standard + s1[0] * DUMMY_N_RATIO * n_lvt,
+        "p1e": s1[0] * n_lvt + s1[1] * p_standard + delay,
+        "p1eb": delay,
         "p2": vout[0] * n_lvt,
         "p2b": vout[1] * p_lvt,
         "p2e": drive[0] * n_lvt + RAIL_W * n_rail,
