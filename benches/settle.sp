@@ -46,6 +46,8 @@ Vdc dc 0 PWL(0 {dc_history} {1u+8*period-0.3u} {dc_history} {1u+8*period-0.3u+10
 Xsensor drive_x drive_r sense dc bench_sensor_moving
 Xnext vout held strobe vbench bench_sampler
 .csparam stop={5.1u+9*period}
+* The memory run stops once its ninth sample is taken.
+.csparam stop_memory={1.1u+8.4*period}
 
 .control
 set num_threads=1
@@ -63,7 +65,7 @@ echo "memory_run = $&memory_run"
 if memory_run
 alterparam dc_ff=100
 reset
-tran 0.1n $&stop 0 1n
+tran 0.1n $&stop_memory 0 1n
 write settle_memory.raw v(vout) v(held) v(strobe) v(phase_req)
 end
 .endc

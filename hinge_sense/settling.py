@@ -29,26 +29,27 @@ def step_error_pct(time, vout, held, strobe, phase_req, threshold):
 
 
 def memory_v(reference, trial, threshold, vref, history=8, timing=1e-9):
-    """Last normal sample of trial less that of reference, in volts.
+    """Last sample of trial less the last normal sample of reference, in volts.
 
-    Each run is (time, held, strobe). Both end with the same normal sample and a long phase 2;
-    reference holds that sample's sign throughout, and trial has the opposite sign in at least
-    history samples before it."""
+    Each run is (time, held, strobe). reference ends with a long phase 2 after its last normal
+    sample and holds that sample's sign throughout. trial stops after the same normal sample,
+    which no row reads the long phase of, and has the opposite sign in at least history samples
+    before it."""
     sampled = [samples(time, held, strobe, threshold) for time, held, strobe in (reference, trial)]
     (edges, values), (trial_edges, trial_values) = sampled
-    if edges.size != trial_edges.size or edges.size < history + 2:
-        raise MeasurementError(f"the runs give {edges.size} and {trial_edges.size} samples,"
-                               f" where {history + 2} or more are needed in each")
-    if np.max(np.abs(edges - trial_edges)) > timing:
+    if edges.size < history + 2 or trial_edges.size != edges.size - 1:
+        raise MeasurementError(f"the runs give {edges.size} and {trial_edges.size} samples, where the"
+                               f" reference needs {history + 2} or more and the trial one fewer")
+    if np.max(np.abs(edges[:-1] - trial_edges)) > timing:
         raise MeasurementError("the two runs are not sampled at the same instants")
     measured = np.sign(values[-2] - vref)
     if measured == 0 or np.any(np.sign(values[:-1] - vref) != measured):
         raise MeasurementError("the reference run changes sign before its last normal sample")
-    if np.sign(trial_values[-2] - vref) != measured:
-        raise MeasurementError("the trial's last normal sample has the wrong sign")
-    if np.any(np.sign(trial_values[-2 - history:-2] - vref) != -measured):
+    if np.sign(trial_values[-1] - vref) != measured:
+        raise MeasurementError("the trial's last sample has the wrong sign")
+    if np.any(np.sign(trial_values[-1 - history:-1] - vref) != -measured):
         raise MeasurementError(f"the trial lacks {history} samples of the opposite sign before its last one")
-    return float(trial_values[-2] - values[-2])
+    return float(trial_values[-1] - values[-2])
 
 
 def worst(errors):

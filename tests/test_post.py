@@ -26,8 +26,8 @@ def figures(capsys, bench):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
 
 
-def write_settle(folder, name, step, tau):
-    time, vout, held, strobe, phase_req = conversion(LONG, step, tau)
+def write_settle(folder, name, step, tau, phases=LONG):
+    time, vout, held, strobe, phase_req = conversion(phases, step, tau)
     write_raw(folder / name, {"time": time, "v(vout)": vout, "v(held)": held,
                               "v(strobe)": strobe, "v(phase_req)": phase_req})
 
@@ -37,7 +37,7 @@ def write_log(folder, memory_run=1):
 
 
 def write_memory(folder, memory, tau=40e-9):
-    write_settle(folder, "settle_memory.raw", [-0.45] * 8 + [0.45 + memory, 0.45], tau)
+    write_settle(folder, "settle_memory.raw", [-0.45] * 8 + [0.45 + memory], tau, LONG[:9])
 
 
 @pytest.mark.parametrize("taus", [(80e-9, 40e-9), (40e-9, 80e-9)])

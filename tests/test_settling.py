@@ -90,46 +90,55 @@ def test_garbled_waveform_fails():
 HISTORY = [(0.6e-6 + k * 1e-6, 1.0e-6 + k * 1e-6) for k in range(9)] + [(9.6e-6, 13.6e-6)]
 
 
-def run_of(steps):
-    time, _, held, strobe, _ = conversion(HISTORY, steps, 20e-9)
+def run_of(steps, phases=HISTORY):
+    time, _, held, strobe, _ = conversion(phases, steps, 20e-9)
     return time, held, strobe
 
 
+def trial_of(steps):
+    """A memory run that stops after its ninth sample."""
+    return run_of(steps, HISTORY[:9])
+
+
 def memory_of(trial_steps, reference_steps=[0.45] * 10):
-    return settling.memory_v(run_of(reference_steps), run_of(trial_steps), VDD / 2, VREF)
+    return settling.memory_v(run_of(reference_steps), trial_of(trial_steps), VDD / 2, VREF)
 
 
 @pytest.mark.parametrize("memory", [0.2e-3, -0.07e-3])
 def test_memory_known(memory):
-    trial = [-0.45] * 8 + [0.45 + memory, 0.45]
+    trial = [-0.45] * 8 + [0.45 + memory]
     assert memory_of(trial) == pytest.approx(memory, rel=0.01, abs=1e-6)
 
 
 def test_memory_negative_run():
     reference = [-0.45] * 10
-    trial = [0.45] * 8 + [-0.45 - 0.1e-3, -0.45]
-    assert settling.memory_v(run_of(reference), run_of(trial), VDD / 2, VREF) == pytest.approx(-0.1e-3, rel=0.01)
+    trial = [0.45] * 8 + [-0.45 - 0.1e-3]
+    assert settling.memory_v(run_of(reference), trial_of(trial), VDD / 2, VREF) == pytest.approx(-0.1e-3, rel=0.01)
 
 
 def test_memory_runs_swapped_fails():
-    trial = [-0.45] * 8 + [0.45, 0.45]
     with pytest.raises(MeasurementError, match="changes sign"):
-        settling.memory_v(run_of(trial), run_of([0.45] * 10), VDD / 2, VREF)
+        settling.memory_v(run_of([-0.45] * 8 + [0.45, 0.45]), trial_of([0.45] * 9), VDD / 2, VREF)
 
 
 def test_memory_short_history_fails():
-    trial = [0.45] * 3 + [-0.45] * 5 + [0.45, 0.45]
+    trial = [0.45] * 3 + [-0.45] * 5 + [0.45]
     with pytest.raises(MeasurementError, match="lacks 8 samples"):
         memory_of(trial)
 
 
+def test_memory_trial_with_long_phase_fails():
+    with pytest.raises(MeasurementError, match="one fewer"):
+        settling.memory_v(run_of([0.45] * 10), run_of([-0.45] * 8 + [0.45, 0.45]), VDD / 2, VREF)
+
+
 def test_memory_other_timing_fails():
-    shifted = [(start + 5e-9, stop + 5e-9) for start, stop in HISTORY]
-    time, _, held, strobe, _ = conversion(shifted, [-0.45] * 8 + [0.45, 0.45], 20e-9)
+    shifted = [(start + 5e-9, stop + 5e-9) for start, stop in HISTORY[:9]]
+    time, _, held, strobe, _ = conversion(shifted, [-0.45] * 8 + [0.45], 20e-9)
     with pytest.raises(MeasurementError, match="same instants"):
         settling.memory_v(run_of([0.45] * 10), (time, held, strobe), VDD / 2, VREF)
 
 
 def test_memory_too_few_samples_fails():
-    with pytest.raises(MeasurementError, match="needed"):
+    with pytest.raises(MeasurementError, match="needs"):
         settling.memory_v(run_of([0.45] * 10)[:3], (np.array([0.0, 1e-6]), np.zeros(2), np.zeros(2)), VDD / 2, VREF)
