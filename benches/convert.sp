@@ -10,14 +10,14 @@ Vibias ibias_supply vbench 0
 * clock: 1 MHz, phase 1 (high) 600 ns
 Vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n 599n 1u)
 * count = 3; bias_ext set before pd falls
-Vpd pd_src 0 PWL(0 {vdd} 1.05u {vdd} 1.051u 0)
+Vpd pd_src 0 PWL(0 {vdd} 0.05u {vdd} 0.051u 0)
 Vc0 count_src0 0 {vdd}
 Vc1 count_src1 0 {vdd}
 Vc2 count_src2 0 0
 Vc3 count_src3 0 0
 Vext bias_ext_src 0 {bias_ext*vdd}
-* dC steps from -100 to +100 fF in phase 1 at 6.2 us
-Vdc dc 0 PWL(0 -100 6.2u -100 6.21u 100)
+* dC steps from -100 to +100 fF in phase 1 at 5.2 us
+Vdc dc 0 PWL(0 -100 5.2u -100 5.21u 100)
 
 Xh vdd vbench ibias_supply clk_src pd_src count_src0 count_src1 count_src2 count_src3 bias_ext_src dc
 + held strobe ready pd vout bench_readout
@@ -25,9 +25,10 @@ Xh vdd vbench ibias_supply clk_src pd_src count_src0 count_src1 count_src2 count
 .control
 set num_threads=1
 save v(held) v(vout) v(strobe) v(ready)
-tran 2n 8.3u
-meas tran vo_neg find v(held) at=6.3u
-meas tran vo_pos find v(held) at=8.3u
+* the samples taken at 5 us and 6 us, the first after the step
+tran 2n 6.3u 0 5n
+meas tran vo_neg find v(held) at=5.3u
+meas tran vo_pos find v(held) at=6.3u
 let span = vo_pos - vo_neg
 print span
 echo "span_v = $&span"

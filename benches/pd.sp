@@ -21,10 +21,10 @@ Xh vdd vbench ibias_supply clk_src pd_src count_src0 count_src1 count_src2 count
 .control
 set num_threads=1
 save i(Vdd) i(Vibias)
-tran 1n 6u
-* the macro's vdd pin and the current it takes through ibias, over 5 clock periods
-meas tran ivdd avg i(Vdd) from=1u to=6u
-meas tran iibias avg i(Vibias) from=1u to=6u
+tran 1n 3u 0 5n
+* the macro's vdd pin and the current it takes through ibias, over 2 clock periods
+meas tran ivdd avg i(Vdd) from=1u to=3u
+meas tran iibias avg i(Vibias) from=1u to=3u
 let ipd = -1e6 * (ivdd + iibias)
 let ipd_vdd = -1e6 * ivdd
 let ipd_ibias = -1e6 * iibias

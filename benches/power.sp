@@ -23,10 +23,10 @@ Xh vdd vbench ibias_supply clk_src pd_src count_src0 count_src1 count_src2 count
 .control
 set num_threads=1
 save i(Vdd) i(Vibias) v(ready)
-tran 1n 10u
-* five periods once READY is up
-meas tran ivdd avg i(Vdd) from=5u to=10u
-meas tran iibias avg i(Vibias) from=5u to=10u
+tran 1n 7u 0 5n
+* two periods once READY is up, one sample of each sign
+meas tran ivdd avg i(Vdd) from=5u to=7u
+meas tran iibias avg i(Vibias) from=5u to=7u
 meas tran ready_at when v(ready)=0.9 rise=1
 let power = -1e3 * (ivdd + iibias) * supply
 echo "power_mw = $&power"

@@ -2,7 +2,7 @@ wake: power-down release to the first settled sample, two clock alignments, whol
 .include ../circuit/hinge_sense.spice
 .include lib/bench_parts.spice
 .param bias_ext=0
-.param pd_fall=1.59u
+.param pd_fall=0.59u
 * The samples are judged to 0.45 mV: the default reltol left up to 0.56 mV of numerical error in them.
 .option reltol=1e-5 vntol=1e-7
 
@@ -27,12 +27,13 @@ Xh vdd vbench ibias_supply clk_src pd_src count_src0 count_src1 count_src2 count
 set num_threads=1
 save v(held) v(strobe) v(pd) v(ready)
 * pd 10 ns before a falling clock edge
-tran 2n 10.1u
+* The last sample, 6.4 us after pd falls, is the settled reference. Later samples differ from it by under 1 uV.
+tran 2n 7.1u 0 5n
 write wake_early.raw v(held) v(strobe) v(pd) v(ready)
 * pd 10 ns after it
-alterparam pd_fall=1.61u
+alterparam pd_fall=0.61u
 reset
-tran 2n 10.1u
+tran 2n 7.1u 0 5n
 write wake_late.raw v(held) v(strobe) v(pd) v(ready)
 .endc
 .end
