@@ -26,7 +26,7 @@ Xnext vout held strobe vbench bench_sampler
 .control
 set num_threads=1
 save v(phase_req) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(strobe)
-* The edges set their own steps: 1 ns caps the steps between them.
+* Steps of up to 1 ns between edges, which take their own shorter steps
 tran 0.1n 0.6u 0 1n
 * phase 2 from 0.1 us, phase 1 from 0.5 us
 meas tran p1e_off when v(p1e)=half fall=1

@@ -27,7 +27,8 @@ Xh vdd vbench ibias_supply clk_src pd_src count_src0 count_src1 count_src2 count
 set num_threads=1
 save v(held) v(strobe) v(pd) v(ready)
 * pd 10 ns before a falling clock edge
-* The last sample, 6.4 us after pd falls, is the settled reference. Later samples differ from it by under 1 uV.
+* The last sample, 6.4 us after pd falls, is the settled reference. In runs to 10 us the later
+* samples stayed within 1 uV of it.
 tran 2n 7.1u 0 5n
 write wake_early.raw v(held) v(strobe) v(pd) v(ready)
 * pd 10 ns after it
