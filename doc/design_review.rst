@@ -314,3 +314,51 @@ Review of the second-release plan
      - serious
      - Open. It belongs to the work that draws the whole macro.
      - none yet
+
+Review of the second release
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The autozero did not settle at 2 MS/s: 27 pF behind about 1 kΩ of poly and its switch,
+       with a 120 µA tail, left a slow doublet of about 40 ns at ss_hot, and the memory figure
+       at 2 MS/s read 0.83 mV at ss_cold. The memory run was skipped at 2 MS/s.
+     - serious
+     - Tail 240 µA with the pair and loads doubled, sink 360 µA so that it can pull vout down
+       while the tail's current flows through the slow capacitor, drive at L = 0.5, four slow
+       resistors (zero near 11 MHz), and S1 an NMOS of W = 14 with 1.5 kΩ of poly. Three
+       attempts are in doc/failures/autozero-2msps-attempt-1.md to attempt-3.md. The settle
+       bench runs its memory run at both rates with dC stepped 0.3 µs before S1 opens.
+     - settle at every corner, extracted (rows memory and memory_2msps); loop (pm1); noise;
+       `make crossings`
+   * - R22
+     - The offset followed the supply: 10.7 mV between 1.62 and 1.98 V at ff and 105 C, since
+       S1 sent more of its charge to sense than its dummy cancelled.
+     - moderate
+     - S1 is an NMOS alone. Its dummies turn on through slow inverters after S1 has opened, and
+       their widths were set at both supply ends of each process and temperature on the
+       extracted core (doc/failures/switches-offset-supply.md). An off PMOS balances the
+       leakage into sense (switches-leak-gidl.md).
+     - offset bench at every corner (row offset_supply, 2 mV); hs_switches' leak row
+   * - R23
+     - hs_ota was 138.5 × 213.9 µm with 30 µm of empty height under its upper plates.
+     - moderate
+     - A vss sheet of metal 2 between the slow plates and the filtered rows, so that the plates
+       cover every row but the input pair's. With the devices of R21 the OTA is 152.6 × 156.4
+       µm (23,870 µm²).
+     - hs_ota's area row; coupling into the filtered nodes read from the extraction (README)
+   * - R24
+     - `.ci/run` used 177 CPU-minutes, about 90 minutes on a machine of two cores.
+     - serious (for landing)
+     - Block benches load their block with what it drives, runs end once their samples are
+       taken, the offset bench reads its first sample, and the memory run stops after its
+       ninth sample. No row, corner or sample count was cut.
+     - `.ci/run` under `time`, README

@@ -39,7 +39,7 @@ power-down before it raises ready.
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 | clk | input | sample clock, 1 MHz; high 600 ns (phase 1), low 400 ns (phase 2) |
 | pd | input | power-down, high = off, asynchronous; must be high while vdd ramps (the sequencer's only reset) |
-| count0 to count3 | input | wake-up hold: phase 1 lasts at least max(count, 3) clock periods after pd falls, so counts 0 to 2 hold it for three periods as count 3 does; at 2 MS/s the count must be 6 or more, since the analog core needs about 3 µs after power-down; static while pd is low |
+| count0 to count3 | input | wake-up hold of max(count, 3) clock periods of phase 1 after pd falls, so counts 0 to 2 hold it as long as 3 does. At 2 MS/s the count must be 6 or more, since the analog core needs about 3 µs after power-down. Static while pd is low |
 | ready | output | rises at the clock edge that ends the hold; the sample at the end of the next phase 2 is the first valid one (count of 3 or more at 1 MS/s) |
 | bias_ext | input | 0 = internal beta multiplier, 1 = external current on ibias; change only in power-down |
 | ibias | input | 10 µA from the chip's PMOS source, sunk by a diode-connected NMOS while pd is low; cut in power-down, so the source pulls the pin up and stops |
@@ -208,21 +208,21 @@ these:
 
 ## The sequencer
 
-hs_sequencer is 45 cells of sky130_fd_sc_hd after the flow's synthesis. pd resets it
+hs_sequencer is 43 cells of sky130_fd_sc_hd after the flow's synthesis. pd resets it
 asynchronously; after pd falls, the first falling edge of clk arms it, and the next rising edge
-releases it. ready rises at the rising edge max(count, 1) − 1 periods after the release edge,
+releases it. ready rises at the rising edge max(count, 3) − 1 periods after the release edge,
 and the first phase 2 begins at the falling edge after that.
 
 | count | ready rises after pd falls | first valid sample after pd falls (1 MS/s) |
 |---|---|---|
-| 0 or 1 | 0.4 to 1.4 µs | 1.4 to 2.4 µs |
-| 3 | 2.4 to 3.4 µs | 3.4 to 4.4 µs |
+| 0 to 3 | 2.4 to 3.4 µs | 3.4 to 4.4 µs |
 | 15 | 14.4 to 15.4 µs | 15.4 to 16.4 µs |
 
 The range is set by where pd falls in the clock period. With count = 3 the analog core has
 settled before the first valid sample at every corner (rows wakeup and ready_error). The
 seqbench bench checks this timing on the RTL and on the Yosys netlist with the kit's Verilog
-models: counts 0, 1, 3 and 15, pd falling mid-phase and within 0, 1 and 3 ns of both clock edges,
+models: every count from 0 to 15, with counts 0 to 2 compared edge for edge with a second
+sequencer held at count 3, pd falling mid-phase and within 0, 1 and 3 ns of both clock edges,
 pd glitches of 50 to 390 ns in both directions, and phase_req free of any pulse shorter than its
 clock phase. Its reset test starts every register unknown. The seqflow bench takes the block
 through the stock OpenROAD flow on sky130hd, routed, with a 500 ns clock (300 ns high, the 2 MS/s
