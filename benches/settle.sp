@@ -8,8 +8,9 @@ settle: phase-2 step error against a 4 us phase 2, dC = +100 and -100 fF, and me
 .param period={1u/clock_mhz}
 .param dc_ff=100
 .param dc_history=100
-* The model bench needs only the two steps and skips the memory run.
+* The model bench needs only the two steps: it skips the memory run and takes one normal period.
 .param memory_run=1
+.param history=9
 .csparam memory_run={memory_run}
 * The error sought is 0.45 mV in 0.9 V: the default reltol leaves 0.1 mV of numerical noise.
 .option reltol=1e-5 vntol=1e-7
@@ -21,33 +22,27 @@ Vvref vref_source 0 {vref}
 Vhigh high 0 {vdd}
 
 * PHASE REQUEST
-* 1 us of phase 1 from the operating point, nine normal periods, then a 4 us phase 2.
+* 1 us of phase 1 from the operating point, history normal periods, then a 4 us phase 2.
 * Phase 2 lasts 0.4 and phase 1 0.6 of a period.
-Vreq req_source 0 PWL(0 {vdd}
-+ {1u} {vdd} {1u+1n} 0 {1u+0.4*period} 0 {1u+0.4*period+1n} {vdd}
-+ {1u+1*period} {vdd} {1u+1*period+1n} 0 {1u+1*period+0.4*period} 0 {1u+1*period+0.4*period+1n} {vdd}
-+ {1u+2*period} {vdd} {1u+2*period+1n} 0 {1u+2*period+0.4*period} 0 {1u+2*period+0.4*period+1n} {vdd}
-+ {1u+3*period} {vdd} {1u+3*period+1n} 0 {1u+3*period+0.4*period} 0 {1u+3*period+0.4*period+1n} {vdd}
-+ {1u+4*period} {vdd} {1u+4*period+1n} 0 {1u+4*period+0.4*period} 0 {1u+4*period+0.4*period+1n} {vdd}
-+ {1u+5*period} {vdd} {1u+5*period+1n} 0 {1u+5*period+0.4*period} 0 {1u+5*period+0.4*period+1n} {vdd}
-+ {1u+6*period} {vdd} {1u+6*period+1n} 0 {1u+6*period+0.4*period} 0 {1u+6*period+0.4*period+1n} {vdd}
-+ {1u+7*period} {vdd} {1u+7*period+1n} 0 {1u+7*period+0.4*period} 0 {1u+7*period+0.4*period+1n} {vdd}
-+ {1u+8*period} {vdd} {1u+8*period+1n} 0 {1u+8*period+0.4*period} 0 {1u+8*period+0.4*period+1n} {vdd}
-+ {1u+9*period} {vdd} {1u+9*period+1n} 0 {5u+9*period} 0 {5u+9*period+1n} {vdd})
+Vreq_periods req_periods 0 PULSE({vdd} 0 1u 1n 1n {0.4*period-1n} {period} {history})
+Vreq_long req_source req_periods PWL(0 0 {1u+history*period} 0 {1u+history*period+1n} {-vdd}
++ {5u+history*period} {-vdd} {5u+history*period+1n} 0)
 Xreq req_source phase_req vbench bench_driver
 
 * READOUT
 Xcore vdd vbench vr_source vref_source vref 0 high p1 p1b p1e p1eb p2 p2b p2e p2eb sense vout vout
 + drive_x drive_r bench_core
 Xphases vdd 0 phase_req p1 p1b p1e p1eb p2 p2b p2e p2eb strobe hs_phases
-* dC (1 V = 1 fF) holds dc_history for eight samples and moves to dc_ff 0.3 us before S1 opens
-* for the ninth, the sample that is measured: at 2 MS/s that is the start of its phase 1
-Vdc dc 0 PWL(0 {dc_history} {1u+8*period-0.3u} {dc_history} {1u+8*period-0.3u+10n} {dc_ff})
+* dC (1 V = 1 fF) holds dc_history for history - 1 samples and moves to dc_ff 0.3 us before S1
+* opens for the last normal one, the sample that is measured: at 2 MS/s that is the start of its
+* phase 1
+Vdc dc 0 PWL(0 {dc_history} {1u+(history-1)*period-0.3u} {dc_history}
++ {1u+(history-1)*period-0.3u+10n} {dc_ff})
 Xsensor drive_x drive_r sense dc bench_sensor_moving
 Xnext vout held strobe vbench bench_sampler
-.csparam stop={5.1u+9*period}
-* The memory run stops once its ninth sample is taken.
-.csparam stop_memory={1.1u+8.4*period}
+.csparam stop={5.1u+history*period}
+* The memory run stops once its last normal sample is taken.
+.csparam stop_memory={1.1u+(history-0.6)*period}
 
 .control
 set num_threads=1
