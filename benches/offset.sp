@@ -15,7 +15,7 @@ Vhigh high 0 {vdd}
 
 * PHASE REQUEST
 * 1 us of phase 1 from the operating point, then 1 MHz with phase 2 (low) 400 ns
-Vreq req_source 0 PULSE({vdd} 0 1u 1n 1n 399n 1u)
+Vreq req_source 0 PULSE({vdd} 0 0.5u 1n 1n 399n 1u)
 Xreq req_source phase_req vbench bench_driver
 
 * READOUT
@@ -34,7 +34,7 @@ save v(held) v(strobe) v(vref)
 * The first sample is read, 20 ns after strobe falls at about 1.4 us. The third one, after two
 * more periods, differed from it by 3 uV or less at tt and ss_cold at both supply ends.
 let half = corner_vdd/2
-tran 0.1n 1.5u 0 0.5n
+tran 0.1n 1u 0 1n
 meas tran strobe_end when v(strobe)=half fall=1
 let instant = strobe_end + 20n
 meas tran held_sample find v(held) at=$&instant
@@ -52,7 +52,7 @@ if mismatch = 0
   else
     alterparam vdd=1.62
     reset
-    tran 0.1n 1.5u 0 0.5n
+    tran 0.1n 1u 0 1n
     meas tran strobe_low when v(strobe)=0.81 fall=1
     let instant_low = strobe_low + 20n
     meas tran held_low find v(held) at=$&instant_low
@@ -65,7 +65,7 @@ if mismatch = 0
   else
     alterparam vdd=1.98
     reset
-    tran 0.1n 1.5u 0 0.5n
+    tran 0.1n 1u 0 1n
     meas tran strobe_high when v(strobe)=0.99 fall=1
     let instant_high = strobe_high + 20n
     meas tran held_high find v(held) at=$&instant_high
