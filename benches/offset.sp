@@ -14,7 +14,7 @@ Vvref vref_source 0 {vref}
 Vhigh high 0 {vdd}
 
 * PHASE REQUEST
-* 1 us of phase 1 from the operating point, then 1 MHz with phase 2 (low) 400 ns
+* 0.5 us of phase 1 from the operating point, then 1 MHz with phase 2 (low) 400 ns
 Vreq req_source 0 PULSE({vdd} 0 0.5u 1n 1n 399n 1u)
 Xreq req_source phase_req vbench bench_driver
 
@@ -31,7 +31,7 @@ Xnext vout held strobe vbench bench_sampler
 set num_threads=1
 save v(held) v(strobe) v(vref)
 
-* The first sample is read, 20 ns after strobe falls at about 1.4 us. The third one, after two
+* The first sample is read, 20 ns after strobe falls at about 0.9 us. The third one, after two
 * more periods, differed from it by 3 uV or less at tt and ss_cold at both supply ends.
 let half = corner_vdd/2
 tran 0.1n 1u 0 1n
