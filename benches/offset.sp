@@ -24,6 +24,9 @@ Xcore vdd vbench vr_source vref_source vref 0 high p1 p1b p1e p1eb p2 p2b p2e p2
 Xphases vdd 0 phase_req p1 p1b p1e p1eb p2 p2b p2e p2eb strobe hs_phases
 Xsensor drive_x drive_r sense bench_sensor dc_ff=0
 Xnext vout held strobe vbench bench_sampler
+* The model bench reads the offset alone and skips the change over supply.
+.param supply_change=1
+.csparam supply_change={supply_change}
 .csparam corner_vdd={vdd}
 .csparam mismatch={MC_MM_SWITCH}
 
@@ -47,36 +50,38 @@ set offset_here = "$&offset"
 * Without mismatch only: the offset at 1.98 V less that at 1.62 V, at this corner's process and
 * temperature. A corner at either end reuses its own run.
 if mismatch = 0
-  if corner_vdd < 1.63
-    set offset_low = "$offset_here"
-  else
-    alterparam vdd=1.62
-    reset
-    tran 0.1n 1u 0 1n
-    meas tran strobe_low when v(strobe)=0.81 fall=1
-    let instant_low = strobe_low + 20n
-    meas tran held_low find v(held) at=$&instant_low
-    meas tran vref_low find v(vref) at=$&strobe_low
-    let low = 1000 * (held_low - vref_low)
-    set offset_low = "$&low"
+  if supply_change
+    if corner_vdd < 1.63
+      set offset_low = "$offset_here"
+    else
+      alterparam vdd=1.62
+      reset
+      tran 0.1n 1u 0 1n
+      meas tran strobe_low when v(strobe)=0.81 fall=1
+      let instant_low = strobe_low + 20n
+      meas tran held_low find v(held) at=$&instant_low
+      meas tran vref_low find v(vref) at=$&strobe_low
+      let low = 1000 * (held_low - vref_low)
+      set offset_low = "$&low"
+    end
+    if corner_vdd > 1.97
+      set offset_high = "$offset_here"
+    else
+      alterparam vdd=1.98
+      reset
+      tran 0.1n 1u 0 1n
+      meas tran strobe_high when v(strobe)=0.99 fall=1
+      let instant_high = strobe_high + 20n
+      meas tran held_high find v(held) at=$&instant_high
+      meas tran vref_high find v(vref) at=$&strobe_high
+      let high = 1000 * (held_high - vref_high)
+      set offset_high = "$&high"
+    end
+    let change = ($offset_high) - ($offset_low)
+    echo "offset_low_mv = $offset_low"
+    echo "offset_high_mv = $offset_high"
+    echo "offset_supply_mv = $&change"
   end
-  if corner_vdd > 1.97
-    set offset_high = "$offset_here"
-  else
-    alterparam vdd=1.98
-    reset
-    tran 0.1n 1u 0 1n
-    meas tran strobe_high when v(strobe)=0.99 fall=1
-    let instant_high = strobe_high + 20n
-    meas tran held_high find v(held) at=$&instant_high
-    meas tran vref_high find v(vref) at=$&strobe_high
-    let high = 1000 * (held_high - vref_high)
-    set offset_high = "$&high"
-  end
-  let change = ($offset_high) - ($offset_low)
-  echo "offset_low_mv = $offset_low"
-  echo "offset_high_mv = $offset_high"
-  echo "offset_supply_mv = $&change"
 end
 .endc
 .end

@@ -146,7 +146,8 @@ def run_model(parameters, folder, name="transfer", plusargs=()):
 
 def simulate_all(folder):
     """The block runs and the transistor sweep at once, one ngspice each."""
-    runs = {"settle": {"memory_run": 0, "history": 1}, "offset": None, "noise": None, "inl": None}
+    runs = {"settle": {"memory_run": 0, "history": 1}, "offset": {"supply_change": 0}, "noise": None,
+            "inl": None}
     with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
         futures = {name: pool.submit(simulate, name, folder, parameters) for name, parameters in runs.items()}
         return {name: future.result() for name, future in futures.items()}
