@@ -44,39 +44,30 @@ meas tran held_sample find v(held) at=$&instant
 meas tran vref_pin find v(vref) at=$&strobe_end
 let offset = 1000 * (held_sample - vref_pin)
 echo "vo_offset_mv = $&offset"
-set offset_here = "$&offset"
 
 * CHANGE OVER SUPPLY
 * Without mismatch only: the offset at 1.98 V less that at 1.62 V, at this corner's process and
-* temperature. A corner at either end reuses its own run.
+* temperature. Both ends are run at every corner, so that each prints the same figures.
 if mismatch = 0
   if supply_change
-    if corner_vdd < 1.63
-      set offset_low = "$offset_here"
-    else
-      alterparam vdd=1.62
-      reset
-      tran 0.1n 1u 0 1n
-      meas tran strobe_low when v(strobe)=0.81 fall=1
-      let instant_low = strobe_low + 20n
-      meas tran held_low find v(held) at=$&instant_low
-      meas tran vref_low find v(vref) at=$&strobe_low
-      let low = 1000 * (held_low - vref_low)
-      set offset_low = "$&low"
-    end
-    if corner_vdd > 1.97
-      set offset_high = "$offset_here"
-    else
-      alterparam vdd=1.98
-      reset
-      tran 0.1n 1u 0 1n
-      meas tran strobe_high when v(strobe)=0.99 fall=1
-      let instant_high = strobe_high + 20n
-      meas tran held_high find v(held) at=$&instant_high
-      meas tran vref_high find v(vref) at=$&strobe_high
-      let high = 1000 * (held_high - vref_high)
-      set offset_high = "$&high"
-    end
+    alterparam vdd=1.62
+    reset
+    tran 0.1n 1u 0 1n
+    meas tran strobe_low when v(strobe)=0.81 fall=1
+    let instant_low = strobe_low + 20n
+    meas tran held_low find v(held) at=$&instant_low
+    meas tran vref_low find v(vref) at=$&strobe_low
+    let low = 1000 * (held_low - vref_low)
+    set offset_low = "$&low"
+    alterparam vdd=1.98
+    reset
+    tran 0.1n 1u 0 1n
+    meas tran strobe_high when v(strobe)=0.99 fall=1
+    let instant_high = strobe_high + 20n
+    meas tran held_high find v(held) at=$&instant_high
+    meas tran vref_high find v(vref) at=$&strobe_high
+    let high = 1000 * (held_high - vref_high)
+    set offset_high = "$&high"
     let change = ($offset_high) - ($offset_low)
     echo "offset_low_mv = $offset_low"
     echo "offset_high_mv = $offset_high"

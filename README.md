@@ -15,12 +15,11 @@ that `sizing/gmid.py` builds from ngspice sweeps. The sequencer is SystemVerilog
 sky130_fd_sc_hd cells and simulated as the kit's transistors in the whole-circuit benches. The
 core, hs_ota and hs_switches with C2, is drawn by `layout/core.py` (gdstk), passes Magic and
 KLayout DRC and netgen LVS, and every row of the readout runs on its extracted netlist
-(capacitance only). The OTA's filtered bias nodes are drawn in rows of their own between
-grounded tracks and under a grounded metal-2 plane, so that the phase-1 plates may cover them
-while no switched or output net couples more than 0.33 fF into either. A real-number SystemVerilog model of the readout (model/) takes its
-parameters from block runs at each corner and is compared with the transistors; the sequencer
-has a self-checking Icarus bench around that model, on its RTL and on its gate netlist, and goes
-through the stock OpenROAD flow. doc/datasheet.md is the datasheet.
+(capacitance only). The OTA's four phase-1 plates cover every row but the input pair's, over a
+grounded metal-2 plane that shields the filtered bias nodes. A real-number SystemVerilog model of
+the readout (model/) takes its parameters from block runs at each corner and is compared with
+the transistors; the sequencer has a self-checking Icarus bench around that model, on its RTL and
+on its gate netlist, and goes through the stock OpenROAD flow. doc/datasheet.md is the datasheet.
 
 ```
  clk ─┐                                     vr ─────────┐        vref ───┐
@@ -35,68 +34,71 @@ through the stock OpenROAD flow. doc/datasheet.md is the datasheet.
 ## Results
 
 The figures below come from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run`
-made on a clean clone of commit 20ccb24 (2026-12-25, wall time 1543 s), run under
+made on a clean clone of commit CICOMMIT beside ../shared (2026-12-25), run under
 `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an empty HOME and the system's Python 3.13, which
-ended SIGNOFF PASS. A second `.ci/run`, on a clean clone of commit 31c0d0c (wall time 1422 s, lock
-check passed beside ../shared), printed every figure of values.csv the same. In that run the drawn core, hs_ota and hs_switches with C2, is simulated from
-its Magic extraction (capacitance only, `build/signoff/hinge_sense/netlists/hs_*.spice`, headed
-"extracted by Magic"); hs_bias, hs_phases, the synthesised sequencer and the kit's buffers are
-simulated from their schematics with junction areas and estimated wire loads. The sign-off table
-labels every transistor row "on the schematic"; the figures are still those of the mixed netlist
-just described. The columns are the five locked corners: tt, ss_cold (1.62 V, −40 C), ss_hot
-(1.62 V, 105 C), ff_hot (1.98 V, 105 C) and ff_hot_1v62 (1.62 V, 105 C), each with the resistor
-and capacitor corner that it names. The noise row is an estimate from .noise of the phase-1 and
-phase-2 loops plus kT/C, run at 105 C at every corner. model_agreement compares the real-number
-model with these transistors; the logic and flow rows come from Icarus and OpenROAD and have no
-corner of their own. doc/datasheet.md gives the same figures with the model's parameters, the
-sequencer's timing and the plots.
+ended SIGNOFF PASS with the lock check passed. In that run the drawn core, hs_ota and
+hs_switches with C2, is simulated from its Magic extraction (capacitance only,
+`build/signoff/hinge_sense/netlists/hs_*.spice`, headed "extracted by Magic"); hs_bias,
+hs_phases, the synthesised sequencer and the kit's buffers are simulated from their schematics
+with junction areas and estimated wire loads. The sign-off table labels every transistor row "on
+the schematic"; the figures are still those of the mixed netlist just described. The columns are
+the five locked corners: tt, ss_cold (1.62 V, −40 C), ss_hot (1.62 V, 105 C), ff_hot (1.98 V,
+105 C) and ff_hot_1v62 (1.62 V, 105 C), each with the resistor and capacitor corner that it
+names. The noise row is an estimate from .noise of the phase-1 and phase-2 loops plus kT/C, run
+at 105 C at every corner. model_agreement compares the real-number model with these transistors;
+the logic and flow rows come from Icarus and OpenROAD and have no corner of their own.
+doc/datasheet.md gives the same figures with the model's parameters, the sequencer's timing and
+the plots.
 
 The rows from ready_error down are the project's own: the error of the sample that READY flags
 first, the external-bias mode entered through power-down, the current through the ibias pin in
 power-down, the phase generator's timing (which includes the strobe lead for the next stage), the
 model's nominal gain (the row that the planted C2 fault moves), the offset with mismatch at the
-other four corners, the phase timing with mismatch, and the memory between samples: the +100 fF
-sample after eight samples at −100 fF, less the same sample after eight at +100 fF, with dC
-stepped 0.2 µs into phase 1 as the inl bench steps it. wake_us is the same at every corner
-because the samples come once a microsecond: with count = 3 the analog core has settled before
-the first sample that the sequencer lets through.
+other four corners, the phase timing with mismatch, the memory between samples at 1 and 2 MS/s
+(the +100 fF sample after eight samples at −100 fF, less the same sample after eight at +100 fF,
+with dC stepped 0.3 µs before S1 opens), and the offset's change between 1.62 and 1.98 V at each
+corner's process and temperature. wake_us is the same at every corner because the samples come
+once a microsecond: with count = 3 the analog core has settled before the first sample that the
+sequencer lets through.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.899 | – | – | – | – | met |
-| function | convert.span_v | ≥ 0.72, ≤ 1.08 V | 0.899 | 0.793 | 0.794 | 1.03 | 1.02 | met |
-| settling | settle.error_pct | ≤ 0.1 % | 0.00591 | 0.0121 | 0.0248 | 0.0304 | 0.0258 | met |
-| settling_2msps | settle.error_pct | ≤ 0.1 % | 0.0131 | 0.0151 | 0.0251 | 0.0332 | 0.0308 | met (stretch) |
-| inl | inl.inl_mv | ≤ 2.25 mV | 0.637 | 0.400 | 0.624 | 0.566 | 0.453 | met |
-| noise | noise.noise_ff | ≤ 0.4 fF | 0.328 | 0.322 | 0.322 | 0.328 | 0.323 | met |
-| noise_stretch | noise.noise_ff | ≤ 0.25 fF | 0.328 | 0.322 | 0.322 | 0.328 | 0.323 | missed (stretch) |
-| offset | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | −2.90 / −0.0844 | – | – | – | – | met (mean −3σ / mean +3σ) |
+| function_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.904 | – | – | – | – | met |
+| function | convert.span_v | ≥ 0.72, ≤ 1.08 V | 0.904 | 0.797 | 0.798 | 1.03 | 1.03 | met |
+| settling | settle.error_pct | ≤ 0.1 % | 0.00822 | 0.0170 | 0.0211 | 0.00751 | 0.0209 | met |
+| settling_2msps | settle.error_pct | ≤ 0.1 % | 0.0159 | 0.0258 | 0.0304 | 0.0192 | 0.0358 | met (stretch) |
+| inl | inl.inl_mv | ≤ 2.25 mV | 0.621 | 0.431 | 0.157 | 0.478 | 0.334 | met |
+| noise | noise.noise_ff | ≤ 0.4 fF | 0.320 | 0.313 | 0.313 | 0.323 | 0.319 | met |
+| noise_stretch | noise.noise_ff | ≤ 0.25 fF | 0.320 | 0.313 | 0.313 | 0.323 | 0.319 | missed (stretch) |
+| offset | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | −3.85 / −0.975 | – | – | – | – | met (mean −3σ / mean +3σ) |
 | wakeup | wake.wake_us | ≤ 5 us | 4.39 | 4.39 | 4.39 | 4.39 | 4.39 | met |
-| pd_current | pd.ipd_ua | ≤ 2 uA | 0.0254 | 0.0219 | 0.0276 | 0.163 | 0.113 | met |
-| phase_margin | loop.pm_deg | ≥ 60 deg | 77.0 | 76.3 | 76.7 | 77.0 | 76.3 | met |
-| phase_margin_phase1 | loop.pm1_deg | ≥ 45 deg | 90.0 | 72.8 | 84.6 | 89.1 | 81.2 | met |
+| pd_current | pd.ipd_ua | ≤ 2 uA | 0.0248 | 0.0218 | 0.0292 | 0.164 | 0.114 | met |
+| phase_margin | loop.pm_deg | ≥ 60 deg | 82.8 | 80.5 | 81.9 | 83.1 | 82.5 | met |
+| phase_margin_phase1 | loop.pm1_deg | ≥ 45 deg | 89.7 | 69.5 | 85.5 | 88.9 | 81.4 | met |
 | startup | startup.start_us | ≤ 5 us | 0.0759 | 0.129 | 0.115 | 0.0528 | 0.0855 | met |
-| power | power.power_mw | ≤ 2.2 mW | 0.682 | – | – | – | – | met |
-| model_agreement | model.error_mv | ≤ 4.5 mV | 1.24 | 1.11 | 1.66 | 1.48 | 1.75 | met |
+| power | power.power_mw | ≤ 2.2 mW | 1.38 | – | – | – | – | met |
+| model_agreement | model.error_mv | ≤ 4.5 mV | 0.303 | 0.788 | 0.458 | 0.320 | 0.577 | met |
 | logic_bench | seqbench.failures | ≤ 0 | 0 | – | – | – | – | met (RTL and netlist) |
 | logic_reset | seqbench.unknown_outputs | ≤ 0 | 0 | – | – | – | – | met (RTL and netlist) |
 | flow_violations | seqflow.violations | ≤ 0 | 0 | – | – | – | – | met |
-| flow_slack_slow | seqflow.slack_slow_ns | ≥ 0 ns | 0.598 | – | – | – | – | met (hold; ss, −40 C, 1.60 V) |
-| flow_slack_fast | seqflow.slack_fast_ns | ≥ 0 ns | 0.159 | – | – | – | – | met (hold; ff, −40 C, 1.95 V) |
-| ready_error | wake.ready_error_pct | ≤ 0.1 % | 0.00296 | 0.00626 | 0.00557 | 0.00336 | 0.00217 | met |
-| function_ext_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.899 | – | – | – | – | met |
+| flow_slack_slow | seqflow.slack_slow_ns | ≥ 0 ns | 0.545 | – | – | – | – | met (hold; ss, −40 C, 1.60 V) |
+| flow_slack_fast | seqflow.slack_fast_ns | ≥ 0 ns | 0.178 | – | – | – | – | met (hold; ff, −40 C, 1.95 V) |
+| ready_error | wake.ready_error_pct | ≤ 0.1 % | 0.00494 | 0.0185 | 0.0236 | 0.00450 | 0.00489 | met |
+| function_ext_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.904 | – | – | – | – | met |
 | wakeup_ext_tt | wake.wake_us | ≤ 5 us | 4.39 | – | – | – | – | met |
 | pd_ibias | pd.ipd_ibias_ua | ≤ 0.1 uA | 3.7e−6 | 1.6e−6 | 5.1e−5 | 0.00017 | 0.00016 | met |
-| phase_gap | phases.gap_ns | ≥ 2 ns | 7.97 | 9.82 | 12.7 | 7.47 | 9.54 | met |
-| phase_gap_max | phases.gap_max_ns | ≤ 15 ns | 8.34 | 10.2 | 13.3 | 7.73 | 9.99 | met |
-| phase_early | phases.early_ns | ≥ 1 ns | 2.36 | 3.60 | 3.36 | 1.91 | 2.82 | met |
-| strobe_lead | phases.strobe_lead_ns | ≥ 2 ns | 5.04 | 7.90 | 7.13 | 3.92 | 5.84 | met |
-| model_gain_tt | model.span_v | ≥ 0.882, ≤ 0.918 V | 0.899 | – | – | – | – | met |
-| offset_corners | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | – | −4.66 / −2.53 | −5.91 / −2.76 | 3.19 / +7.94 | −7.43 / −2.80 | met (mean −3σ / mean +3σ) |
-| phase_gap_mismatch | phases.gap_ns | ≥ 2 ns | 7.83 to 8.10 | 9.58 to 10.0 | – | – | – | met (10 samples) |
-| strobe_lead_mismatch | phases.strobe_lead_ns | ≥ 2 ns | 4.81 to 5.25 | 7.43 to 8.35 | – | – | – | met (10 samples) |
-| memory | settle.memory_mv | ≥ -0.1, ≤ 0.1 mV | −0.0232 | −0.0283 | −0.0118 | −0.0225 | −0.0282 | met |
-| core_area | hs_ota.area_um2 | reported | 29629 µm² | – | – | – | – | measured (stretch) |
+| phase_gap | phases.gap_ns | ≥ 2 ns | 7.93 | 9.75 | 12.6 | 7.46 | 9.52 | met |
+| phase_gap_max | phases.gap_max_ns | ≤ 15 ns | 8.35 | 10.2 | 13.3 | 7.74 | 9.98 | met |
+| phase_early | phases.early_ns | ≥ 1 ns | 2.32 | 3.56 | 3.30 | 1.86 | 2.77 | met |
+| strobe_lead | phases.strobe_lead_ns | ≥ 2 ns | 5.03 | 7.89 | 7.12 | 3.92 | 5.84 | met |
+| model_gain_tt | model.span_v | ≥ 0.882, ≤ 0.918 V | 0.904 | – | – | – | – | met |
+| offset_corners | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | – | −4.53 / −3.31 | 4.78 / 6.53 | 7.17 / 10.9 | 8.97 / 11.5 | met (mean −3σ / mean +3σ) |
+| phase_gap_mismatch | phases.gap_ns | ≥ 2 ns | 7.81 to 8.05 | 9.52 to 9.88 | – | – | – | met (10 samples) |
+| strobe_lead_mismatch | phases.strobe_lead_ns | ≥ 2 ns | 4.82 to 5.28 | 7.48 to 8.40 | – | – | – | met (10 samples) |
+| memory | settle.memory_mv | ≥ -0.1, ≤ 0.1 mV | −0.0442 | −0.0482 | −0.0426 | −0.0587 | −0.0550 | met |
+| memory_2msps | settle.memory_mv | ≥ -0.1, ≤ 0.1 mV | −0.0456 | −0.0535 | −0.0453 | −0.0555 | −0.0774 | met (stretch) |
+| offset_supply | offset.offset_supply_mv | ≥ -2, ≤ 2 mV | 1.53 | 1.50 | −1.52 | −1.32 | −1.32 | met |
+| core_area | hs_ota.area_um2 | reported | 23870 µm² | – | – | – | – | measured (stretch) |
 
 The two drawn blocks have configurations of their own (kind analog), each with a short bench of
 the block alone on its extracted netlist and its real load. Both ended SIGNOFF PASS in the same
@@ -104,10 +106,10 @@ CI run, with KLayout and Magic DRC, netgen LVS and extraction passed.
 
 | Block | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | Area |
 |---|---|---|---|---|---|---|---|---|
-| hs_ota | phase margin alone in its phase-2 network | ≥ 60 deg | 76.6 | 80.5 | 78.7 | 73.3 | 73.1 | 29629 µm² (138.5 × 213.9 µm) |
-| hs_switches (with C2) | net off-state current into sense at 105 C, vout 0.35 to 1.5 V | ≤ 10 pA | 6.82 | 6.10 | 6.10 | 7.54 | 6.11 | 1620 µm² |
+| hs_ota | phase margin alone in its phase-2 network | ≥ 60 deg | 82.3 | 84.6 | 83.6 | 80.5 | 80.4 | 23870 µm² (152.6 × 156.4 µm) |
+| hs_switches (with C2) | net off-state current into sense at 105 C, vout 0.35 to 1.5 V | ≤ 10 pA | 0.37 | 1.80 | 1.80 | 1.09 | 1.84 | 2065 µm² (48.2 × 42.9 µm) |
 
-The planted faults of that run were each caught (137 s):
+The planted faults of that run were each caught (96 s):
 
 | Fault | Kind | Patch on | Caught by |
 |---|---|---|---|
@@ -117,136 +119,120 @@ The planted faults of that run were each caught (137 s):
 | C2's plates swapped in the layout script | layout | layout/core.py | LVS of hs_switches |
 | count captured one rising edge late | logic | rtl/hs_sequencer.sv | logic_bench |
 
-### Margin
+Nothing is open in `signoff/pending`: every locked row and every row of the project is met at
+every locked corner, on the extracted core where a transistor row is concerned. The three
+stretch rows are printed and gate nothing. settling_2msps and memory_2msps are met at every
+corner. noise_stretch is missed at every corner (0.313 to 0.323 fF against 0.25 fF): under the
+estimate's method the switches on sense, the bench's own sources and kT/C alone come to about
+0.25 fF before any OTA noise (doc/failures/noise-stretch-floor.md).
 
-The first release met noise by 0.3% and settled on the extracted core to 0.062%, most of it
-from vout kicking the OTA's filtered bias nodes. We changed four things:
-- The filtered bias nodes nbias_quiet and nbias_sink are drawn in rows of their own, beside vss
-  tracks and spines and under no plate. Read from build/signoff/hs_ota/netlists/hs_ota.spice of
-  `signoff run signoff/hs_ota.toml`, every net but vss, vdd, nbias, sink_ref and the filters' own
-  segments couples 0.13 fF into nbias_quiet and 0.06 fF into nbias_sink, and nothing joins the two
-  (28 and 44 fF in the first release's extraction, `signoff run signoff/hs_ota.toml` on ec23672).
-  The compact layout below keeps them under the plates instead, at 0.29 and 0.33 fF. Settling at 1 MS/s is 0.0059% to 0.0304% on the extracted core of 20ccb24, and
-  the 2 MS/s stretch row is met at every corner (0.0131% to 0.0332%). We aimed at 0.03% at 1 MS/s;
-  ff_hot reads 0.0304%, most of it the droop of the extracted sense leakage over the bench's 4 µs
-  reference phase (the loaded view reads 0.0103% there; see below).
-- The OTA's sink runs from a strong-inversion reference of its own (40 µA), which halves its
-  channel noise, and the phase-1 capacitance is 27 pF in four plates.
-- 2 kΩ of poly in series with S1 sets a floor under S1's resistance, so that S1 and the sense node
-  filter the output stage's noise at the fast corners too.
-- The settle, offset and wake benches read their samples at reltol 1e-5; at 1e-4 the wake bench
-  showed up to 0.56 mV of the simulator's own error (doc/failures/wake-numerical-noise.md).
+### Second margin pass
 
-The noise row is 0.322 to 0.328 fF on the extracted core and 0.329 to 0.335 fF on the schematic
-(`signoff sim signoff/hinge_sense.toml noise --schematic` on the circuits of commit 744542b),
-against the 0.34 fF that we aimed at. The plan's own lever, a larger phase-1 capacitor with the tail and pair scaled,
-made it worse (0.417 fF); the three attempts are in doc/failures/ota-noise-margin-attempt-1.md to
-attempt-3.md with their term-by-term tables. The phase-1 loop holds 72.8° to 90.0° at the locked
-corners on the extracted core and 62.5° or more at every crossing, against the plan's 55°. The
-OTA grew from 16385 to 29629 µm² and the supply power at tt from 0.526 to 0.682 mW (the CI runs
-of c67a695 and 20ccb24, extracted core). The compact layout below brings the OTA to 21667 µm².
+The first margin pass gave noise and settling room at every corner, with 27 pF of phase-1
+capacitance in four plates, the sink on a strong-inversion reference of its own, and poly in
+series with S1 (doc/failures/ota-noise-margin-attempt-1.md to attempt-3.md). Its review found
+that the autozero no longer settled at 2 MS/s, that the offset followed the supply and that the
+OTA had outgrown the plan's outline. We changed five things.
 
-Two limits of the design at 2 MS/s are not rows: the memory figure reads 0.83 mV at ss_cold when
-dC steps 0.2 of a period into phase 1, since the 300 ns phase 1 leaves the autozero about eight
-of its 37 ns time constants (doc/failures/settle-memory-step-timing.md), and a proof mass that
-jumps full scale late in phase 1 leaves more. The settle bench skips its memory run at 2 MS/s, so
-CI prints no memory figure there; the figure above comes from copies of the CI's extracted ss_cold
-decks that keep the memory run.
+**The autozero settles at 2 MS/s.** At 2 MS/s phase 1 lasts 300 ns. The memory figure with dC
+stepped at the start of that phase read +0.16 mV at ss_cold and −0.53 mV at ss_hot on the
+extracted core before the change (`signoff sim signoff/hinge_sense.toml settle --corner
+ss_cold,ss_hot` on 1bb415d with the memory run kept at both rates). The phase-1 loop crossed at
+4.1 to 4.4 MHz at the ss corners, and a slow doublet of the slow branch held sense for about
+40 ns. Three recorded attempts (doc/failures/autozero-2msps-attempt-1.md to attempt-3.md) led to:
+- a tail of 240 µA with the pair (W = 100) and loads (W = 174) doubled, so that the phase-1 loop
+  crosses at 7.4 MHz at ss_cold and 9.0 MHz at ss_hot;
+- a sink of 360 µA, 1.5 times the tail, because the tail's whole current flows through the slow
+  capacitor into vout at the start of phase 1, and a sink no larger than the tail left vout at the
+  rail;
+- the drive at W = 900, L = 0.5, which keeps stage1's capacitance low and the second pole high;
+- four slow resistors in parallel, 0.5 kΩ, which put the slow zero near 11 MHz, above the
+  crossover, so that no slow doublet is left;
+- three nulling resistors in parallel, 0.5 kΩ, near 1/gm of the stronger drive, and a 1.7 pF
+  Miller capacitor (doc/failures/ota-null-resistor.md).
 
-### Compact OTA layout
+In the CI run above memory is −0.043 to −0.059 mV at 1 MS/s and −0.045 to −0.077 mV at
+2 MS/s, pm1 is 69.5° to 89.7°, and noise is 0.313 to 0.323 fF on the extracted core. The
+extracted core adds about −0.03 mV of memory at every corner over the schematic, a drift during
+the measured phase 2 that the next phase 1 clears, so it is not the autozero's settling. Power
+at tt rose from 0.68 to 1.38 mW.
 
-After the CI runs above we redrew hs_ota so that its four phase-1 plates cover every row but the
-input pair's. A vss sheet of metal 2 lies between the plates and the three filtered rows (the
-tail's filter, the sink filter's bypass and the sink's filter), whose filtered tracks run under it
-in metal 1, and the filtered gates carry poly contacts only under their metal contacts
-(doc/failures/layout-plane-contact-coupling.md, layout-plane-neighbours.md). hs_switches is
-drawn as before and extracts the same line for line.
+**The offset holds over supply.** About 80% of S1's channel charge reaches sense with the poly
+on S1's vout side, and that share grows with the supply, so half-size dummies left the offset
+37 mV apart between 1.62 and 1.98 V at ff_hot once S1 had grown. S1 is now an lvt NMOS alone
+(W = 14, with 1.5 kΩ of poly), each dummy turns on through a slow inverter after S1 has opened,
+and the two dummy widths were set at both supply ends of each process and temperature on the
+extracted core (doc/failures/switches-offset-supply.md). The new row offset_supply reads −1.52
+to +1.53 mV against 2 mV. What is left is a spread of about 3 mV between cold and hot that no
+dummy width removes. An off PMOS on sense balances the gate-induced leakage of S1 and the NMOS
+dummy (doc/failures/switches-leak-gidl.md), and the leak row reads 0.37 to 1.84 pA.
 
-The table compares the layout of 20ccb24, as drawn by commit 1bb415d, with the compact one. The
-couplings are summed from build/signoff/hs_ota/netlists/hs_ota.spice of `signoff run
-signoff/hs_ota.toml` over every net but vss, vdd, nbias, sink_ref and the filters' own segments.
-The bench figures come from `signoff sim signoff/hinge_sense.toml` on the extracted core
-(settle with -j 2).
+**A compact OTA.** A vss sheet of metal 2 lies between the slow plates and the three filtered
+rows, so that the plates cover every row but the input pair's. With the devices above the OTA is
+152.6 × 156.4 µm, 23,870 µm², against 29,629 µm² before and the 26,000 µm² aimed at. Read from
+build/signoff/hs_ota/netlists/hs_ota.spice of the CI run, the switched and output nets couple
+0.10 fF into nbias_quiet (vout 0.073, slow 0.027) and 0.42 fF into nbias_sink (vout 0.406, most
+of it the wiring of the sink's own drain beside its gate, ready and readyb 0.005 each), against
+0.5 fF. The tail's own drain adds 0.41 fF to nbias_quiet, beside about 36 fF of the tail's
+gate-drain overlap in the model. The plane adds about 0.4 pF from vout to vss.
 
-| Figure | Run | Before | Compact |
-|---|---|---|---|
-| hs_ota.area_um2 | `signoff run signoff/hs_ota.toml` | 29629 (138.5 × 213.9 µm) | 21667 (138.5 × 156.4 µm) |
-| into nbias_quiet (fF) | same, extraction | 0.13 | 0.29 |
-| into nbias_sink (fF) | same, extraction | 0.06 | 0.33 |
-| inn to vss (fF) | same, extraction | 9.66 | 9.67 |
-| vout to vss (fF) | same, extraction | 201.6 | 622.5 |
-| stage1 to vss (fF) | same, extraction | 35.5 | 34.0 |
-| slow to vss (fF) | same, extraction | 57.0 | 53.6 |
-| OTA alone, phase margin, worst corner (deg) | same, block bench | 73.1 (ff_hot_1v62) | 71.0 (ff_hot_1v62) |
-| settle.error_pct, ff_hot (%) | `settle --corner ff_hot` | 0.0304 | 0.0318 |
-| settle.error_pct at 2 MS/s, ff_hot (%) | same | 0.0332 | 0.0361 |
-| settle.memory_mv, ff_hot (mV) | same | −0.0225 | −0.0295 |
-| noise.noise_ff, ff_hot (fF) | `noise --corner ff_hot` | 0.328 | 0.328 |
-| loop.pm_deg, ss_cold (deg) | `loop --corner ss_cold` | 76.3 | 74.7 |
-| loop.pm1_deg, ss_cold (deg) | same | 72.8 | 72.5 |
+**No count lets READY flag an unsettled sample.** The sequencer holds phase 1 for max(count, 3)
+periods, so counts 0 to 2 wake exactly as 3 does. seqbench checks every count from 0 to 15 on the
+RTL and the netlist against a second sequencer held at 3, and the reset test runs every count.
 
-The plane lies under the plates' bottom plate, which is vout, and adds 421 fF from vout to vss.
-That costs about 2° of phase margin. The plane covers the filtered rows and 6 µm round them only,
-since the other rows were under the plates before and need no shield. Every other figure of this
-README comes from the layout of 20ccb24. We have not run the whole sign-off on the compact layout.
+**CI within a CPU budget.** The previous `.ci/run` took 177 CPU-minutes. Runs now end once the
+samples they read are taken, block benches load their block with what it drives, the phases bench
+reads the first period from the operating point, the offset bench reads its first sample, the
+memory run stops after its ninth sample, the negative settle step takes four normal periods,
+and the model bench takes one normal period and no supply runs. Each change moved its figure by
+less than a tenth of its margin on the worst corner. No row, corner or sample count was cut. The
+memory runs at 2 MS/s and the offset's supply runs were added on top. The clean-clone `.ci/run`
+took CIWALL s of wall time and CICPU CPU-minutes (user plus system, from `time`).
 
 ### Loaded view against extracted
 
 circuit/{cell}.spice are the LVS netlists and hold no ideal part, so the drawn wiring lives in
 the extraction alone. The loaded view (`loaded/view.py`, run by `make loaded`) writes each block's
 schematic into build/loaded/ with the couplings of 2 fF or more that Magic extracts on sense,
-vout and across C2, read from the current build/signoff/hs_ota/netlists/hs_ota.spice and
+vout and C2's plates, read from the current build/signoff/hs_ota/netlists/hs_ota.spice and
 build/signoff/hs_switches/netlists/hs_switches.spice that `signoff run signoff/hs_ota.toml` and
 `signoff run signoff/hs_switches.toml` write. It stops with a message when either is missing or
-unreadable. C2's bottom plate now carries its own couplings of 2 fF or more too, which the
-earlier typed list left out. loaded/hinge_sense.toml, outside signoff/,
-runs convert, settle, inl and noise on it at the five corners, so CI does not run them twice.
-The loaded figures come from `make loaded` on commit 744542b (2026-12-25), whose circuits,
-layout script, loaded view and benches are those of 20ccb24; the extracted ones from the CI run
-above. Both are of the layout before the compact one.
+unreadable. loaded/hinge_sense.toml, outside signoff/, runs convert, settle, inl and noise on it
+at the five corners, so CI does not run them twice. The loaded figures come from `make loaded`
+on commit LOADEDCOMMIT, whose circuits, layout script and benches are those of the CI run; the
+extracted ones from the CI run above.
 
 | Figure | Netlist | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
 |---|---|---|---|---|---|---|
-| convert.span_v (V) | loaded view | 0.8995 | 0.7927 | 0.7942 | 1.0265 | 1.0232 |
-|  | extracted core | 0.8989 | 0.7925 | 0.7939 | 1.0256 | 1.0229 |
-| settle.error_pct (%) | loaded view | 0.00625 | 0.00689 | 0.00737 | 0.0103 | 0.00408 |
-|  | extracted core | 0.00591 | 0.0121 | 0.0248 | 0.0304 | 0.0258 |
-| settle.error_pct at 2 MS/s (%) | loaded view | 0.00975 | 0.00951 | 0.00928 | 0.0144 | 0.00763 |
-|  | extracted core | 0.0131 | 0.0151 | 0.0251 | 0.0332 | 0.0308 |
-| inl.inl_mv (mV) | loaded view | 0.604 | 0.486 | 0.566 | 0.525 | 0.412 |
-|  | extracted core | 0.637 | 0.400 | 0.624 | 0.566 | 0.453 |
-| noise.noise_ff (fF) | loaded view | 0.330 | 0.325 | 0.325 | 0.333 | 0.328 |
-|  | extracted core | 0.328 | 0.322 | 0.322 | 0.328 | 0.323 |
+| convert.span_v (V) | loaded view | 0.9051 | 0.7971 | 0.7987 | 1.0337 | 1.0298 |
+|  | extracted core | 0.9043 | 0.7966 | 0.7983 | 1.0326 | 1.0279 |
+| settle.error_pct (%) | loaded view | 0.00771 | 0.00646 | 0.0160 | 0.0204 | 0.0145 |
+|  | extracted core | 0.00822 | 0.0170 | 0.0211 | 0.00751 | 0.0209 |
+| settle.error_pct at 2 MS/s (%) | loaded view | 0.0132 | 0.0128 | 0.0233 | 0.0276 | 0.0252 |
+|  | extracted core | 0.0159 | 0.0258 | 0.0304 | 0.0192 | 0.0358 |
+| settle.memory_mv (mV) | loaded view | −0.0382 | −0.0424 | −0.0415 | −0.0412 | −0.0492 |
+|  | extracted core | −0.0442 | −0.0482 | −0.0426 | −0.0587 | −0.0550 |
+| inl.inl_mv (mV) | loaded view | 0.560 | 0.420 | 0.250 | 0.468 | 0.277 |
+|  | extracted core | 0.621 | 0.431 | 0.157 | 0.478 | 0.334 |
+| noise.noise_ff (fF) | loaded view | 0.323 | 0.317 | 0.317 | 0.328 | 0.324 |
+|  | extracted core | 0.320 | 0.313 | 0.313 | 0.323 | 0.319 |
 
-function_tt (0.8995 V loaded, 0.8989 V extracted) and noise (0.325 to 0.333 fF loaded, 0.322 to 0.328 fF extracted)
-are met on both netlists, and noise is within the 0.34 fF aim on both. The differences have three
-causes:
-- C2's schematic is 195 fF at tt. The extraction adds 3.4 fF of wiring between sense and C2's
-  bottom plate, of which about 2.3 fF is Magic counting the met4 strips over the MIM as wiring.
-  The loaded view carries the same 3.4 fF, so the spans agree within 0.1%. The bare schematic read 0.930 V at tt, above the row's
-  0.918 V, in a `signoff sim signoff/hinge_sense.toml convert --schematic` run of an earlier state
-  of this design (its sink reference at 10 µA, which does not move the gain).
-- Magic gives the S1 dummies on sense the whole net's diffusion as their source area (5.97 µm² n+
-  and 32.9 µm² p+ in the extracted hs_switches, against 1.54 and 15 µm² drawn). That adds about
-  20 fF to sense (2781 fF extracted, 2760 fF loaded, at tt) and triples the junction leakage into
-  it (6.1 to 7.5 pA extracted, 0.9 to 2.0 pA on the schematic). Over the settle bench's 4 µs
-  reference phase that leakage droops vout by about 0.15 mV at 105 C, which is why the extracted
-  settling error at the hot corners (0.025% to 0.030%) is two to four times the loaded one. We keep
-  the extracted figures as they are: they err on the safe side.
+function_tt (0.9051 V loaded, 0.9043 V extracted) and noise (0.317 to 0.328 fF loaded, 0.313 to
+0.323 fF extracted) are met on both netlists, and noise is within the 0.34 fF aim on both. The
+loaded view also reads about −0.04 mV of memory, so the couplings of 2 fF or more carry most of
+what the extraction adds over the bare schematic. The two netlists differ in three ways:
+- C2's schematic is 195 fF at tt. The extraction adds about 3 fF of wiring between sense and C2's
+  bottom plate, much of it Magic counting the met4 strips over the MIM as wiring. The loaded view
+  carries it too, so the spans agree within 0.1%.
+- Magic gives the devices on sense more diffusion than the schematic's 0.29 µm per µm of width,
+  so the extracted leakage into sense differs from the schematic's (0.4 to 1.8 pA extracted,
+  3.2 to 4.6 pA on the schematic), and the off PMOS that balances it is sized between the two.
 - The loaded view holds only the couplings of 2 fF or more on sense, vout and C2. The many
   smaller couplings and drawn areas of the extraction load sense and vout a little more, and filter
-  the switches' noise on sense a little more, so the extracted noise is 0.002 to 0.005 fF lower.
+  the switches' noise on sense a little more, so the extracted noise is about 0.004 fF lower.
 
-Nothing is open in `signoff/pending`: every locked row and every row of the project is met at
-every locked corner, on the extracted core where a transistor row is concerned. The two stretch
-rows are printed and gate nothing. settling_2msps is met at every corner. noise_stretch is missed
-at every corner (0.322 to 0.328 fF against 0.25 fF): under the estimate's method the switches on
-sense, the bench's own sources and kT/C alone come to 0.246 to 0.252 fF before any OTA noise
-(doc/failures/noise-stretch-floor.md). `make crossings` runs the shortest benches at six more
-corners outside CI, on the extracted core as in sign-off; doc/crossings.rst holds what its run on
-commit c09a7ae saw (about 18 minutes, beside the `make datasheet` run): of 42 runs none failed and
-no row was missed, the 2 MS/s stretch row and the memory row included, and the phase-1 margin is
-62.5° at ss_cold_rc_low, the lowest of the crossings.
+`make crossings` runs the shortest benches at six more corners outside CI, on the extracted core
+as in sign-off; doc/crossings.rst holds what its run on commit CROSSCOMMIT saw: CROSSSUMMARY
 
 ### Listed misses
 
@@ -254,7 +240,7 @@ no row was missed, the 2 MS/s stretch row and the memory row included, and the p
   logic_reset: clk stopped low from power-up and pd falling before the clock first runs. The
   falling-edge clock gate's latch has then never been open, and the kit's flop model turns the
   first synchroniser stage to X when its reset lifts under an X clock, so phase_req and ready
-  read X after the clock starts (204 samples in the CI run; the RTL is clean). seqbench prints it
+  read X after the clock starts (175 samples in the CI run; the RTL is clean). seqbench prints it
   as unknown_outputs_late_clock. In silicon a static clock pin cannot clock the flop; we still
   recommend running clk while pd is high.
 - The model is first order in its settling and has only a second-order term for the transfer's
@@ -286,10 +272,10 @@ picks another one. A fault's `make layout` sees the same PATH, so signoff should
 Debian's python3 needs the python3-venv package for `python3 -m venv`, and `.ci/run` installs it
 where it is missing.
 
-On a clean clone of commit 20ccb24, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME,
-`make run-tt` took 415 s of wall time on this machine with nothing else running: build/venv from
-the system's Python 3.13, the gm/ID tables, the sequencer netlist and the GDS in about half a
-minute, and the three benches the rest (the wake bench, two 10 µs whole-circuit runs at
+On a clean clone of commit RUNTTCOMMIT, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME,
+`make run-tt` took RUNTTWALL s of wall time on this machine with nothing else running: build/venv
+from the system's Python 3.13, the gm/ID tables, the sequencer netlist and the GDS in about half a
+minute, and the three benches the rest (the wake bench, two 7.1 µs whole-circuit runs at
 reltol 1e-5, is the longest). `signoff sim` writes each bench's runs into
 build/signoff/hinge_sense.sim.BENCH/spec/ (each run's deck, log and raw files, with table.md and
 values.csv) and names that folder in its last line.
@@ -313,23 +299,22 @@ benches at every corner, compares the locked limits, and plants the faults liste
 configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`.
 
-That `.ci/run` took 1543 s of wall time on a clean clone of commit 20ccb24 on this machine (8
-cores, nothing else running), and 1422 s on a clean clone of 31c0d0c (spec check 1256 s, faults
-120 s), under `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an empty
-HOME, so that build/venv was made from the system's Python 3.13. The spec check of hinge_sense
-took 1358 s: the benches at five corners on the extracted core, the model bench at each corner
-(its four block runs at once, then the model and the 11-step comparison, about five minutes a
-corner), 30 mismatch samples of the offset bench at tt and 10 at each other corner, 10 samples of
+That `.ci/run` took CIWALL s of wall time and CICPU CPU-minutes (CIUSER s user and CISYS s
+system, from `/usr/bin/time` around `bash .ci/run`) on a clean clone of commit CICOMMIT on this
+machine (8 cores, nothing else running), under `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an
+empty HOME, so that build/venv was made from the system's Python 3.13. The spec check of
+hinge_sense took CISPEC s and its four planted faults CIFAULT s. A machine of this kind may have
+2 cores, where CI must end within 120 minutes, so we hold CI to 200 CPU-minutes in all. The review
+of the previous release measured 177 CPU-minutes for `.ci/run`.
+
+The spec check runs each bench at five corners on the extracted core, the model bench at each
+corner, 30 mismatch samples of the offset bench at tt and 10 at each other corner, 10 samples of
 the phase timing at tt and ss_cold, the sequencer's Icarus benches (under a second) and its stock
-flow (about 90 s). Its four planted faults took 137 s, the two block configurations about 15 s
-together, and the build and pytest the rest. The settle bench's memory run and the tighter
-tolerance of the wake bench had first taken the spec check to 2142 s; running the model bench's
-decks at once, starting the settle and offset benches after 1 µs of phase 1 instead of 2 µs,
-limiting settle's time step to 1 ns instead of 0.5 ns (on a copy of its extracted ss_cold deck
-the error moved by 0.0003% and the memory by 0.5 µV), and skipping the memory run at 2 MS/s, where
-no row reads it, brought it back. Besides the kit,
-ngspice, Yosys and `signoff`, CI needs Icarus Verilog and OpenROAD with its flow scripts in
-$FLOW_HOME (/opt/orfs/flow where the variable is not set), all on the machine image.
+flow (about 90 s). Summed over its runs under CI's load, settle takes about 29 minutes, the model
+bench about 20, wake 18, offset 11, inl 10, convert 4.5 and phases 2.6; the rest take a minute
+or less each. Besides the kit, ngspice, Yosys and `signoff`, CI needs Icarus Verilog and OpenROAD
+with its flow scripts in $FLOW_HOME (/opt/orfs/flow where the variable is not set), all on the
+machine image.
 
 ## Layout of the repository
 

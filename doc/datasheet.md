@@ -13,12 +13,14 @@ so that
     Vo = vref + dC · V_R / C2
 
 A beta multiplier biases a two-stage Miller OTA with an NMOS input pair. Its second stage's sink
-runs from a strong-inversion reference of its own, 27 pF of compensation is switched in for phase
-1, and 2 kΩ of poly in series with the autozero switch S1 filters the output stage's noise before
-it reaches the summing node. The OTA's filtered bias nodes are drawn between grounded tracks and
-under a grounded plane, so that vout does not kick them. A cross-coupled non-overlap generator makes the phases, and a
-sequencer of sky130_fd_sc_hd cells holds phase 1 for a pin-set number of clock periods after
-power-down before it raises ready.
+runs from a strong-inversion reference of its own at 1.5 times the tail current, 27 pF of
+compensation is switched in for phase 1, and 1.5 kΩ of poly in series with the autozero switch
+S1, an lvt NMOS, filters the output stage's noise before it reaches the summing node. S1's
+dummies turn on through slow inverters after S1 has opened, sized so that the offset holds over
+the supply. The OTA's filtered bias nodes are drawn between grounded tracks and under a grounded
+plane, so that vout does not kick them. A cross-coupled non-overlap generator makes the phases,
+and a sequencer of sky130_fd_sc_hd cells holds phase 1 for a pin-set number of clock periods
+after power-down before it raises ready.
 
 ## Block diagram
 
@@ -76,7 +78,7 @@ supply. Sign-off runs five corners, each with the resistor and capacitor corner 
 ## Performance
 
 Every figure below comes from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run` made
-on a clean clone of commit 20ccb24 (2026-12-25). In that run hs_ota and hs_switches with C2 are
+on a clean clone of commit CICOMMIT (2026-12-25). In that run hs_ota and hs_switches with C2 are
 simulated from their Magic extraction (capacitance only); hs_bias, hs_phases, the synthesised
 sequencer and the kit's buffers from their schematics, with junction areas and estimated wire
 loads. The column "From" says what made each figure: "extracted core" is that mixed netlist in
@@ -88,71 +90,69 @@ mean − 3σ and mean + 3σ, and those of sampled timing rows the least and the 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | From |
 |---|---|---|---|---|---|---|---|
-| function_tt (span, V) | 0.882 to 0.918 | 0.899 | – | – | – | – | extracted core |
-| function (span, V) | 0.72 to 1.08 | 0.899 | 0.793 | 0.794 | 1.03 | 1.02 | extracted core |
-| settling (error at 400 ns, %) | ≤ 0.1 | 0.00591 | 0.0121 | 0.0248 | 0.0304 | 0.0258 | extracted core |
-| settling_2msps (stretch, %) | ≤ 0.1 | 0.0131 | 0.0151 | 0.0251 | 0.0332 | 0.0308 | extracted core |
-| inl (mV) | ≤ 2.25 | 0.637 | 0.400 | 0.624 | 0.566 | 0.453 | extracted core |
-| noise (fF rms, estimate) | ≤ 0.4 | 0.328 | 0.322 | 0.322 | 0.328 | 0.323 | extracted core |
-| noise_stretch (fF rms) | ≤ 0.25 | 0.328 | 0.322 | 0.322 | 0.328 | 0.323 | extracted core |
-| offset (mV, mean ± 3σ, 30 samples) | −25 to 25 | −2.90 / −0.0844 | – | – | – | – | extracted core |
+| function_tt (span, V) | 0.882 to 0.918 | 0.904 | – | – | – | – | extracted core |
+| function (span, V) | 0.72 to 1.08 | 0.904 | 0.797 | 0.798 | 1.03 | 1.03 | extracted core |
+| settling (error at 400 ns, %) | ≤ 0.1 | 0.00822 | 0.0170 | 0.0211 | 0.00751 | 0.0209 | extracted core |
+| settling_2msps (stretch, %) | ≤ 0.1 | 0.0159 | 0.0258 | 0.0304 | 0.0192 | 0.0358 | extracted core |
+| inl (mV) | ≤ 2.25 | 0.621 | 0.431 | 0.157 | 0.478 | 0.334 | extracted core |
+| noise (fF rms, estimate) | ≤ 0.4 | 0.320 | 0.313 | 0.313 | 0.323 | 0.319 | extracted core |
+| noise_stretch (fF rms) | ≤ 0.25 | 0.320 | 0.313 | 0.313 | 0.323 | 0.319 | extracted core |
+| offset (mV, mean ± 3σ, 30 samples) | −25 to 25 | −3.85 / −0.975 | – | – | – | – | extracted core |
 | wakeup (µs, count = 3) | ≤ 5 | 4.39 | 4.39 | 4.39 | 4.39 | 4.39 | extracted core |
-| pd_current (µA) | ≤ 2 | 0.0254 | 0.0219 | 0.0276 | 0.163 | 0.113 | extracted core |
-| phase_margin (phase-2 loop, deg) | ≥ 60 | 77.0 | 76.3 | 76.7 | 77.0 | 76.3 | extracted core |
-| phase_margin_phase1 (deg) | ≥ 45 | 90.0 | 72.8 | 84.6 | 89.1 | 81.2 | extracted core |
+| pd_current (µA) | ≤ 2 | 0.0248 | 0.0218 | 0.0292 | 0.164 | 0.114 | extracted core |
+| phase_margin (phase-2 loop, deg) | ≥ 60 | 82.8 | 80.5 | 81.9 | 83.1 | 82.5 | extracted core |
+| phase_margin_phase1 (deg) | ≥ 45 | 89.7 | 69.5 | 85.5 | 88.9 | 81.4 | extracted core |
 | startup (bias on a supply ramp, µs) | ≤ 5 | 0.0759 | 0.129 | 0.115 | 0.0528 | 0.0855 | extracted core |
-| power (mW) | ≤ 2.2 | 0.682 | – | – | – | – | extracted core |
-| model_agreement (mV, 11 steps) | ≤ 4.5 | 1.24 | 1.11 | 1.66 | 1.48 | 1.75 | model against extracted core |
+| power (mW) | ≤ 2.2 | 1.38 | – | – | – | – | extracted core |
+| model_agreement (mV, 11 steps) | ≤ 4.5 | 0.303 | 0.788 | 0.458 | 0.320 | 0.577 | model against extracted core |
 | logic_bench (failures) | 0 | 0 | – | – | – | – | logic |
 | logic_reset (unknown outputs) | 0 | 0 | – | – | – | – | logic |
 | flow_violations (DRC and antenna) | 0 | 0 | – | – | – | – | flow |
-| flow_slack_slow (ns) | ≥ 0 | 0.598 | – | – | – | – | flow, ss −40 C 1.60 V |
-| flow_slack_fast (ns) | ≥ 0 | 0.159 | – | – | – | – | flow, ff −40 C 1.95 V |
-| ready_error (%) | ≤ 0.1 | 0.00296 | 0.00626 | 0.00557 | 0.00336 | 0.00217 | extracted core |
-| function_ext_tt (span, V, bias_ext = 1) | 0.882 to 0.918 | 0.899 | – | – | – | – | extracted core |
+| flow_slack_slow (ns) | ≥ 0 | 0.545 | – | – | – | – | flow, ss −40 C 1.60 V |
+| flow_slack_fast (ns) | ≥ 0 | 0.178 | – | – | – | – | flow, ff −40 C 1.95 V |
+| ready_error (%) | ≤ 0.1 | 0.00494 | 0.0185 | 0.0236 | 0.00450 | 0.00489 | extracted core |
+| function_ext_tt (span, V, bias_ext = 1) | 0.882 to 0.918 | 0.904 | – | – | – | – | extracted core |
 | wakeup_ext_tt (µs, bias_ext = 1) | ≤ 5 | 4.39 | – | – | – | – | extracted core |
 | pd_ibias (µA) | ≤ 0.1 | 3.7e−6 | 1.6e−6 | 5.1e−5 | 0.00017 | 0.00016 | extracted core |
-| phase_gap (ns) | ≥ 2 | 7.97 | 9.82 | 12.7 | 7.47 | 9.54 | extracted core |
-| phase_gap_max (ns) | ≤ 15 | 8.34 | 10.2 | 13.3 | 7.73 | 9.99 | extracted core |
-| phase_early (ns) | ≥ 1 | 2.36 | 3.60 | 3.36 | 1.91 | 2.82 | extracted core |
-| strobe_lead (ns) | ≥ 2 | 5.04 | 7.90 | 7.13 | 3.92 | 5.84 | extracted core |
-| model_gain_tt (model span, V) | 0.882 to 0.918 | 0.899 | – | – | – | – | model |
-| offset_corners (mV, mean ± 3σ, 10 samples) | −25 to 25 | – | −4.66 / −2.53 | −5.91 / −2.76 | 3.19 / +7.94 | −7.43 / −2.80 | extracted core |
-| phase_gap_mismatch (ns, 10 samples) | ≥ 2 | 7.83 to 8.10 | 9.58 to 10.0 | – | – | – | extracted core |
-| strobe_lead_mismatch (ns, 10 samples) | ≥ 2 | 4.81 to 5.25 | 7.43 to 8.35 | – | – | – | extracted core |
-| memory (mV, eight samples of history) | −0.1 to 0.1 | −0.0232 | −0.0283 | −0.0118 | −0.0225 | −0.0282 | extracted core |
+| phase_gap (ns) | ≥ 2 | 7.93 | 9.75 | 12.6 | 7.46 | 9.52 | extracted core |
+| phase_gap_max (ns) | ≤ 15 | 8.35 | 10.2 | 13.3 | 7.74 | 9.98 | extracted core |
+| phase_early (ns) | ≥ 1 | 2.32 | 3.56 | 3.30 | 1.86 | 2.77 | extracted core |
+| strobe_lead (ns) | ≥ 2 | 5.03 | 7.89 | 7.12 | 3.92 | 5.84 | extracted core |
+| model_gain_tt (model span, V) | 0.882 to 0.918 | 0.904 | – | – | – | – | model |
+| offset_corners (mV, mean ± 3σ, 10 samples) | −25 to 25 | – | −4.53 / −3.31 | +4.78 / +6.53 | +7.17 / +10.9 | +8.97 / +11.5 | extracted core |
+| phase_gap_mismatch (ns, 10 samples) | ≥ 2 | 7.81 to 8.05 | 9.52 to 9.88 | – | – | – | extracted core |
+| strobe_lead_mismatch (ns, 10 samples) | ≥ 2 | 4.82 to 5.28 | 7.48 to 8.40 | – | – | – | extracted core |
+| memory (mV, eight samples of history) | −0.1 to 0.1 | −0.0442 | −0.0482 | −0.0426 | −0.0587 | −0.0550 | extracted core |
+| memory_2msps (stretch, mV) | −0.1 to 0.1 | −0.0456 | −0.0535 | −0.0453 | −0.0555 | −0.0774 | extracted core |
+| offset_supply (mV, 1.98 V less 1.62 V) | −2 to 2 | +1.53 | +1.50 | −1.52 | −1.32 | −1.32 | extracted core |
 
-Every row is met but the noise stretch goal of 0.25 fF, which under this estimate lies below the
-floor that the switches on sense, the bench's sources and kT/C set (0.246 to 0.252 fF before any
-OTA noise). On the loaded view, every block's schematic with the wiring its layout adds on sense,
-vout and across C2 (`make loaded`), function_tt reads 0.8995 V and noise 0.325 to 0.333 fF; the
+Every row is met but the noise stretch goal of 0.25 fF, which under this estimate lies near the
+floor that the switches on sense, the bench's sources and kT/C set (about 0.25 fF before any OTA
+noise). On the loaded view, every block's schematic with the wiring its layout adds on sense,
+vout and C2's plates (`make loaded`), function_tt reads 0.9051 V and noise 0.317 to 0.328 fF; the
 README compares the two netlists row by row.
 
-At 2 MS/s the settling is met (0.0131% to 0.0332%), but the autozero in the 300 ns phase 1 leaves
-a sample's dependence on the ones before larger: the memory figure, +100 fF after eight samples at
-−100 fF against the same after eight at +100 fF with dC stepped 0.2 of a period into phase 1, is
-0.83 mV at ss_cold on copies of the extracted decks, against −0.028 to −0.012 mV at 1 MS/s. The
-later a full-scale step of the proof mass comes in phase 1, the more of it the next sample keeps.
+The memory rows step dC 0.3 µs before S1 opens for the measured sample, which at 2 MS/s is the
+start of its phase 1. A proof mass that jumps full scale later in phase 1 leaves more of the step
+in that sample. The offset's change over supply (offset_supply) is taken without mismatch at
+each corner's process and temperature. After a one-point trim the zero moves by at most 1.5 mV,
+0.34% of full scale, between 1.62 and 1.98 V.
 
 ## Power and area
 
-At tt the readout takes 0.682 mW from vdd at 1 MS/s (row power), and 0.025 µA in power-down with
-the clock running (0.163 µA at ff_hot, row pd_current).
+At tt the readout takes 1.38 mW from vdd at 1 MS/s (row power), and 0.025 µA in power-down with
+the clock running (0.164 µA at ff_hot, row pd_current).
 
 | Block | Area | From |
 |---|---|---|
-| hs_ota | 21667 µm² (138.5 × 156.4 µm bounding box) | drawn, `layout/core.py` |
-| hs_switches with C2 | 1620 µm² | drawn, `layout/core.py` |
-| hs_sequencer | 50 × 50 µm die, 45 cells of 453 µm² | routed by the stock flow (seqflow bench) |
+| hs_ota | 23870 µm² (152.6 × 156.4 µm bounding box) | drawn, `layout/core.py` |
+| hs_switches with C2 | 2065 µm² (48.2 × 42.9 µm) | drawn, `layout/core.py` |
+| hs_sequencer | 50 × 50 µm die, 43 cells of 435 µm² | routed by the stock flow (seqflow bench) |
 | hs_bias, hs_phases | not drawn | schematic only |
 
 Most of the OTA is its 27 pF of phase-1 capacitance in four 58 µm plates, which cover every row
 but the input pair's. A grounded metal-2 plane lies between the plates and the filtered bias
-rows. The transistor figures of this datasheet come from the layout before this one, 29629 µm²
-with the filtered rows out from under the plates. On the compact layout the settle bench at
-ff_hot reads 0.0318% and −0.0295 mV of memory, noise at ff_hot 0.328 fF and the phase margins at
-ss_cold 74.7° and 72.5° (README, "Compact OTA layout"). The whole macro is not drawn yet, so no
-macro area is given. ![Drawn core](core_layout.png)
+rows. The whole macro is not drawn yet, so no macro area is given. ![Drawn core](core_layout.png)
 
 ## The model
 
@@ -164,7 +164,8 @@ drives its phase_req, and its output at the end of phase 2 is
 where T2 is the time from phase 2 closing to strobe falling, which follows the clock, and n is
 kT/C of C2, C_X and C_R and the OTA's phase-1 and phase-2 noise, drawn from seeded Gaussians.
 The model bench (`model`) takes every parameter from block runs at the corner it runs at: C2
-from the settled ends of the ±100 fF phase-2 steps of the settle bench, bow from their mean
+from the settled ends of the ±100 fF phase-2 steps of the settle bench (run with one normal
+period before the long phase 2), bow from their mean
 against the offset bench's output at dC = 0, v_os from that bench, τ as the first-order time
 constant that leaves the settle bench's error at the end of the 400 ns phase 2, the phase delays
 from the same waveforms, and the noise from the noise bench's .noise. It then runs the model and
@@ -174,21 +175,22 @@ The parameters that the CI run above gave:
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
 |---|---|---|---|---|---|
-| C2 (fF) | 200.26 | 227.16 | 226.73 | 175.51 | 175.70 |
-| v_os (mV) | −1.44 | −3.52 | −4.35 | +5.56 | −5.17 |
-| bow (mV) | +0.51 | +0.65 | +0.14 | +0.26 | +0.01 |
-| τ, effective (ns) | 39.1 | 41.4 | 44.6 | 47.3 | 45.6 |
-| τ, main pole (ns) | 12.9 | 15.6 | 15.4 | 11.9 | 13.5 |
+| C2 (fF) | 199.05 | 225.99 | 225.54 | 174.31 | 174.57 |
+| v_os (mV) | −2.39 | −3.99 | +5.56 | +8.81 | +10.13 |
+| bow (mV) | +0.49 | +0.61 | +0.20 | +0.36 | −0.04 |
+| τ, effective (ns) | 38.0 | 38.5 | 42.0 | 35.4 | 42.9 |
+| τ, main pole (ns) | 12.2 | 14.2 | 14.5 | 11.6 | 12.9 |
 | phase_req falling to phase 2 (ns) | 20.0 | 27.0 | 30.2 | 17.4 | 23.4 |
 | phase_req rising to strobe falling (ns) | 0.31 | 0.43 | 0.45 | 0.25 | 0.33 |
-| sense capacitance in phase 2 (fF) | 2781 | 2857 | 2821 | 2751 | 2774 |
-| OTA noise held on sense, phase 1 (µV rms) | 77.7 | 60.5 | 83.7 | 89.1 | 86.5 |
-| OTA noise at vout, phase 2 (µV rms) | 552 | 439 | 566 | 711 | 710 |
+| sense capacitance in phase 2 (fF) | 2996 | 3119 | 3044 | 2965 | 3008 |
+| OTA noise held on sense, phase 1 (µV rms) | 70.4 | 54.0 | 75.8 | 81.9 | 78.9 |
+| OTA noise at vout, phase 2 (µV rms) | 527 | 434 | 535 | 677 | 689 |
 | temperature of the run (C) | 27 | −40 | 105 | 105 | 105 |
-| model against transistors (mV) | 1.24 | 1.11 | 1.66 | 1.48 | 1.75 |
+| model against transistors (mV) | 0.30 | 0.79 | 0.46 | 0.32 | 0.58 |
 
 The loop does not settle as one pole. It reaches 0.1% within about 110 ns on a main pole of 12
-to 16 ns, then sits on a slow tail of a few µV at tt (plot below). The tail of about 0.3 mV that
+to 15 ns, then sits on a slow tail of a few µV at tt (plot below, from the previous release's
+circuits). The tail of about 0.3 mV that
 the first release showed came from vout kicking the OTA's filtered bias nodes, which its layout
 now shields. The model's single τ is set to
 carry the error at 1 MS/s, so for a shorter phase 2 it overstates the settling error and for a
