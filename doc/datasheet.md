@@ -188,12 +188,11 @@ The parameters that the CI run above gave:
 | temperature of the run (C) | 27 | −40 | 105 | 105 | 105 |
 | model against transistors (mV) | 0.30 | 0.79 | 0.46 | 0.32 | 0.58 |
 
-The loop does not settle as one pole. It reaches 0.1% within about 110 ns on a main pole of 12
-to 15 ns, then sits on a slow tail of a few µV at tt (plot below, from the previous release's
-circuits). The tail of about 0.3 mV that
-the first release showed came from vout kicking the OTA's filtered bias nodes, which its layout
-now shields. The model's single τ is set to
-carry the error at 1 MS/s, so for a shorter phase 2 it overstates the settling error and for a
+The loop does not settle as one pole. It reaches 0.1% within about 100 ns on a main pole of 12
+to 15 ns, then sits on a slow tail near 0.01% at tt that decays through the rest of phase 2
+(plot below). The tail of about 0.3 mV that the first release showed came from vout kicking the
+OTA's filtered bias nodes, which its layout now shields. The model's single τ is set to carry the
+error at 1 MS/s, so for a shorter phase 2 it overstates the settling error and for a
 longer one it understates it. Its only term that is not linear is the bow, so its INL is the
 bow's share of the transistors' INL alone.
 
@@ -242,7 +241,7 @@ recommend running clk while pd is high, as the power-down row does.
 ## Plots
 
 The plots are made by `make datasheet` from one `signoff sim` run of the inl, settle, noise and
-wake benches at tt, on the extracted core, into build/datasheet (the checkout at commit c09a7ae
+wake benches at tt, on the extracted core, into build/datasheet (the checkout at commit 3c8da1a
 with a clean tree, 2026-12-25, beside the `make crossings` run).
 
 ![Transfer and INL](transfer_inl.png)
