@@ -8,7 +8,7 @@ their layout (capacitance only), and the other blocks on their schematics with e
 loads.
 
 - Date: 2026-12-25 (UTC)
-- Commit: c09a7ae, with a clean tree
+- Commit: 3c8da1a, with a clean tree
 
 Other work goes on in the checkout, so the runs read a copy of the working tree that we made
 at the start, in ``build/crossings/tree``. Each run is one bench at one corner at its
@@ -40,15 +40,15 @@ The netlists in the copy:
 =========================  ========================================
 Netlist                    SHA-1
 =========================  ========================================
-build/hs_sequencer.spice   4ec06556ea63f05e72dab3abd711afdce352b659
+build/hs_sequencer.spice   b0c08bbaeb8732397991436215a476911cd6e209
 circuit/hinge_sense.spice  c504ed2f682dcedf1620dd8f5eacf3363621aaf2
 circuit/hs_bias.spice      96925027637d221da9fd64be1782aa74ed73639b
-circuit/hs_ota.spice       17bb2d65df729c9b2a172a3b720ee740cac7c69d
+circuit/hs_ota.spice       0c0e9d4d01d34d07a73fbe5091c4a75225a82cb3
 circuit/hs_phases.spice    00feebfeeb3e973e3f8bdcf897adc7367aee95fd
-circuit/hs_switches.spice  aebe9929da230b99710ddcfef44bc76d73db40fa
+circuit/hs_switches.spice  b1e9d5e429785c5f9f20aed9352635679928db89
 =========================  ========================================
 
-Of 42 runs, 0 failed and 0 row verdicts were missed.
+Of 42 runs, 0 failed and 2 row verdicts were missed.
 
 startup (hs_bias)
 -----------------
@@ -70,47 +70,47 @@ loop (hs_ota)
 ===================  ==============  =================  ======  ========  ==============  =================  ============  =======  ========  ======
 Corner               loop2_cross_hz  loop2_cross_phase  pm_deg  ugf2_mhz  loop1_cross_hz  loop1_cross_phase  loop1_db_1hz  pm1_deg  ugf1_mhz  a0_db
 ===================  ==============  =================  ======  ========  ==============  =================  ============  =======  ========  ======
-ff_cold_1v98         1.0277e+07      -102.7             77.297  10.277    8.7519e+06      -88.854            84.457        91.145   8.7519    84.457
-ss_hot_1v98          7.7416e+06      -101.99            78.009  7.7416    5.1261e+06      -85.234            82.763        94.766   5.1261    82.763
-ss_cold_rc_low       9.0294e+06      -104.42            75.576  9.0294    5.7383e+06      -117.48            79.006        62.516   5.7383    79.006
-ss_hot_rc_low        8.7733e+06      -104.28            75.724  8.7733    6.5669e+06      -103.42            78.786        76.579   6.5669    78.786
-ff_hot_rc_high       7.4417e+06      -101.82            78.184  7.4417    4.8695e+06      -85.885            82.52         94.115   4.8695    82.52
-ff_hot_1v62_rc_high  6.9373e+06      -102.7             77.302  6.9373    4.3449e+06      -92.267            79.507        87.733   4.3449    79.507
+ff_cold_1v98         1.3466e+07      -96.705            83.295  13.466    1.7278e+07      -91.99             78.647        88.01    17.278    78.647
+ss_hot_1v98          1.0137e+07      -96.652            83.348  10.137    1.1178e+07      -84.406            77.918        95.594   11.178    77.918
+ss_cold_rc_low       1.1781e+07      -99.754            80.246  11.781    9.9688e+06      -120.86            74.555        59.145   9.9688    74.555
+ss_hot_rc_low        1.1573e+07      -98.518            81.481  11.573    1.274e+07       -102.8             74.571        77.199   12.739    74.571
+ff_hot_rc_high       9.7239e+06      -96.251            83.749  9.7239    1.0415e+07      -85.122            77.384        94.878   10.415    77.384
+ff_hot_1v62_rc_high  9.0703e+06      -97.107            82.892  9.0703    8.9488e+06      -91.203            74.851        88.797   8.9488    74.851
 ===================  ==============  =================  ======  ========  ==============  =================  ============  =======  ========  ======
 
 settle (hs_switches, the leakage on the summing node)
 -----------------------------------------------------
 
-===============================  ==========  =========  =============  =============  ===========
+===============================  ==========  =========  =============  =============  =========
 Corner                           memory_run  error_pct  error_pos_pct  error_neg_pct  memory_mv
-===============================  ==========  =========  =============  =============  ===========
-ff_cold_1v98                     1           0.0025997  0.0025997      0.0020595      -0.020616
-ff_cold_1v98 clock_mhz=2         0           0.0083196  0.003279       0.0083196      not printed
-ss_hot_1v98                      1           0.034005   0.034005       0.022944       -0.024413
-ss_hot_1v98 clock_mhz=2          0           0.033247   0.033247       0.020926       not printed
-ss_cold_rc_low                   1           0.011282   0.002924       0.011282       -0.027616
-ss_cold_rc_low clock_mhz=2       0           0.022989   0.00037507     0.022989       not printed
-ss_hot_rc_low                    1           0.025272   0.025272       0.017359       -0.026005
-ss_hot_rc_low clock_mhz=2        0           0.029116   0.029116       0.010332       not printed
-ff_hot_rc_high                   1           0.029822   0.029822       0.02381        -0.0043129
-ff_hot_rc_high clock_mhz=2       0           0.030186   0.030186       0.021997       not printed
-ff_hot_1v62_rc_high              1           0.027139   0.027139       0.018889       -0.014434
-ff_hot_1v62_rc_high clock_mhz=2  0           0.025832   0.025832       0.017906       not printed
-===============================  ==========  =========  =============  =============  ===========
+===============================  ==========  =========  =============  =============  =========
+ff_cold_1v98                     1           0.013787   0.013787       0.0031651      -0.046352
+ff_cold_1v98 clock_mhz=2         1           0.019937   0.019937       0.0056407      -0.065211
+ss_hot_1v98                      1           0.010911   0.0049256      0.010911       -0.037551
+ss_hot_1v98 clock_mhz=2          1           0.017833   0.005686       0.017833       -0.049324
+ss_cold_rc_low                   1           0.014203   0.0034922      0.014203       -0.063644
+ss_cold_rc_low clock_mhz=2       1           0.032307   0.011917       0.032307       -0.097183
+ss_hot_rc_low                    1           0.019356   0.0039862      0.019356       -0.05607
+ss_hot_rc_low clock_mhz=2        1           0.034514   0.0027923      0.034514       -0.077533
+ff_hot_rc_high                   1           0.010039   0.0032035      0.010039       -0.03796
+ff_hot_rc_high clock_mhz=2       1           0.016657   0.0055057      0.016657       -0.048532
+ff_hot_1v62_rc_high              1           0.022054   0.0064066      0.022054       -0.036909
+ff_hot_1v62_rc_high clock_mhz=2  1           0.028034   0.0045579      0.028034       -0.050367
+===============================  ==========  =========  =============  =============  =========
 
 offset (hs_switches, charge balance, nominal sample)
 ----------------------------------------------------
 
-===================  ==========  ===========  ========  ============
-Corner               strobe_end  held_sample  vref_pin  vo_offset_mv
-===================  ==========  ===========  ========  ============
-ff_cold_1v98         3.4008e-06  0.90715      0.89996   7.1876
-ss_hot_1v98          3.401e-06   0.90214      0.89997   2.1721
-ss_cold_rc_low       3.4013e-06  0.89611      0.89998   -3.8729
-ss_hot_rc_low        3.4013e-06  0.89501      0.89998   -4.9691
-ff_hot_rc_high       3.4009e-06  0.90446      0.89996   4.4907
-ff_hot_1v62_rc_high  3.401e-06   0.89573      0.89998   -4.2477
-===================  ==========  ===========  ========  ============
+===================  ==========  ===========  ========  ============  ==========  ========  ========  ===========  =========  =========  =============  ==============  ================
+Corner               strobe_end  held_sample  vref_pin  vo_offset_mv  strobe_low  held_low  vref_low  strobe_high  held_high  vref_high  offset_low_mv  offset_high_mv  offset_supply_mv
+===================  ==========  ===========  ========  ============  ==========  ========  ========  ===========  =========  =========  =============  ==============  ================
+ff_cold_1v98         9.0082e-07  0.89883      0.89998   -1.1517       9.0102e-07  0.8944    0.89999   9.0082e-07   0.89883    0.89998    -5.5898        -1.1517         4.4381
+ss_hot_1v98          9.0103e-07  0.90402      0.89998   4.0384        9.0125e-07  0.90555   0.89999   9.0103e-07   0.90402    0.89998    5.5613         4.0384          -1.5229
+ss_cold_rc_low       9.0127e-07  0.89538      0.9       -4.619        9.0127e-07  0.89538   0.9       9.0098e-07   0.89623    0.89999    -4.619         -3.7591         0.8599
+ss_hot_rc_low        9.0125e-07  0.90706      0.89999   7.066         9.0125e-07  0.90706   0.89999   9.0103e-07   0.90371    0.89998    7.066          3.7285          -3.3375
+ff_hot_rc_high       9.0086e-07  0.90829      0.89998   8.3089        9.0101e-07  0.90835   0.89999   9.0086e-07   0.90829    0.89998    8.3566         8.3089          -0.0477
+ff_hot_1v62_rc_high  9.0101e-07  0.90835      0.89999   8.3566        9.0101e-07  0.90835   0.89999   9.0086e-07   0.90829    0.89998    8.3566         8.3089          -0.0477
+===================  ==========  ===========  ========  ============  ==========  ========  ========  ===========  =========  =========  =============  ==============  ================
 
 phases (hs_phases)
 ------------------
@@ -118,12 +118,12 @@ phases (hs_phases)
 ===================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ======  ==========  ========  ==============
 Corner               p1e_off     p1eb_off    p1_off      p1b_off     p2e_on      p2eb_on     p2_on       p2b_on      strobe_off  p2e_off     p2eb_off    p2_off      p2b_off     p1e_on      p1eb_on     p1_on       p1b_on      gap_ns  gap_max_ns  early_ns  strobe_lead_ns
 ===================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ======  ==========  ========  ==============
-ff_cold_1v98         2.6044e-06  2.6043e-06  2.6062e-06  2.606e-06   2.6115e-06  2.6114e-06  2.6135e-06  2.6134e-06  3.0008e-06  3.0043e-06  3.0043e-06  3.0057e-06  3.0056e-06  3.0106e-06  3.0106e-06  3.0132e-06  3.013e-06   4.908   5.141       1.601     3.441
-ss_hot_1v98          2.6058e-06  2.6057e-06  2.6083e-06  2.6081e-06  2.6185e-06  2.6183e-06  2.6224e-06  2.6223e-06  3.001e-06   3.0059e-06  3.0057e-06  3.0077e-06  3.0077e-06  3.0173e-06  3.0174e-06  3.0222e-06  3.0219e-06  9.589   9.92        2.231     4.649
-ss_cold_rc_low       2.6093e-06  2.6092e-06  2.6133e-06  2.6129e-06  2.6239e-06  2.6235e-06  2.6277e-06  2.6276e-06  3.0013e-06  3.0093e-06  3.0092e-06  3.0124e-06  3.0123e-06  3.0223e-06  3.0222e-06  3.0273e-06  3.0269e-06  9.817   10.237      3.599     7.897
-ss_hot_rc_low        2.6084e-06  2.6083e-06  2.6122e-06  2.6118e-06  2.6257e-06  2.6254e-06  2.6308e-06  2.6307e-06  3.0013e-06  3.0085e-06  3.0084e-06  3.0114e-06  3.0113e-06  3.024e-06   3.0241e-06  3.0306e-06  3.0302e-06  12.677  13.261      3.354     7.133
-ff_hot_rc_high       2.6049e-06  2.6048e-06  2.607e-06   2.6068e-06  2.6148e-06  2.6147e-06  2.6179e-06  2.6179e-06  3.0009e-06  3.0049e-06  3.0048e-06  3.0064e-06  3.0064e-06  3.0139e-06  3.014e-06   3.0177e-06  3.0175e-06  7.468   7.732       1.909     3.923
-ff_hot_1v62_rc_high  2.6068e-06  2.6067e-06  2.6099e-06  2.6096e-06  2.62e-06    2.6199e-06  2.624e-06   2.6239e-06  3.001e-06   3.0069e-06  3.0069e-06  3.0092e-06  3.0092e-06  3.0187e-06  3.0188e-06  3.0237e-06  3.0234e-06  9.536   9.984       2.821     5.841
+ff_cold_1v98         1.0444e-07  1.0432e-07  1.0621e-07  1.0601e-07  1.1148e-07  1.1135e-07  1.1352e-07  1.1344e-07  5.0082e-07  5.0434e-07  5.0426e-07  5.0566e-07  5.0564e-07  5.1062e-07  5.1053e-07  5.1322e-07  5.1302e-07  4.8741  5.1431      1.5703    3.4386
+ss_hot_1v98          1.0587e-07  1.0565e-07  1.0833e-07  1.0805e-07  1.1844e-07  1.1825e-07  1.2236e-07  1.2229e-07  5.0103e-07  5.0585e-07  5.0567e-07  5.0774e-07  5.0767e-07  5.1738e-07  5.1727e-07  5.2221e-07  5.2191e-07  9.5365  9.9189      2.1804    4.6476
+ss_cold_rc_low       1.0936e-07  1.092e-07   1.1328e-07  1.1292e-07  1.2383e-07  1.2351e-07  1.277e-07   1.2754e-07  5.0127e-07  5.0929e-07  5.0916e-07  5.1236e-07  5.1233e-07  5.2239e-07  5.2211e-07  5.2731e-07  5.2684e-07  9.7449  10.232      3.5566    7.8901
+ss_hot_rc_low        1.085e-07   1.0825e-07  1.1217e-07  1.1179e-07  1.2567e-07  1.2543e-07  1.3081e-07  1.3069e-07  5.0125e-07  5.085e-07   5.0837e-07  5.1135e-07  5.1129e-07  5.2411e-07  5.2396e-07  5.3059e-07  5.302e-07   12.609  13.26       3.2977    7.1209
+ff_hot_rc_high       1.0492e-07  1.0474e-07  1.0696e-07  1.0679e-07  1.1483e-07  1.147e-07   1.1793e-07  1.1786e-07  5.0086e-07  5.0488e-07  5.0479e-07  5.0645e-07  5.0642e-07  5.1397e-07  5.139e-07   5.1774e-07  5.1752e-07  7.4572  7.7358      1.8667    3.9216
+ff_hot_1v62_rc_high  1.0686e-07  1.0667e-07  1.0985e-07  1.0964e-07  1.1997e-07  1.1983e-07  1.2392e-07  1.2384e-07  5.0101e-07  5.0687e-07  5.0685e-07  5.0919e-07  5.0918e-07  5.1879e-07  5.1871e-07  5.2371e-07  5.2342e-07  9.5282  9.9797      2.776     5.8372
 ===================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ======  ==========  ========  ==============
 
 wake (hs_sequencer with the whole circuit)
@@ -132,18 +132,18 @@ wake (hs_sequencer with the whole circuit)
 ==============================  =============  =====================  ============  ====================  =======  ===============
 Corner                          wake_early_us  ready_error_early_pct  wake_late_us  ready_error_late_pct  wake_us  ready_error_pct
 ==============================  =============  =====================  ============  ====================  =======  ===============
-ff_cold_1v98                    3.4102         0.0010132              4.3902        0.0020805             4.3902   0.0020805
-ff_cold_1v98 bias_ext=1         3.4102         0.0025018              4.3902        0.0063392             4.3902   0.0063392
-ss_hot_1v98                     3.4103         0.0012272              4.3903        0.00047952            4.3903   0.0012272
-ss_hot_1v98 bias_ext=1          3.4103         0.000843               4.3903        0.0052232             4.3903   0.0052232
-ss_cold_rc_low                  3.4105         0.00095413             4.3905        0.0035623             4.3905   0.0035623
-ss_cold_rc_low bias_ext=1       3.4105         0.00044088             4.3905        0.00095364            4.3905   0.00095364
-ss_hot_rc_low                   3.4105         0.00031166             4.3905        0.0012756             4.3905   0.0012756
-ss_hot_rc_low bias_ext=1        3.4105         0.00079439             4.3905        0.0005334             4.3905   0.00079439
-ff_hot_rc_high                  3.4102         0.0051042              4.3902        0.0024717             4.3902   0.0051042
-ff_hot_rc_high bias_ext=1       3.4102         0.0063303              4.3902        0.0025904             4.3902   0.0063303
-ff_hot_1v62_rc_high             3.4104         0.010005               4.3903        0.0027276             4.3903   0.010005
-ff_hot_1v62_rc_high bias_ext=1  3.4104         0.0061055              4.3903        0.0022172             4.3903   0.0061055
+ff_cold_1v98                    3.4102         0.0025722              4.3902        0.0017358             4.3902   0.0025722
+ff_cold_1v98 bias_ext=1         3.4102         0.0019852              4.3902        0.004246              4.3902   0.004246
+ss_hot_1v98                     3.4103         0.016883               4.3903        0.0050239             4.3903   0.016883
+ss_hot_1v98 bias_ext=1          3.4103         0.015577               4.3903        0.002226              4.3903   0.015577
+ss_cold_rc_low                  3.4105         0.0030565              4.3905        0.0054463             4.3905   0.0054463
+ss_cold_rc_low bias_ext=1       3.4105         0.0045678              4.3905        0.006255              4.3905   0.006255
+ss_hot_rc_low                   3.4105         0.0027276              4.3905        0.0048572             4.3905   0.0048572
+ss_hot_rc_low bias_ext=1        3.4105         0.0034508              4.3905        0.0057555             4.3905   0.0057555
+ff_hot_rc_high                  3.4102         0.0276                 4.3902        0.0023295             4.3902   0.0276
+ff_hot_rc_high bias_ext=1       3.4102         0.025621               4.3902        0.0028747             4.3902   0.025621
+ff_hot_1v62_rc_high             3.4104         0.030757               4.3903        0.00024139            4.3903   0.030757
+ff_hot_1v62_rc_high bias_ext=1  3.4104         0.030025               4.3903        0.0032167             4.3903   0.030025
 ==============================  =============  =====================  ============  ====================  =======  ===============
 
 inl (whole circuit)
@@ -152,18 +152,21 @@ inl (whole circuit)
 ===================  =======  ==============
 Corner               inl_mv   gain_mv_per_ff
 ===================  =======  ==============
-ff_cold_1v98         0.78084  5.1257
-ss_hot_1v98          0.65805  3.9713
-ss_cold_rc_low       0.69491  5.1096
-ss_hot_rc_low        0.76828  5.118
-ff_hot_rc_high       0.42932  3.9748
-ff_hot_1v62_rc_high  0.40131  3.9713
+ff_cold_1v98         0.939    5.1608
+ss_hot_1v98          0.42174  3.995
+ss_cold_rc_low       0.52871  5.1451
+ss_hot_rc_low        0.44376  5.1539
+ff_hot_rc_high       0.21692  3.9982
+ff_hot_1v62_rc_high  0.12515  3.9945
 ===================  =======  ==============
 
 Rows missed
 -----------
 
-None of the row verdicts that signoff printed was missed.
+signoff printed these verdicts as missed.
+
+- ``row offset_supply, missed on the schematic: 4.4381 mV (at least -2, at most 2) at ff_cold_1v98``
+- ``row offset_supply, missed on the schematic: -3.3375 mV (at least -2, at most 2) at ss_hot_rc_low``
 
 Failed runs
 -----------

@@ -232,7 +232,12 @@ what the extraction adds over the bare schematic. The two netlists differ in thr
   the switches' noise on sense a little more, so the extracted noise is about 0.004 fF lower.
 
 `make crossings` runs the shortest benches at six more corners outside CI, on the extracted core
-as in sign-off; doc/crossings.rst holds what its run on commit CROSSCOMMIT saw: CROSSSUMMARY
+as in sign-off; doc/crossings.rst holds what its run on commit 3c8da1a saw (about 13 minutes,
+beside the `make datasheet` run). Of 42 runs none failed. pm1 is 59.1° at ss_cold_rc_low, the
+lowest of the crossings, against the 55° aimed at. memory reads −0.037 to −0.064 mV at 1 MS/s and
+−0.049 to −0.097 mV at 2 MS/s, the latter at ss_cold_rc_low, so the 2 MS/s stretch figure has
+little room at that crossing. Two verdicts were missed, both of the project's offset_supply row:
++4.44 mV at ff_cold_1v98 and −3.34 mV at ss_hot_rc_low. They are listed below.
 
 ### Listed misses
 
@@ -243,6 +248,11 @@ as in sign-off; doc/crossings.rst holds what its run on commit CROSSCOMMIT saw: 
   read X after the clock starts (175 samples in the CI run; the RTL is clean). seqbench prints it
   as unknown_outputs_late_clock. In silicon a static clock pin cannot clock the flop; we still
   recommend running clk while pd is high.
+- offset_supply misses its 2 mV at two crossings outside the locked corners: +4.44 mV at
+  ff_cold_1v98 and −3.34 mV at ss_hot_rc_low (doc/crossings.rst). The share of S1's charge that
+  reaches sense moves with temperature and the resistor corner as well as the supply, and no
+  pair of dummy widths covers those two with the locked corners
+  (doc/failures/switches-offset-supply.md).
 - The model is first order in its settling and has only a second-order term for the transfer's
   bow, so it carries neither the loop's slow settling tail nor the transistors' odd-order INL
   (doc/datasheet.md, "The model").

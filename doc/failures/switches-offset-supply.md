@@ -14,3 +14,5 @@
 - The NMOS dummy sets the change over supply and the PMOS dummy the level: W = 11.55 and 11.7, tuned on the extracted core.
 
 `signoff sim signoff/hinge_sense.toml offset --samples 0` on the committed circuits gives offset_supply = 1.53 (tt), 1.51 (ss_cold), −1.53 (ss_hot) and −1.32 mV (ff_hot and ff_hot_1v62) on the extracted core, against 2 mV. The spread between cold and hot is what is left, so the margin is about 0.5 mV. A smaller S1 would cut the spread in proportion but lowers pm1.
+
+**Crossings.** The crossing corners leave the window. `make crossings` (doc/crossings.rst) reads offset_supply = +4.44 mV at ff_cold_1v98 and −3.34 mV at ss_hot_rc_low, against −1.52 to +0.86 mV at the other four crossings. Cold ff and hot ss with low resistors widen the same spread that the locked corners show, from about 3 mV to about 8 mV. No pair of dummy widths brings both inside 2 mV, since the NMOS dummy moves the change by about the same 5 to 6 mV per µm at every condition. The crossing cases are kept in the record and listed in the README. A smaller S1 would shrink the spread in proportion, but it lowers pm1 at ss_cold_rc_low, where 59° is left. A switch whose charge does not depend on the supply is the lever we have not tried.
