@@ -346,7 +346,8 @@ Review of the second release
      - S1 is an NMOS alone. Its dummies turn on through slow inverters after S1 has opened, and
        their widths were set at both supply ends of each process and temperature on the
        extracted core (doc/failures/switches-offset-supply.md). An off PMOS balances the
-       leakage into sense (switches-leak-gidl.md).
+       leakage into sense (switches-leak-gidl.md). Two crossing corners remain outside 2 mV
+       (+4.4 mV at ff_cold_1v98, −3.3 mV at ss_hot_rc_low), listed in the README.
      - offset bench at every corner (row offset_supply, 2 mV); hs_switches' leak row
    * - R23
      - hs_ota was 138.5 × 213.9 µm with 30 µm of empty height under its upper plates.
