@@ -199,7 +199,7 @@ build/signoff/hs_switches/netlists/hs_switches.spice that `signoff run signoff/h
 `signoff run signoff/hs_switches.toml` write. It stops with a message when either is missing or
 unreadable. loaded/hinge_sense.toml, outside signoff/, runs convert, settle, inl and noise on it
 at the five corners, so CI does not run them twice. The loaded figures come from `make loaded`
-on commit LOADEDCOMMIT, whose circuits, layout script and benches are those of the CI run; the
+on commit 25436cc, whose circuits, layout script and benches are those of the CI run; the
 extracted ones from the CI run above.
 
 | Figure | Netlist | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
@@ -282,8 +282,8 @@ picks another one. A fault's `make layout` sees the same PATH, so signoff should
 Debian's python3 needs the python3-venv package for `python3 -m venv`, and `.ci/run` installs it
 where it is missing.
 
-On a clean clone of commit RUNTTCOMMIT, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME,
-`make run-tt` took RUNTTWALL s of wall time on this machine with nothing else running: build/venv
+On a clean clone of commit 15021df, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME,
+`make run-tt` took 223 s of wall time on this machine with nothing else running: build/venv
 from the system's Python 3.13, the gm/ID tables, the sequencer netlist and the GDS in about half a
 minute, and the three benches the rest (the wake bench, two 7.1 µs whole-circuit runs at
 reltol 1e-5, is the longest). `signoff sim` writes each bench's runs into
