@@ -359,7 +359,8 @@ Review of the second release
    * - R24
      - `.ci/run` used 177 CPU-minutes, about 90 minutes on a machine of two cores.
      - serious (for landing)
-     - Block benches load their block with what it drives, runs end once their samples are
-       taken, the offset bench reads its first sample, and the memory run stops after its
-       ninth sample. No row, corner or sample count was cut.
+     - Runs end once their samples are taken, time steps are capped where the edges set their
+       own, the phases bench reads its first period, the offset bench its first sample, the
+       memory run stops after its ninth sample, and the model bench takes one normal period.
+       No row, corner or sample count was cut. `.ci/run` took 83 CPU-minutes on 24cfa9e.
      - `.ci/run` under `time`, README

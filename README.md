@@ -34,9 +34,11 @@ on its gate netlist, and goes through the stock OpenROAD flow. doc/datasheet.md 
 ## Results
 
 The figures below come from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run`
-made on a clean clone of commit CICOMMIT beside ../shared (2026-12-25), run under
+made on a clean clone of commit 24cfa9e beside ../shared (2026-12-25, wall time 732 s), run under
 `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an empty HOME and the system's Python 3.13, which
-ended SIGNOFF PASS with the lock check passed. In that run the drawn core, hs_ota and
+ended SIGNOFF PASS with the lock check passed. An earlier clean-clone `.ci/run` on 25436cc, whose
+circuits are the same, wrote the same values.csv, and the commits after 24cfa9e change only the
+README and the datasheet. In the run on 24cfa9e the drawn core, hs_ota and
 hs_switches with C2, is simulated from its Magic extraction (capacitance only,
 `build/signoff/hinge_sense/netlists/hs_*.spice`, headed "extracted by Magic"); hs_bias,
 hs_phases, the synthesised sequencer and the kit's buffers are simulated from their schematics
@@ -180,14 +182,14 @@ gate-drain overlap in the model. The plane adds about 0.4 pF from vout to vss.
 periods, so counts 0 to 2 wake exactly as 3 does. seqbench checks every count from 0 to 15 on the
 RTL and the netlist against a second sequencer held at 3, and the reset test runs every count.
 
-**CI within a CPU budget.** The previous `.ci/run` took 177 CPU-minutes. Runs now end once the
-samples they read are taken, block benches load their block with what it drives, the phases bench
-reads the first period from the operating point, the offset bench reads its first sample, the
+**CI within a CPU budget.** The review of the previous release measured 177 CPU-minutes for
+`.ci/run`. Runs now end once the samples they read are taken, time steps are capped where the
+edges set their own, the phases bench reads the first period from the operating point, the offset bench reads its first sample, the
 memory run stops after its ninth sample, the negative settle step takes four normal periods,
 and the model bench takes one normal period and no supply runs. Each change moved its figure by
 less than a tenth of its margin on the worst corner. No row, corner or sample count was cut. The
 memory runs at 2 MS/s and the offset's supply runs were added on top. The clean-clone `.ci/run`
-took CIWALL s of wall time and CICPU CPU-minutes (user plus system, from `time`).
+took 732 s of wall time and 83 CPU-minutes (user plus system, from `time`).
 
 ### Loaded view against extracted
 
@@ -309,20 +311,20 @@ benches at every corner, compares the locked limits, and plants the faults liste
 configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`.
 
-That `.ci/run` took CIWALL s of wall time and CICPU CPU-minutes (CIUSER s user and CISYS s
-system, from `/usr/bin/time` around `bash .ci/run`) on a clean clone of commit CICOMMIT on this
+That `.ci/run` took 732 s of wall time and 83 CPU-minutes (4914 s user and 71 s
+system, from `/usr/bin/time` around `bash .ci/run`) on a clean clone of commit 24cfa9e on this
 machine (8 cores, nothing else running), under `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an
 empty HOME, so that build/venv was made from the system's Python 3.13. The spec check of
-hinge_sense took CISPEC s and its four planted faults CIFAULT s. A machine of this kind may have
+hinge_sense took 599 s and its four planted faults 92 s. A machine of this kind may have
 2 cores, where CI must end within 120 minutes, so we hold CI to 200 CPU-minutes in all. The review
 of the previous release measured 177 CPU-minutes for `.ci/run`.
 
 The spec check runs each bench at five corners on the extracted core, the model bench at each
 corner, 30 mismatch samples of the offset bench at tt and 10 at each other corner, 10 samples of
 the phase timing at tt and ss_cold, the sequencer's Icarus benches (under a second) and its stock
-flow (about 90 s). Summed over its runs under CI's load, settle takes about 29 minutes, the model
-bench about 20, wake 18, offset 11, inl 10, convert 4.5 and phases 2.6; the rest take a minute
-or less each. Besides the kit, ngspice, Yosys and `signoff`, CI needs Icarus Verilog and OpenROAD
+flow (about 90 s). Summed over its runs under CI's load, settle takes about 24 minutes, the model
+bench about 17, wake 15, offset 10, inl 8, convert 4 and phases 2; the rest take a minute or
+less each. Besides the kit, ngspice, Yosys and `signoff`, CI needs Icarus Verilog and OpenROAD
 with its flow scripts in $FLOW_HOME (/opt/orfs/flow where the variable is not set), all on the
 machine image.
 
