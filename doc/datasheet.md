@@ -227,12 +227,12 @@ sequencer held at count 3, pd falling mid-phase and within 0, 1 and 3 ns of both
 pd glitches of 50 to 390 ns in both directions, and phase_req free of any pulse shorter than its
 clock phase. Its reset test starts every register unknown. The seqflow bench takes the block
 through the stock OpenROAD flow on sky130hd, routed, with a 500 ns clock (300 ns high, the 2 MS/s
-phases), 5% derate and the pd recovery and removal checks. Setup slack is 148 ns at both corners;
-the figures in the table above are hold slacks. The flow's LVS (`make lvs`) fails as installed
-and is not run.
+phases), 5% derate and the pd recovery and removal checks. The figures in the table above are
+the worst of setup and hold, and both are hold slacks; the bench prints no setup slack of its
+own. The flow's LVS (`make lvs`) fails as installed and is not run.
 
 The reset test has one case kept as a listed miss. With clk stopped low from power-up and pd
-falling before the clock first runs, the netlist's outputs read X after the clock starts (204
+falling before the clock first runs, the netlist's outputs read X after the clock starts (175
 samples, RTL clean). The falling-edge gate's latch has never been open, and the kit's flop model
 turns armed to X when its reset lifts under an X clock, though a static clock pin cannot clock
 it. The figure is printed as unknown_outputs_late_clock and is not part of logic_reset. We
