@@ -228,8 +228,9 @@ pd glitches of 50 to 390 ns in both directions, and phase_req free of any pulse 
 clock phase. Its reset test starts every register unknown. The seqflow bench takes the block
 through the stock OpenROAD flow on sky130hd, routed, with a 500 ns clock (300 ns high, the 2 MS/s
 phases), 5% derate and the pd recovery and removal checks. The figures in the table above are
-the worst of setup and hold, and both are hold slacks; the bench prints no setup slack of its
-own. The flow's LVS (`make lvs`) fails as installed and is not run.
+hold slacks, the worse of the two. Setup slack is 148.0 ns at the slow corner and 149.2 ns at the
+fast one (build/flow/checks/timing_slow.log and timing_fast.log of the CI run). The flow's LVS
+(`make lvs`) fails as installed and is not run.
 
 The reset test has one case kept as a listed miss. With clk stopped low from power-up and pd
 falling before the clock first runs, the netlist's outputs read X after the clock starts (175
