@@ -140,10 +140,11 @@ OTA had outgrown the plan's outline. We changed five things.
 stepped at the start of that phase read +0.16 mV at ss_cold and −0.53 mV at ss_hot on the
 extracted core before the change (`signoff sim signoff/hinge_sense.toml settle --corner
 ss_cold,ss_hot` on 1bb415d with the memory run kept at both rates). The phase-1 loop crossed at
-4.1 to 4.4 MHz at the ss corners, and a slow doublet of the slow branch held sense for about
-40 ns. Three recorded attempts (doc/failures/autozero-2msps-attempt-1.md to attempt-3.md) led to:
+4.1 to 4.4 MHz at the ss corners (loop bench on the same extracted core), and a slow doublet of
+the slow branch held sense for about 40 ns. Three recorded attempts (doc/failures/autozero-2msps-attempt-1.md to attempt-3.md) led to:
 - a tail of 240 µA with the pair (W = 100) and loads (W = 174) doubled, so that the phase-1 loop
-  crosses at 7.4 MHz at ss_cold and 9.0 MHz at ss_hot;
+  crosses at 7.4 MHz at ss_cold and 9.0 MHz at ss_hot (loop bench, extracted core, the CI
+  run's circuits);
 - a sink of 360 µA, 1.5 times the tail, because the tail's whole current flows through the slow
   capacitor into vout at the start of phase 1, and a sink no larger than the tail left vout at the
   rail;
