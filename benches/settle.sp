@@ -43,14 +43,13 @@ Xnext vout held strobe vbench bench_sampler
 .csparam stop={5.1u+history*period}
 * The negative step reads no memory: four normal periods serve it.
 .csparam history_neg={min(4, history)}
-.csparam stop_neg={5.1u+min(4, history)*period}
 .csparam history_all={history}
 * The memory run stops once its last normal sample is taken.
 .csparam stop_memory={1.1u+(history-0.6)*period}
 
 .control
 set num_threads=1
-* reset evaluates the csparams again, so the number of periods is kept aside
+* reset evaluates the csparams again, stop included, so the number of periods is kept aside
 set periods = $&history_all
 save v(vout) v(held) v(strobe) v(phase_req)
 tran 0.1n $&stop 0 1n
@@ -59,7 +58,7 @@ alterparam dc_ff=-100
 alterparam dc_history=-100
 alterparam history=$&history_neg
 reset
-tran 0.1n $&stop_neg 0 1n
+tran 0.1n $&stop 0 1n
 write settle_neg.raw v(vout) v(held) v(strobe) v(phase_req)
 
 * +100 fF after eight samples at -100 fF, against settle_pos
