@@ -362,5 +362,5 @@ Review of the second release
      - Runs end once their samples are taken, time steps are capped where the edges set their
        own, the phases bench reads its first period, the offset bench its first sample, the
        memory run stops after its ninth sample, and the model bench takes one normal period.
-       No row, corner or sample count was cut. `.ci/run` took 83 CPU-minutes on 24cfa9e.
+       No row, corner or sample count was cut. `.ci/run` took 79 CPU-minutes on 2159b26.
      - `.ci/run` under `time`, README

@@ -34,11 +34,12 @@ on its gate netlist, and goes through the stock OpenROAD flow. doc/datasheet.md 
 ## Results
 
 The figures below come from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run`
-made on a clean clone of commit 24cfa9e beside ../shared (2026-12-25, wall time 732 s), run under
+made on a clean clone of commit 2159b26 beside ../shared (2026-12-25, wall time 694 s), run under
 `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an empty HOME and the system's Python 3.13, which
-ended SIGNOFF PASS with the lock check passed. An earlier clean-clone `.ci/run` on 25436cc, whose
-circuits are the same, wrote the same values.csv, and the commits after 24cfa9e change only the
-README and the datasheet. In the run on 24cfa9e the drawn core, hs_ota and
+ended SIGNOFF PASS with the lock check passed. Earlier clean-clone `.ci/run`s on 25436cc and
+24cfa9e, whose circuits are the same, wrote the same values.csv, and the commits after 2159b26
+change only the README, the datasheet and the review table. In the run on 2159b26 the drawn core,
+hs_ota and
 hs_switches with C2, is simulated from its Magic extraction (capacitance only,
 `build/signoff/hinge_sense/netlists/hs_*.spice`, headed "extracted by Magic"); hs_bias,
 hs_phases, the synthesised sequencer and the kit's buffers are simulated from their schematics
@@ -190,7 +191,7 @@ memory run stops after its ninth sample, the negative settle step takes four nor
 and the model bench takes one normal period and no supply runs. Each change moved its figure by
 less than a tenth of its margin on the worst corner. No row, corner or sample count was cut. The
 memory runs at 2 MS/s and the offset's supply runs were added on top. The clean-clone `.ci/run`
-took 732 s of wall time and 83 CPU-minutes (user plus system, from `time`).
+took 694 s of wall time and 79 CPU-minutes (user plus system, from `time`).
 
 ### Loaded view against extracted
 
@@ -312,11 +313,11 @@ benches at every corner, compares the locked limits, and plants the faults liste
 configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`.
 
-That `.ci/run` took 732 s of wall time and 83 CPU-minutes (4914 s user and 71 s
-system, from `/usr/bin/time` around `bash .ci/run`) on a clean clone of commit 24cfa9e on this
+That `.ci/run` took 694 s of wall time and 79 CPU-minutes (4669 s user and 69 s
+system, from `/usr/bin/time` around `bash .ci/run`) on a clean clone of commit 2159b26 on this
 machine (8 cores, nothing else running), under `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an
 empty HOME, so that build/venv was made from the system's Python 3.13. The spec check of
-hinge_sense took 599 s and its four planted faults 92 s. A machine of this kind may have
+hinge_sense took 570 s and its four planted faults 88 s. A machine of this kind may have
 2 cores, where CI must end within 120 minutes, so we hold CI to 200 CPU-minutes in all. The review
 of the previous release measured 177 CPU-minutes for `.ci/run`.
 

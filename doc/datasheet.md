@@ -78,7 +78,7 @@ supply. Sign-off runs five corners, each with the resistor and capacitor corner 
 ## Performance
 
 Every figure below comes from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run` made
-on a clean clone of commit 24cfa9e (2026-12-25). In that run hs_ota and hs_switches with C2 are
+on a clean clone of commit 2159b26 (2026-12-25). In that run hs_ota and hs_switches with C2 are
 simulated from their Magic extraction (capacitance only); hs_bias, hs_phases, the synthesised
 sequencer and the kit's buffers from their schematics, with junction areas and estimated wire
 loads. The column "From" says what made each figure: "extracted core" is that mixed netlist in
