@@ -9,10 +9,10 @@ ifeq ($(origin PYTHON),command line)
 $(error PYTHON is $(VENV)/bin/python, which signoff runs by name; PYTHON_BASE picks the interpreter that makes it)
 endif
 
-.PHONY: all deps gmid gmid-corners sequencer layout picture sizes test signoff check run-tt crossings clean \
+.PHONY: all deps gmid gmid-corners sequencer layout wired wire-loads picture sizes test signoff check run-tt crossings clean \
 	linearity noise-record datasheet loaded FORCE
 
-all: gmid sequencer layout
+all: gmid sequencer layout wired
 
 deps: $(VENV)/stamp
 
@@ -40,6 +40,16 @@ sequencer: build/hs_sequencer.spice
 
 build/hs_sequencer.spice: rtl/hs_sequencer.sv rtl/build_sequencer.py $(wildcard rtl/synth.*) | deps
 	$(PYTHON) rtl/build_sequencer.py
+
+# benches' top level: the LVS netlist with the top cell's wire loads
+wired: build/hinge_sense_wired.spice
+
+build/hinge_sense_wired.spice: circuit/hinge_sense.spice layout/top_wiring.csv layout/wires.py | deps
+	$(PYTHON) layout/wires.py netlist
+
+# wire loads of the top cell from the macro's extraction, outside CI
+wire-loads: deps
+	$(PYTHON) layout/wires.py table
 
 # printed sizes of every block, from the gm/ID tables
 sizes: gmid deps
@@ -80,10 +90,10 @@ loaded: all
 layout: deps
 	$(PYTHON) layout/core.py
 
-# picture of the drawn core, with KLayout's Python module
+# picture of the drawn macro, with KLayout's Python module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 picture: layout
-	$(KLAYOUT_PYTHON) layout/plot.py doc/core_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py doc/macro_layout.png
 
 # records of the model outside CI, written into doc/
 linearity: all

@@ -1,5 +1,5 @@
 convert: output span from dC = -100 fF to +100 fF, whole circuit
-.include ../circuit/hinge_sense.spice
+.include ../build/hinge_sense_wired.spice
 .include lib/bench_parts.spice
 .param bias_ext=0
 

@@ -1,5 +1,5 @@
 inl: transfer over 11 values of dC stepped in phase 1, whole circuit
-.include ../circuit/hinge_sense.spice
+.include ../build/hinge_sense_wired.spice
 .include lib/bench_parts.spice
 
 Vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 pd: supply current in power-down with the clock running, whole circuit
-.include ../circuit/hinge_sense.spice
+.include ../build/hinge_sense_wired.spice
 .include lib/bench_parts.spice
 
 Vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 power: supply power at 1 MS/s, whole circuit
-.include ../circuit/hinge_sense.spice
+.include ../build/hinge_sense_wired.spice
 .include lib/bench_parts.spice
 
 Vdd vdd 0 {vdd}

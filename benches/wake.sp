@@ -1,5 +1,5 @@
 wake: power-down release to the first settled sample, two clock alignments, whole circuit
-.include ../circuit/hinge_sense.spice
+.include ../build/hinge_sense_wired.spice
 .include lib/bench_parts.spice
 .param bias_ext=0
 .param pd_fall=0.59u

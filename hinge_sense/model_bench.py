@@ -25,7 +25,7 @@ KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/s
 MODEL_SOURCES = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v",
                  ROOT / "rtl/hs_sequencer.sv", ROOT / "model/hs_readout.sv",
                  ROOT / "model/transfer_tb.sv"]
-TOP_LEVEL = ROOT / "circuit/hinge_sense.spice"
+TOP_LEVEL = ROOT / "build/hinge_sense_wired.spice"
 BENCH_PARTS = ROOT / "benches/lib/bench_parts.spice"
 STEP_FF = 100.0
 MODEL_PARAMETERS = ("VREF_V", "VR_V", "C2_FF", "VOS_MV", "BOW_MV", "TAU_NS", "P2_DELAY_NS",

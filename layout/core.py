@@ -514,7 +514,7 @@ class Block:
 
 # HS_SWITCHES
 def switches():
-    ports = "vdd vss vr vref sense vout drive_x drive_r p1 p1b p1e p1eb p2 p2b p2e p2eb"
+    ports = "vdd vss vr vref sense vout drive_x drive_r p1 p1e p1eb p2 p1b p2b p2e p2eb"
     block = Block("hs_switches", SWITCHES, ports, "sense", ["vdd", "sense", "vss"])
     row = block.row()
     row.mos("XMdummyp", "sense dummy_p sense")

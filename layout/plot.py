@@ -7,25 +7,14 @@ import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PROPERTIES = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-CELLS = ("hs_ota", "hs_switches")
-SPACING = 10.0
 HIDDEN = {(70, 20), (70, 44), (71, 20)}
+WIDTH = 1400
 
 
 def main(out):
-    # BOTH CELLS SIDE BY SIDE
     layout = db.Layout()
-    top = layout.create_cell("core")
-    x = 0.0
-    for name in CELLS:
-        part = db.Layout()
-        part.read(str(ROOT / "build/layout" / f"{name}.gds"))
-        source = part.top_cell()
-        box = source.dbbox()
-        cell = layout.create_cell(name)
-        cell.copy_tree(source)
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        x += box.width() + SPACING
+    layout.read(str(ROOT / "build/layout/hinge_sense.gds"))
+    top = layout.cell("hinge_sense")
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -35,7 +24,7 @@ def main(out):
     view.active_cellview().cell = top
     view.load_layer_props(str(PROPERTIES))
 
-    # capacitor plates as outlines, so the transistors under them show
+    # metal 3 and 4 hidden, since the capacitor plates would cover the transistors under them
     layers = view.begin_layers()
     while not layers.at_end():
         properties = layers.current()
@@ -46,10 +35,9 @@ def main(out):
     view.max_hier()
     view.zoom_fit()
     box = top.dbbox()
-    width = 1600
-    view.save_image(str(out), width, int(width * box.height() / box.width()) + 40)
+    view.save_image(str(out), WIDTH, int(WIDTH * box.height() / box.width()) + 40)
     del index
 
 
 if __name__ == "__main__":
-    main(pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "doc/core_layout.png")
+    main(pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "doc/macro_layout.png")
