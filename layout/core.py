@@ -152,13 +152,16 @@ class Row:
             rect(self.cell, LVTN, x - grow - 0.18, -0.18, x + width + grow + 0.18, wf + 0.18)
 
         # SOURCE AND DRAIN
-        # A column that stands back carries first metal only at its foot.
+        # A column that stands back carries first metal only at its foot. A column of no net is the
+        # inner node of a series stack and gets no contact.
         rows = max(1, int((wf - 0.12 + 0.17) / 0.34 + 1e-6))
         low = snap((wf - rows * 0.34 + 0.17) / 2)
         bottom, top = low - 0.08, low + rows * 0.34 - 0.09
         if top - bottom < 0.36:
             bottom, top = snap((bottom + top) / 2) - 0.18, snap((bottom + top) / 2) + 0.18
         for i, net in enumerate(columns):
+            if net is None:
+                continue
             cx = lefts[i] + 0.145 + SETBACK * back[i]
             reach = min(top, bottom + 0.9) if back[i] else top
             cuts(self.cell, LICON, cx - 0.085, low, cx + 0.085, low + rows * 0.34 - 0.17, 0.17, 0.17)
@@ -274,6 +277,7 @@ class Block:
         self.columns, self.shielded, self.calm = columns, set(shielded.split()), {"vdd", "vss", *calm.split()}
         self.cell, self.rows, self.stubs, self.taps = gdstk.Cell(name), [], [], []
         self.tracks, self.reach, self.risers, self.drawn = {}, {}, [], set()
+        self.spines = {}  # x of a spine over the rows, for a net that no port or far row needs
 
     def row(self, x=0.0):
         self.rows.append(Row(self, x))
@@ -432,7 +436,7 @@ class Block:
 
         # SPINES ON THE LEFT, PORTS LABELLED ON THEM
         # Nets of rows far apart may share a column, and vss may take more than one.
-        used = {key[2] for key in self.tracks} | {stub[0] for stub in self.stubs}
+        used = ({key[2] for key in self.tracks} | {stub[0] for stub in self.stubs}) - set(self.spines)
         inner = [column.split() for column in self.columns]
         named = {net for column in inner for net in column}
         outer = [net for net in self.ports if net not in named] + sorted(used - named - set(self.ports))
@@ -442,6 +446,7 @@ class Block:
         for k, column in enumerate(columns):
             for net in column:
                 places.setdefault(net, []).append(-1.5 - k * SPINE)
+        places.update({net: [x] for net, x in self.spines.items()})
         spans = {}
         for key, y in self.tracks.items():
             net = key[2]
@@ -474,6 +479,10 @@ class Block:
                 if net in self.ports and x == places[net][0]:
                     rect(cell, M3PIN, x - 0.165, y1 - 0.9, x + 0.165, y1)
                     cell.add(gdstk.Label(net, (snap(x), snap(y1 - 0.45)), layer=M3PIN[0], texttype=M3PIN[1]))
+
+        # SPINES OVER THE ROWS
+        for net, x in self.spines.items():
+            rect(cell, M3, x - 0.165, min(spans[net]) - 0.45, x + 0.165, max(spans[net]) + 0.45)
 
     def planes(self, places):
         """A vss sheet in metal 2 over each row so marked and MARGIN beyond it, around the tracks of
