@@ -37,7 +37,7 @@ Xrequest phase_req request_b vdd vss phases_inverter wn=0.42 wp=1
 * PHASE 1 CHAIN
 * Each chain starts only once the other phase's late NMOS gate has fallen.
 Xgate1 request_b p2 start1 vdd vss phases_nor2
-Xdelay1e start1 early1 vdd vss phases_delay load=3  $ sets the non-overlap gap
+Xdelay1e start1 early1 vdd vss phases_delay load=2.2  $ sets the non-overlap gap, with about 8 fF of drawn wiring
 Xdelay1l early1 late1 vdd vss phases_delay load=1  $ early-to-late
 Xp1e_pre early1 early1_b vdd vss phases_inverter wn=0.42 wp=1
 Xp1e_out early1_b p1e vdd vss phases_inverter wn=1 wp=2.5  $ 40 fF, S1 and its dummies
@@ -48,7 +48,7 @@ Xp1b_out late1 p1b vdd vss phases_inverter wn=4 wp=10  $ 175 fF with the OTA's M
 
 * PHASE 2 CHAIN
 Xgate2 phase_req p1 start2 vdd vss phases_nor2
-Xdelay2e start2 early2 vdd vss phases_delay load=3  $ also sets the strobe lead
+Xdelay2e start2 early2 vdd vss phases_delay load=2.2  $ also sets the strobe lead
 Xdelay2l early2 late2 vdd vss phases_delay load=1
 Xp2e_pre early2 early2_b vdd vss phases_inverter wn=0.42 wp=1
 Xp2e_out early2_b p2e vdd vss phases_inverter wn=1 wp=2.5  $ 40 fF

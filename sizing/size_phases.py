@@ -2,8 +2,8 @@
 
 Edge time is taken as C * vdd / I_on with I_on from the tt tables at VGS = 1.8 V and
 VDS = 0.9 V. The delay cells are starved inverters into MOS capacitors; their
-load widths were set in the phases bench at ff and ss, and the delays printed here are
-first-order estimates only.
+load widths were set in the phases bench at ff and ss on the drawn block's extraction, whose
+wiring adds to them, and the delays printed here are first-order estimates only.
 """
 
 import sys
@@ -20,7 +20,7 @@ STROBE_LOAD_F = 25e-15         # next stage: kit inv_2 and a 2 um NMOS, plus the
 EDGE_TARGET_S = 0.3e-9
 P_PER_N = 2.5
 WIDTHS = [0.42, 1.0, 2.0, 3.0, 4.0]
-DELAY_LOADS = {"non-overlap and strobe lead": 3.0, "early to late": 1.0}
+DELAY_LOADS = {"non-overlap and strobe lead": 2.2, "early to late": 1.0}
 
 
 # L = 0.15 leaked 1.8 uA in power-down at ff_hot; 0.25 cuts it twelvefold
