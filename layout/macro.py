@@ -70,7 +70,8 @@ class Placed:
                 shapes[layer] = self.reference.get_polygons(layer=layer[0], datatype=20, depth=0)
             hits = [bbox(p) for p in shapes[layer] if p.contain(label.origin)]
             assert hits, f"{name}: label {label.text} on no shape"
-            self.pins.setdefault(label.text, []).append((layer, min(hits, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))))
+            union = (min(b[0] for b in hits), min(b[1] for b in hits), max(b[2] for b in hits), max(b[3] for b in hits))
+            self.pins.setdefault(label.text, []).append((layer, union))
 
     def metal(self, layer):
         if layer not in self.boxes:
@@ -153,7 +154,8 @@ class Macro:
     # CHECKS
 
     def reached(self, net, layer, box):
-        return any(n == net and l == layer and b == box for n, l, b in self.landings)
+        return any(n == net and l == layer and box[0] > b[0] - 0.001 and box[1] > b[1] - 0.001 and
+                   box[2] < b[2] + 0.001 and box[3] < b[3] + 0.001 for n, l, b in self.landings)
 
     def blocked(self, net, layer, box):
         """Another net's metal, of the top cell or of a block, within spacing of this box."""
@@ -166,9 +168,9 @@ class Macro:
                     return f"{block.name} at {other_box}"
         return None
 
-    def level(self, net, x0, x1, levels):
+    def level(self, net, x0, x1, levels, width=WIRE):
         """The first of the given heights where a horizontal wire from x0 to x1 is free."""
-        half = WIRE / 2
+        half = width / 2
         for y in levels:
             y = snap(y)
             if not self.blocked(net, M4, (min(x0, x1) - half, y - half, max(x0, x1) + half, y + half)):
@@ -225,9 +227,9 @@ class Macro:
 # quarter, takes the upper left, far from sense. Analog pins leave at the bottom, digital ones at
 # the top, all in metal 3.
 
-OUTER_TRACKS, INNER_TRACKS = 8, 16
+INNER_TRACKS = 16
 GAP = 2.0  # between blocks
-STRAPS = 6.0  # height of a gap that holds a pair of supply straps
+STRAPS = 8.0  # height of a gap that holds a pair of supply straps
 STRAP = 1.0  # width of a strap
 
 
@@ -238,7 +240,7 @@ def draw(folder):
     inside = ring_in + RING + KEEP
 
     # BLOCK SIZES
-    turns = {"hs_bias": (True, 0), "hs_phases": (True, 0), "hs_sequencer": (False, 90),
+    turns = {"hs_bias": (True, 0), "hs_phases": (True, 0), "hs_sequencer": (False, 0),
              "hs_ota": (False, 0), "hs_switches": (False, 0)}
     sizes, offsets = {}, {}
     for name, (mirror, rotation) in turns.items():
@@ -247,8 +249,7 @@ def draw(folder):
         offsets[name] = -probe.reference.bounding_box()[0][0] + probe.reference.origin[0]
 
     # COLUMNS
-    outer = inside + PITCH / 2
-    column = snap(inside + OUTER_TRACKS * PITCH + GAP)
+    column = snap(inside + GAP)
     right = column + max(sizes[name][0] for name in ("hs_bias", "hs_phases", "hs_sequencer"))
     inner = snap(right + GAP)
     left_ota = snap(inner + INNER_TRACKS * PITCH + GAP)
@@ -268,7 +269,7 @@ def draw(folder):
 
     supplies(macro, ring_out, ring_in)
     straps(macro, switches, ota, phases, bias, ring_out, ring_in)
-    wire(macro, switches, ota, phases, bias, sequencer, outer, inner)
+    wire(macro, switches, ota, phases, bias, sequencer, inner)
     macro.check()
     return macro
 
@@ -286,14 +287,12 @@ def along(spine, reverse=False):
     return span(y0 + WIRE / 2, y1 - WIRE / 2, reverse=reverse)
 
 
-def wire(macro, switches, ota, phases, bias, sequencer, outer, inner):
+def wire(macro, switches, ota, phases, bias, sequencer, inner):
     width, height = macro.size
     tracks = {}
     for k, net in enumerate(("ibias", "strobe", "phase_req", "bias_ext", "pd_inner", "ready", "nbias",
                              "p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")):
         tracks[net] = snap(inner + PITCH / 2 + k * PITCH)
-    for k, net in enumerate(("clk", "pd", "count0", "count1", "count2", "count3")):
-        tracks[net] = snap(outer + k * PITCH)
     assert max(tracks.values()) < ota.box[0] - GAP / 2
 
     # SENSE, VREF AND VOUT, STRAIGHT BETWEEN THE BLOCKS
@@ -330,19 +329,26 @@ def wire(macro, switches, ota, phases, bias, sequencer, outer, inner):
         macro.route(net, [(x_track, min(heights)), (x_track, max(heights))])
 
     # SEQUENCER AND ITS PINS
-    # The sequencer's pins are metal 2 at its edges; each leaves in metal 2 to its track.
+    # Its inputs are metal-2 pins on its upper edge, right under their own pins of the macro; its
+    # outputs are metal-3 pins on its right edge, facing the inner channel.
     join = snap(height - (PIN_LENGTH + 0.5 + 2 * RING + RING_SPACE) - KEEP / 2)
     for net in ("clk", "pd", "count0", "count1", "count2", "count3"):
-        y = digital(macro, sequencer, net, tracks[net])
-        pin(macro, net, tracks[net], height, y)
-    y = digital(macro, sequencer, "phase_req", tracks["phase_req"])
-    reach(macro, "phase_req", tracks["phase_req"], y, phases)
-    y = digital(macro, sequencer, "ready", tracks["ready"])
-    low = reach(macro, "ready", tracks["ready"], y, ota)
-    pin(macro, "ready", tracks["ready"], height, low)
+        x, _, _ = macro.land(sequencer, net, layer=M2)
+        x0, y0, x1, y1 = sequencer.pin(net, M2)
+        macro.rect(net, M2, x0, y0, x1, y1 + 0.8)
+        macro.via2(net, x, y1 + 0.6)
+        pin(macro, net, x, height, y1 + 0.6)
+    macro.route("pd", [(macro.land(sequencer, "pd", layer=M2)[0], join), (tracks["pd_inner"], join)])
+    for net in ("phase_req", "ready"):
+        x, y0, y1 = macro.land(sequencer, net)
+        y = snap((y0 + y1) / 2)
+        macro.route(net, [(x, y), (tracks[net], y)])
+        if net == "phase_req":
+            reach(macro, net, tracks[net], y, phases)
+        else:
+            pin(macro, net, tracks[net], height, reach(macro, net, tracks[net], y, ota))
 
     # CONTROL AND BIAS
-    macro.route("pd", [(tracks["pd"], join), (tracks["pd_inner"], join)])
     reach(macro, "pd", tracks["pd_inner"], join, ota)
     reach(macro, "pd", tracks["pd_inner"], join, bias)
     low = reach(macro, "bias_ext", tracks["bias_ext"], height, bias)
@@ -372,11 +378,11 @@ def straps(macro, switches, ota, phases, bias, ring_out, ring_in):
     # Each pair of straps runs from the ring's left side to the OTA's supply spines, and meets the
     # spines of the bias and of the phase generator, carried into the gap.
     for below, above in ((phases, bias), (bias, None)):
-        base = below.box[3] + 1.5 + STRAP / 2
-        for k, net in enumerate(("vdd", "vss")):
-            y = snap(base + k * (STRAP + 1.5))
+        for net in ("vdd", "vss"):
             x_ota = macro.land(ota, net)[0]
             start = sides[net] - RING / 2
+            y = macro.level(net, start, x_ota, span(below.box[3] + KEEP / 2 + STRAP / 2,
+                                                    below.box[3] + STRAPS - KEEP / 2 - STRAP / 2), STRAP)
             macro.rect(net, M4, start, y - STRAP / 2, x_ota + WIRE / 2, y + STRAP / 2)
             cuts(macro, net, VIA3, start + 0.2, y - STRAP / 2 + 0.2, start + RING - 0.2, y + STRAP / 2 - 0.2)
             cuts(macro, net, VIA3, x_ota - 0.1, y - STRAP / 2 + 0.2, x_ota + 0.1, y + STRAP / 2 - 0.2)
