@@ -76,9 +76,10 @@ loaded: all
 	$(PYTHON) loaded/view.py build/loaded
 	$(SIGNOFF) sim loaded/hinge_sense.toml convert settle inl noise --out $(LOADED_RUN)
 
-# core layout: hs_ota and hs_switches, drawn by script into build/layout
+# analog layout: hs_ota, hs_switches and hs_bias, drawn by script into build/layout
 layout: deps
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/bias.py
 
 # picture of the drawn core, with KLayout's Python module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
