@@ -11,11 +11,11 @@ BIAS = {
     "XMextn": ("nfet_01v8", 0.42, 0.5, 1),
     "XMp1": ("pfet_01v8_lvt", 14, 2, 2),
     "XMp2": ("pfet_01v8_lvt", 14, 2, 2),
-    "XMn1": ("nfet_01v8", 5, 1, 2),
-    "XMn2a": ("nfet_01v8", 5, 1, 2),
-    "XMn2b": ("nfet_01v8", 5, 1, 2),
-    "XMn2c": ("nfet_01v8", 5, 1, 2),
-    "XMn2d": ("nfet_01v8", 5, 1, 2),
+    "XMn1": ("nfet_01v8", 5, 1, 1),
+    "XMn2a": ("nfet_01v8", 5, 1, 1),
+    "XMn2b": ("nfet_01v8", 5, 1, 1),
+    "XMn2c": ("nfet_01v8", 5, 1, 1),
+    "XMn2d": ("nfet_01v8", 5, 1, 1),
     "XRcore": ("res_high_po_0p35", 0.35, 6.25, 1),
     "XMoffp1": ("pfet_01v8", 0.42, 0.15, 1),
     "XMoffp2": ("pfet_01v8", 0.42, 0.15, 1),
@@ -29,16 +29,16 @@ BIAS = {
     "XMsoff2": ("nfet_01v8", 0.42, 0.15, 1),
     "XMkick": ("nfet_01v8", 1, 0.5, 1),
     "XMibsw": ("nfet_01v8_lvt", 2, 0.5, 1),
-    "XMibd": ("nfet_01v8", 5, 1, 2),
+    "XMibd": ("nfet_01v8", 5, 1, 1),
     "XMiboff": ("nfet_01v8", 0.42, 0.15, 1),
-    "XMibm": ("nfet_01v8", 5, 1, 2),
+    "XMibm": ("nfet_01v8", 5, 1, 1),
     "XMibsel": ("nfet_01v8", 1, 0.15, 1),
     "XMextd": ("pfet_01v8_lvt", 14, 2, 2),
     "XMextoff1": ("pfet_01v8", 0.42, 0.15, 1),
     "XMextoff2": ("pfet_01v8", 0.42, 0.15, 1),
     "XMp3": ("pfet_01v8_lvt", 14, 2, 2),
     "XMexto": ("pfet_01v8_lvt", 14, 2, 2),
-    "XMout": ("nfet_01v8", 5, 1, 2),
+    "XMout": ("nfet_01v8", 5, 1, 1),
     "XMoutoff": ("nfet_01v8", 0.42, 0.15, 1),
 }
 
@@ -79,12 +79,7 @@ def local(row, *nets):
 
 def bias():
     ports = "vdd vss pd bias_ext ibias nbias"
-    block = Block("hs_bias", BIAS, ports, "nbias", ["vss", "nbias", "vdd", "pdb core_r"], edges=True)
-
-    # START-UP PULL-UP
-    row = block.row()
-    row.fet("XMsu1 XMsu2 XMsu3", ["pd", "bias_ext", "core_n"], ["vdd", "start_a", "start_b", "start"])
-    local(row, "start_a", "start_b")
+    block = Block("hs_bias", BIAS, ports, "nbias", ["vss", "nbias", "vdd", "start", "pdb core_r"], edges=True)
 
     # MIRRORS, PMOS
     # Two-finger units, the diode XMp2 in the middle and each mirror's copies either side of it.
@@ -94,18 +89,26 @@ def bias():
     row.dummy("XMp1")
     row.fet("XMp1 XMextd XMp2 XMexto XMp3", *interleave("1d2o3", units, gates, "vdd"))
     row.dummy("XMp1")
-    dummied(row, "XRcore", "core_r", "vss")
 
-    # MIRRORS, NMOS
-    # The output diode's fingers flank XMn1, and XMibd's flank XMibm, both in common centroid;
-    # XMn1 sits between the four units of XMn2 on core_r.
+    # MIRRORS AND RESISTOR, NMOS
+    # Whole 5 um fingers, as in the schematic and in the consumers of nbias, since two fingers of
+    # 2.5 um raise the master current by 4% at tt. XMn1 sits between the units of XMn2.
     matched = block.row(1.3)
     matched.dummy("XMn1")
-    matched.fet("XMibd XMibm", ["ext_n"] * 4, ["ext_n", "vss", "ext_x", "vss", "ext_n"])
-    matched.fet("XMn2a XMn2b", ["core_n"] * 4, ["core_r", "core_p", "core_r", "core_p", "core_r"])
-    matched.fet("XMout XMn1", ["nbias", "core_n", "core_n", "nbias"], ["nbias", "vss", "core_n", "vss", "nbias"])
-    matched.fet("XMn2c XMn2d", ["core_n"] * 4, ["core_r", "core_p", "core_r", "core_p", "core_r"])
+    matched.fet("XMibd XMibm", ["ext_n", "ext_n"], ["ext_n", "vss", "ext_x"])
+    matched.fet("XMn2a XMn2b", ["core_n", "core_n"], ["core_r", "core_p", "core_r"])
+    matched.mos("XMn1", "core_n core_n vss")
+    matched.fet("XMn2c XMn2d", ["core_n", "core_n"], ["core_r", "core_p", "core_r"])
+    matched.mos("XMout", "nbias nbias vss")
     matched.dummy("XMn1")
+    dummied(matched, "XRcore", "core_r", "vss")
+
+    # START-UP PULL-UP
+    # The chain begins with start, on the left beside its spine, to keep that node's wiring short.
+    # Each 15 fF on start adds about 50 ns of start-up, as the pull-up is weak.
+    row = block.row()
+    row.fet("XMsu3 XMsu2 XMsu1", ["core_n", "bias_ext", "pd"], ["start", "start_b", "start_a", "vdd"])
+    local(row, "start_a", "start_b")
 
     # INVERTERS, SWITCHES AND START-UP
     row = block.row()
@@ -122,6 +125,8 @@ def bias():
     row.mos("XMextoff1", "ext_p bias_ext vdd")
 
     block.place()
+
+    # GUARD RING AROUND THE NMOS MIRRORS AND XRCORE
     block.ring([matched], 0.0, matched.x - GAP + 1.3)
     block.wire()
     return block
