@@ -1,6 +1,6 @@
 import pathlib
 
-from core import GAP, LI, LICON, M1, MCON, NPC, POLY, POLYRES, PSDM, RPM, Block, cuts, interleave, rect, snap
+from core import GAP, LI, LICON, M1, M3, MCON, NPC, POLY, POLYRES, PSDM, RPM, Block, cuts, interleave, rect, snap
 
 # SIZE TABLE
 # model, W, L and fingers, as in core.py
@@ -129,6 +129,13 @@ def bias():
     # GUARD RING AROUND THE NMOS MIRRORS AND XRCORE
     block.ring([matched], 0.0, matched.x - GAP + 1.3)
     block.wire()
+
+    # SUPPLY SPINES TO THE OUTLINE
+    # Block.wire ends them at the outermost wires, and the spines of other nets reach past those.
+    (_, bottom), (_, top) = block.cell.bounding_box()
+    for label in block.cell.labels:
+        if label.text in ("vdd", "vss"):
+            rect(block.cell, M3, label.origin[0] - 0.165, bottom, label.origin[0] + 0.165, top)
     return block
 
 
