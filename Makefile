@@ -9,10 +9,10 @@ ifeq ($(origin PYTHON),command line)
 $(error PYTHON is $(VENV)/bin/python, which signoff runs by name; PYTHON_BASE picks the interpreter that makes it)
 endif
 
-.PHONY: all deps gmid gmid-corners sequencer layout wired wire-loads picture sizes test signoff check run-tt crossings clean \
+.PHONY: all deps gmid gmid-corners sequencer layout macro wired wire-loads picture sizes test signoff check run-tt crossings clean \
 	linearity noise-record datasheet loaded FORCE
 
-all: gmid sequencer layout wired
+all: gmid sequencer layout macro wired
 
 deps: $(VENV)/stamp
 
@@ -86,14 +86,19 @@ loaded: all
 	$(PYTHON) loaded/view.py build/loaded
 	$(SIGNOFF) sim loaded/hinge_sense.toml convert settle inl noise --out $(LOADED_RUN)
 
-# core layout: hs_ota and hs_switches, then hs_phases, drawn by script into build/layout
+# analog blocks drawn by script into build/layout
 layout: deps
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/bias.py
 	$(PYTHON) layout/phases.py
+
+# top cell over the drawn blocks and the routed sequencer, with its LEF
+macro: deps
+	$(PYTHON) layout/macro.py
 
 # picture of the drawn macro, with KLayout's Python module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-picture: layout
+picture: macro
 	$(KLAYOUT_PYTHON) layout/plot.py doc/macro_layout.png
 
 # records of the model outside CI, written into doc/
