@@ -268,7 +268,7 @@ def draw(folder):
     macro.size = (width, height)
 
     supplies(macro, ring_out, ring_in)
-    straps(macro, switches, ota, phases, bias, ring_out, ring_in)
+    straps(macro, switches, ota, phases, bias, sequencer, ring_out, ring_in)
     wire(macro, switches, ota, phases, bias, sequencer, inner)
     macro.check()
     return macro
@@ -361,7 +361,7 @@ def wire(macro, switches, ota, phases, bias, sequencer, inner):
     reach(macro, "nbias", tracks["nbias"], y, ota)
 
 
-def straps(macro, switches, ota, phases, bias, ring_out, ring_in):
+def straps(macro, switches, ota, phases, bias, sequencer, ring_out, ring_in):
     """Supply straps from the ring into every block; none crosses a capacitor's plates."""
     width, height = macro.size
     sides = {"vdd": ring_out + RING / 2, "vss": ring_in + RING / 2}
@@ -377,7 +377,7 @@ def straps(macro, switches, ota, phases, bias, ring_out, ring_in):
     # ACROSS THE LEFT COLUMN, UNDER AND OVER THE BIAS
     # Each pair of straps runs from the ring's left side to the OTA's supply spines, and meets the
     # spines of the bias and of the phase generator, carried into the gap.
-    for below, above in ((phases, bias), (bias, None)):
+    for below, above in ((phases, bias), (bias, sequencer)):
         for net in ("vdd", "vss"):
             x_ota = macro.land(ota, net)[0]
             start = sides[net] - RING / 2
@@ -387,8 +387,10 @@ def straps(macro, switches, ota, phases, bias, ring_out, ring_in):
             cuts(macro, net, VIA3, start + 0.2, y - STRAP / 2 + 0.2, start + RING - 0.2, y + STRAP / 2 - 0.2)
             cuts(macro, net, VIA3, x_ota - 0.1, y - STRAP / 2 + 0.2, x_ota + 0.1, y + STRAP / 2 - 0.2)
             macro.rect(net, M3, x_ota - WIRE / 2, y - STRAP / 2, x_ota + WIRE / 2, y + STRAP / 2)
+            if above is sequencer:
+                stripes(macro, sequencer, net, y)
             for block, upward in ((below, True), (above, False)):
-                if block is None:
+                if block is sequencer:
                     continue
                 x, y0, y1 = macro.land(block, net)
                 macro.route(net, [(x, y1 - WIRE if upward else y0 + WIRE), (x, y + STRAP / 2 - WIRE / 2 if upward else y - STRAP / 2 + WIRE / 2)])
@@ -404,18 +406,16 @@ def straps(macro, switches, ota, phases, bias, ring_out, ring_in):
             macro.label(net, M3, M3PIN, box)
 
 
-def digital(macro, block, net, x_track):
-    """A metal-2 pin at a block's edge led out in metal 2 to a track; the height where it arrives."""
-    x0, y0, x1, y1 = block.pin(net, M2)
-    macro.landings.append((net, M2, (x0, y0, x1, y1)))
-    y = snap((y0 + y1) / 2)
-    half = max(0.07, (y1 - y0) / 2)
-    if x_track > x1:
-        macro.rect(net, M2, x0, y - half, x_track, y + half)
-    else:
-        macro.rect(net, M2, x_track, y - half, x1, y + half)
-    macro.via2(net, x_track, y)
-    return y
+def stripes(macro, block, net, y):
+    """A routed block's supply stripes in metal 4, down to a strap at height y."""
+    found = [box for layer, box in block.pins[net] if layer == M4]
+    assert found, f"{block.name}: no {net} stripe in metal 4"
+    for box in found:
+        macro.landings.append((net, M4, box))
+        x0, bottom, x1, _ = box
+        macro.rect(net, M3, x0, y - STRAP / 2, x1, bottom + 1.2)
+        cuts(macro, net, VIA3, x0 + 0.1, bottom + 0.1, x1 - 0.1, bottom + 1.1)
+        cuts(macro, net, VIA3, x0 + 0.1, y - STRAP / 2 + 0.2, x1 - 0.1, y + STRAP / 2 - 0.2)
 
 
 def reach(macro, net, x_track, y_track, block, pin_name=None):
