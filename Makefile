@@ -36,9 +36,12 @@ build/gmid/tt/nfet_01v8.csv: sizing/gmid.py | deps
 gmid-corners: sizing/gmid.py deps
 	$(PYTHON) sizing/gmid.py --corners all
 
-sequencer: build/hs_sequencer.spice
+# the sequencer through the stock flow: its netlist, schematic and routed layout
+SEQUENCER := build/hs_sequencer.spice build/hs_sequencer.v build/layout/hs_sequencer.gds
+sequencer: $(SEQUENCER)
 
-build/hs_sequencer.spice: rtl/hs_sequencer.sv rtl/build_sequencer.py $(wildcard rtl/synth.*) | deps
+$(SEQUENCER) &: rtl/hs_sequencer.sv rtl/build_sequencer.py flow/stock.py flow/config.mk \
+		flow/constraint.sdc flow/pdn.tcl flow/pins.tcl | deps
 	$(PYTHON) rtl/build_sequencer.py
 
 # printed sizes of every block, from the gm/ID tables

@@ -23,11 +23,20 @@ export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-# About 45 cells and 450 um2 from synthesis. The 40 um core leaves room for hold buffers, and
-# the 50 um die one stripe of each upper grid layer.
-export DIE_AREA = 0 0 50 50
-export CORE_AREA = 5 5 45 45
+# About 70 cells and 660 um2 once clock tree and hold buffers are in. The die is low and wide
+# for the macro's top cell: eight rows leave room for both, and the inputs enter on the north
+# edge, the outputs leave on the south one. The margins above and below the core hold the
+# pins and the ends of the supply stripes.
+export DIE_AREA = 0 0 100 32.64
+export CORE_AREA = 5.06 5.44 94.76 27.2
 export PLACE_DENSITY = 0.5
+export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/pins.tcl
+export PDN_TCL = $(PROJECT_ROOT)/flow/pdn.tcl
+
+# CLOCK TREE
+# Each clock net drives a handful of pins, and the default list lets CTS take clkbuf_16,
+# 40 transistors each in every whole-circuit run.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 
 # REPAIR
 export HOLD_SLACK_MARGIN = 0.1
@@ -37,4 +46,7 @@ export TNS_END_PERCENT = 100
 # The flow's write_ref_sdc.tcl makes clk anew after global routing, without its waveform, and
 # every later SDC would time a 50% duty cycle: read the SDC again at that point.
 export POST_GLOBAL_ROUTE_TCL = $(SDC_FILE)
+# Signals stay below the met4 supply stripes, and the clock takes met2 and met3.
+export MAX_ROUTING_LAYER = met3
+export MIN_CLK_ROUTING_LAYER = met2
 export OR_SEED = 1

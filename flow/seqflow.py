@@ -1,18 +1,16 @@
 #!/usr/bin/env python3
 
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "flow/config.mk"
+sys.path.insert(0, str(ROOT))
+from flow.stock import CORNERS, WORK, environment, finished_run  # noqa: E402
+
 SDC = ROOT / "flow/constraint.sdc"
-WORK = ROOT / "build/flow"
 CHECKS = WORK / "checks"
-CORNERS = ["slow", "fast"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -87,47 +85,7 @@ def worst_slack(log):
     return min(slacks.values())
 
 
-# RUNNING
-
-def environment():
-    variables = dict(os.environ)
-    # A caller's make must not hand its jobs or flags to the flow.
-    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
-        variables.pop(name, None)
-    variables.setdefault("FLOW_HOME", "/opt/orfs/flow")
-    variables.setdefault("PDK_ROOT", "/opt/pdk")
-    # Yosys's abc hangs with a long TMPDIR where TERM is dumb or unset.
-    variables["TMPDIR"] = "/tmp"
-    variables["HOME"] = str(WORK / "home")
-    variables["XDG_RUNTIME_DIR"] = str(WORK / "home/runtime")
-    return variables
-
-
-def make(variables, *targets, log):
-    command = ["make", "-f", f"{variables['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={WORK}", "NUM_CORES=2", *targets]
-    with open(log, "w") as output:
-        result = subprocess.run(command, cwd=WORK, env=variables, stdout=output,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        tail = "".join(Path(log).read_text().splitlines(keepends=True)[-40:])
-        raise RuntimeError(f"make {' '.join(targets)} failed (exit {result.returncode}), {log}:\n{tail}")
-
-
-def flow_settings(variables):
-    names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", *[f"{corner.upper()}_LIB_FILES" for corner in CORNERS]]
-    log = WORK / "settings.log"
-    make(variables, *[f"print-{name}" for name in names], log=log)
-    settings = {}
-    for line in log.read_text().splitlines():
-        name, _, value = line.partition(": ")
-        if name in names:
-            settings[name] = value.strip()
-    missing = [name for name in names if not settings.get(name)]
-    if missing:
-        raise RuntimeError(f"flow settings not printed: {', '.join(missing)}")
-    return settings
-
+# CHECK SESSIONS
 
 def openroad(variables, script, log, **inputs):
     script_path = CHECKS / f"{Path(log).stem}.tcl"
@@ -149,20 +107,13 @@ def required(path):
 
 
 def main():
-    variables = environment()
-    shutil.rmtree(WORK, ignore_errors=True)
-    for folder in (WORK, CHECKS):
-        folder.mkdir(parents=True, exist_ok=True)
-    Path(variables["XDG_RUNTIME_DIR"]).mkdir(mode=0o700, parents=True)
-
-    # FLOW TO GDS
-    # No LVS here: the stock flow's make lvs fails as installed.
-    settings = flow_settings(variables)
-    make(variables, "finish", log=WORK / "flow.log")
+    # The build's own flow run is judged, never made or cleared here.
+    settings = finished_run()
     results = Path(settings["RESULTS_DIR"])
-    for name in ("6_final.odb", "6_final.gds"):
-        required(results / name)
-    odb = results / "6_final.odb"
+    odb = required(results / "6_final.odb")
+    required(results / "6_final.gds")
+    variables = environment()
+    CHECKS.mkdir(exist_ok=True)
 
     # ROUTE DRC AND ANTENNAS
     drc = route_drc_count(required(Path(settings["REPORTS_DIR"]) / "5_route_drc.rpt").read_text(),

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 KIT_SOURCES = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v"]
-DESIGNS = {"rtl": ROOT / "rtl/hs_sequencer.sv", "netlist": ROOT / "build/hs_sequencer_synth.v"}
+DESIGNS = {"rtl": ROOT / "rtl/hs_sequencer.sv", "netlist": ROOT / "build/hs_sequencer.v"}
 MINUTES = 10
 
 
@@ -76,7 +76,8 @@ def simulate(bench, design, folder):
     name = f"{bench.name}_{design}"
     image = folder / f"{name}.vvp"
     sources = KIT_SOURCES + [DESIGNS[design], *bench.sources]
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", bench.top, "-o", str(image)]
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", f"-DSEQUENCER_{design.upper()}",
+         "-s", bench.top, "-o", str(image)]
         + [str(source) for source in sources], folder / f"{name}.compile.log", folder)
     log = folder / f"{name}.log"
     run(["vvp", "-n", str(image)], log, folder)

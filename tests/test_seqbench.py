@@ -76,8 +76,8 @@ def test_bench_that_cannot_run_prints_no_figure(monkeypatch, tmp_path, capsys, b
 
 
 def test_missing_netlist_prints_no_figure(monkeypatch, tmp_path, capsys):
-    stub_benches(monkeypatch, tmp_path, netlist=tmp_path / "hs_sequencer_synth.v")
+    stub_benches(monkeypatch, tmp_path, netlist=tmp_path / "hs_sequencer.v")
     assert seqbench.main() != 0
     printed = capsys.readouterr()
     assert printed.out == ""
-    assert "hs_sequencer_synth.v" in printed.err
+    assert "hs_sequencer.v" in printed.err

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from flow import seqflow, stock
 from flow.seqflow import antenna_count, required, route_drc_count, worst_slack
 
 CASES = Path(__file__).resolve().parent / "cases" / "seqflow"
@@ -80,3 +81,83 @@ def test_antenna_log_without_pin_count_raises():
 def test_missing_report_raises(tmp_path):
     with pytest.raises(RuntimeError):
         required(tmp_path / "5_route_drc.rpt")
+
+
+# THE BUILD'S FLOW RUN
+
+SETTINGS_TEXT = """\
+RESULTS_DIR: /flow/results
+REPORTS_DIR: /flow/reports
+LOG_DIR: /flow/logs
+SLOW_LIB_FILES: /kit/ss.lib
+FAST_LIB_FILES: /kit/ff.lib
+"""
+
+
+@pytest.fixture
+def run_folder(monkeypatch, tmp_path):
+    work = tmp_path / "flow"
+    monkeypatch.setattr(stock, "WORK", work)
+    monkeypatch.setattr(stock, "FINISHED", work / "finished")
+    monkeypatch.setattr(stock, "SETTINGS_LOG", work / "settings.log")
+    monkeypatch.setattr(seqflow, "CHECKS", work / "checks")
+    return work
+
+
+def finish(work, sources=None):
+    work.mkdir(exist_ok=True)
+    (work / "settings.log").write_text(SETTINGS_TEXT)
+    (work / "finished").write_text(sources or stock.fingerprint())
+
+
+def test_settings_of_a_finished_run(run_folder):
+    finish(run_folder)
+    settings = stock.finished_run()
+    assert settings["RESULTS_DIR"] == "/flow/results"
+    assert settings["FAST_LIB_FILES"] == "/kit/ff.lib"
+
+
+def test_missing_run_raises(run_folder):
+    with pytest.raises(RuntimeError, match="no flow run"):
+        stock.finished_run()
+
+
+def test_unfinished_run_raises(run_folder):
+    run_folder.mkdir()
+    (run_folder / "settings.log").write_text(SETTINGS_TEXT)
+    with pytest.raises(RuntimeError, match="unfinished"):
+        stock.finished_run()
+
+
+def test_run_of_other_sources_raises(run_folder):
+    sources = stock.fingerprint().replace(stock.fingerprint()[:8], "0" * 8, 1)
+    finish(run_folder, sources)
+    with pytest.raises(RuntimeError, match="older than rtl/hs_sequencer.sv"):
+        stock.finished_run()
+
+
+def test_garbled_settings_raise():
+    with pytest.raises(RuntimeError, match="LOG_DIR"):
+        stock.read_settings(SETTINGS_TEXT.replace("LOG_DIR: /flow/logs", "LOG_DIR:"))
+
+
+def test_missing_results_fail_and_the_run_stays(run_folder, monkeypatch):
+    finish(run_folder)
+    results = run_folder / "results"
+    results.mkdir()
+    (results / "6_final.odb").write_text("")
+    monkeypatch.setattr(stock, "read_settings",
+                        lambda text: dict.fromkeys(stock.SETTINGS, str(results)))
+    with pytest.raises(RuntimeError, match="6_final.gds"):
+        seqflow.main()
+    assert (results / "6_final.odb").is_file()
+    assert (run_folder / "finished").is_file()
+
+
+def test_unfinished_run_fails_and_stays(run_folder):
+    log = run_folder / "flow.log"
+    run_folder.mkdir()
+    log.write_text("make finish\n")
+    with pytest.raises(RuntimeError, match="unfinished"):
+        seqflow.main()
+    assert log.read_text() == "make finish\n"

@@ -33,6 +33,14 @@ module seqbench_tb;
         .clk(clk), .pd(pd), .count(count), .phase_req(phase_req), .ready(ready)
     );
 
+    // The flow's netlist has the counter's bits as nets of their own.
+`ifdef SEQUENCER_NETLIST
+    wire [3:0] remaining = {sequencer.\remaining[3] , sequencer.\remaining[2] ,
+                            sequencer.\remaining[1] , sequencer.\remaining[0] };
+`else
+    wire [3:0] remaining = sequencer.remaining;
+`endif
+
     // MIRROR
     // A second sequencer on the same clk and pd is set to 3 whenever count is 0, 1 or 2, and
     // to count otherwise, so that counts 0 to 2 are held to count 3's waveforms edge for edge.
@@ -282,12 +290,12 @@ module seqbench_tb;
         #(SLACK_NS);
 
         // RESET STATE
-        // The register names survive synthesis, so the same probe reads the RTL and the netlist.
+        // The register names survive the flow, so these probes read the RTL and the netlist.
         if (sequencer.armed !== 1'b0 || sequencer.released !== 1'b0 || sequencer.hold !== 1'b1
-            || sequencer.remaining !== 4'd0 || ready !== 1'b0 || phase_req !== 1'b1)
+            || remaining !== 4'd0 || ready !== 1'b0 || phase_req !== 1'b1)
             fail($sformatf("%s: not in reset after it: armed %b released %b hold %b remaining %b ready %b phase_req %b",
                            subject, sequencer.armed, sequencer.released, sequencer.hold,
-                           sequencer.remaining, ready, phase_req));
+                           remaining, ready, phase_req));
 
         #(2.0 * PERIOD_NS);
         if (ready_rises != rises_before) fail($sformatf("%s: ready rose", subject));
