@@ -312,8 +312,13 @@ Review of the second-release plan
      - The routed sequencer will not match build/hs_sequencer.spice, since the stock flow
        synthesises again and buffers ports.
      - serious
-     - Open. It belongs to the work that draws the whole macro.
-     - none yet
+     - The flow runs once, in `make sequencer`. Its final netlist, written as SPICE of kit
+       cells, is build/hs_sequencer.spice, and its routed GDS, with the ports labelled as that
+       subcircuit's, is build/layout/hs_sequencer.gds, which every whole-circuit row simulates
+       extracted. seqflow judges that run and fails when it is missing or older than its
+       sources.
+     - `signoff extract signoff/hinge_sense.toml hs_sequencer`; seqbench on the flow's
+       netlist; tests/test_seqflow.py
 
 Review of the second release
 ----------------------------
