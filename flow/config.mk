@@ -23,12 +23,11 @@ export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-# About 70 cells and 660 um2 once clock tree and hold buffers are in. The die is low and wide
-# for the macro's top cell: eight rows leave room for both, and the inputs enter on the north
-# edge, the outputs leave on the south one. The margins above and below the core hold the
-# pins and the ends of the supply stripes.
-export DIE_AREA = 0 0 100 32.64
-export CORE_AREA = 5.06 5.44 94.76 27.2
+# The die fills the top of the macro's left column, over the bias. The inputs enter on the
+# north edge, under their own pins of the macro, and the outputs leave on the east edge,
+# towards the OTA and the phase generator.
+export DIE_AREA = 0 0 50 48.96
+export CORE_AREA = 5.06 5.44 44.62 43.52
 export PLACE_DENSITY = 0.5
 export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/pins.tcl
 export PDN_TCL = $(PROJECT_ROOT)/flow/pdn.tcl
@@ -39,6 +38,9 @@ export PDN_TCL = $(PROJECT_ROOT)/flow/pdn.tcl
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 
 # REPAIR
+# Magic's full rules find licon.8a errors in the kit's clkdlybuf4s15 cells, which the macro's
+# DRC reads, so the repair steps may not pick them.
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 

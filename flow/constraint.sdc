@@ -16,6 +16,8 @@ set outputs [get_ports {phase_req ready}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk pd count[*]}]
 set_input_delay -clock clk -max [expr {0.1 * $period}] $inputs
 set_input_delay -clock clk -min 0 $inputs
+# count is static while pd is low, so it has no hold check to meet.
+set_false_path -hold -from [get_ports {count[*]}]
 set_output_delay -clock clk -max [expr {0.1 * $period}] $outputs
 set_output_delay -clock clk -min 0 $outputs
 set_load 0.01 $outputs

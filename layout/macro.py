@@ -13,6 +13,7 @@ ANALOG = ("ibias", "vr", "vref", "sense", "drive_x", "drive_r", "vout")
 DIGITAL = ("clk", "pd", "count0", "count1", "count2", "count3", "bias_ext", "ready", "strobe")
 
 WIRE = 0.33  # as the blocks' spines
+PAD = 0.4
 PITCH = 0.8
 RING, RING_SPACE = 2.0, 0.8
 EDGE = 1.0  # from the macro's edge to the outer ring
@@ -114,9 +115,10 @@ class Macro:
         return box
 
     def via3(self, net, x, y):
+        # pads wider than a wire, for the enclosure of two adjacent edges
         self.rect(net, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.rect(net, M3, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
-        self.rect(net, M4, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+        self.rect(net, M3, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        self.rect(net, M4, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
     def via2(self, net, x, y):
         self.rect(net, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
@@ -154,8 +156,10 @@ class Macro:
     # CHECKS
 
     def reached(self, net, layer, box):
-        return any(n == net and l == layer and box[0] > b[0] - 0.001 and box[1] > b[1] - 0.001 and
-                   box[2] < b[2] + 0.001 and box[3] < b[3] + 0.001 for n, l, b in self.landings)
+        """Whether a block's shape overlaps a pin of this net that the top cell reaches, and so
+        belongs to the net."""
+        return any(n == net and l == layer and min(box[2], b[2]) - max(box[0], b[0]) > 0.001 and
+                   min(box[3], b[3]) - max(box[1], b[1]) > 0.001 for n, l, b in self.landings)
 
     def blocked(self, net, layer, box):
         """Another net's metal, of the top cell or of a block, within spacing of this box."""
@@ -169,8 +173,9 @@ class Macro:
         return None
 
     def level(self, net, x0, x1, levels, width=WIRE):
-        """The first of the given heights where a horizontal wire from x0 to x1 is free."""
-        half = width / 2
+        """The first of the given heights where a horizontal wire from x0 to x1, with the pads of its
+        vias, is free."""
+        half = max(width, PAD) / 2
         for y in levels:
             y = snap(y)
             if not self.blocked(net, M4, (min(x0, x1) - half, y - half, max(x0, x1) + half, y + half)):
@@ -372,6 +377,7 @@ def straps(macro, switches, ota, phases, bias, sequencer, ring_out, ring_in):
             x, y0, y1 = macro.land(block, net)
             side = edge - sides[net] if edge else sides[net]
             macro.route(net, [(x, side), (x, y1 - WIRE if edge else y0 + WIRE)])
+            macro.rect(net, M3, x - WIRE / 2, side - RING / 2, x + WIRE / 2, side + RING / 2)
             cuts(macro, net, VIA3, x - 0.1, side - RING / 2 + 0.2, x + 0.1, side + RING / 2 - 0.2)
 
     # ACROSS THE LEFT COLUMN, UNDER AND OVER THE BIAS
