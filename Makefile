@@ -51,7 +51,9 @@ build/hinge_sense_wired.spice: circuit/hinge_sense.spice layout/top_wiring.csv l
 	$(PYTHON) layout/wires.py netlist
 
 # wire loads of the top cell from the macro's extraction, outside CI
-wire-loads: deps
+wire-loads: all
+	$(SIGNOFF) extract $(CONFIG)
+	$(SIGNOFF) extract signoff/hinge_sense_macro.toml
 	$(PYTHON) layout/wires.py table
 
 # printed sizes of every block, from the gm/ID tables

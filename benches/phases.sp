@@ -3,6 +3,7 @@ phases: non-overlap gaps, early-to-late delay and strobe lead, loaded by the swi
 .include ../circuit/hs_ota.spice
 .include ../circuit/hs_switches.spice
 .include ../circuit/hs_phases.spice
+.include ../build/hinge_sense_wired.spice
 .include lib/bench_parts.spice
 
 Vdd vdd 0 {vdd}
@@ -19,6 +20,7 @@ Xreq req_src phase_req vbench bench_driver
 Xcore vdd vbench vr_source vref_source vref 0 high p1 p1b p1e p1eb p2 p2b p2e p2eb sense vout vout
 + drive_x drive_r bench_core
 Xphases vdd 0 phase_req p1 p1b p1e p1eb p2 p2b p2e p2eb strobe hs_phases
+Xphase_wiring p1 p1b p1e p1eb p2 p2b p2e p2eb 0 hinge_sense_phase_wiring
 Xsensor drive_x drive_r sense bench_sensor dc_ff=0
 Xnext vout held strobe vbench bench_sampler
 .csparam half={vdd/2}

@@ -3,6 +3,7 @@ settle: phase-2 step error against a 4 us phase 2, dC = +100 and -100 fF, and me
 .include ../circuit/hs_ota.spice
 .include ../circuit/hs_switches.spice
 .include ../circuit/hs_phases.spice
+.include ../build/hinge_sense_wired.spice
 .include lib/bench_parts.spice
 .param clock_mhz=1
 .param period={1u/clock_mhz}
@@ -33,6 +34,7 @@ Xreq req_source phase_req vbench bench_driver
 Xcore vdd vbench vr_source vref_source vref 0 high p1 p1b p1e p1eb p2 p2b p2e p2eb sense vout vout
 + drive_x drive_r bench_core
 Xphases vdd 0 phase_req p1 p1b p1e p1eb p2 p2b p2e p2eb strobe hs_phases
+Xphase_wiring p1 p1b p1e p1eb p2 p2b p2e p2eb 0 hinge_sense_phase_wiring
 * dC (1 V = 1 fF) holds dc_history for history - 1 samples and moves to dc_ff 0.3 us before S1
 * opens for the last normal one, the sample that is measured: at 2 MS/s that is the start of its
 * phase 1

@@ -41,7 +41,7 @@ Xdelay1e start1 early1 vdd vss phases_delay load=2.2  $ sets the non-overlap gap
 Xdelay1l early1 late1 vdd vss phases_delay load=1  $ early-to-late
 Xp1e_pre early1 early1_b vdd vss phases_inverter wn=0.42 wp=1
 Xp1e_out early1_b p1e vdd vss phases_inverter wn=1 wp=2.5  $ 40 fF, S1 and its dummies
-Xp1eb_out early1 p1eb vdd vss phases_inverter wn=1 wp=2.5  $ 45 fF
+Xp1eb_out early1 p1eb vdd vss phases_inverter wn=0.42 wp=1.05  $ 19 fF; its edge also times the PMOS dummy
 Xp1_pre late1 late1_b vdd vss phases_inverter wn=0.42 wp=1
 Xp1_out late1_b p1 vdd vss phases_inverter wn=2 wp=5  $ 85 fF with the OTA's Miller switch
 Xp1b_out late1 p1b vdd vss phases_inverter wn=4 wp=10  $ 175 fF with the OTA's Miller switch

@@ -19,7 +19,7 @@ XMs1n s1_drain p1e sense vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.35 ad=4.06 as=
 * grows with the supply. The dummies are sized at both supply ends of each process and temperature:
 * the NMOS one sets the change over supply, the PMOS one the level. Each turns on one slow
 * inverter after S1 has opened, so that its channel charge is drawn from sense alone.
-XMdummyn sense dummy_n sense vss sky130_fd_pr__nfet_01v8_lvt W=11.55 L=0.35 ad=3.35 as=3.35 pd=23.68 ps=23.68  $ set in the offset bench
+XMdummyn sense dummy_n sense vss sky130_fd_pr__nfet_01v8_lvt W=11.6 L=0.35 ad=3.36 as=3.36 pd=23.78 ps=23.78  $ set in the offset bench
 XMdummyp sense dummy_p sense vdd sky130_fd_pr__pfet_01v8 W=11.7 L=0.35 ad=3.39 as=3.39 pd=23.98 ps=23.98  $ set in the offset bench
 XMdelaynn dummy_n p1e vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 1 ns
 XMdelaynp dummy_n p1e vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

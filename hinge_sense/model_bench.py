@@ -37,11 +37,12 @@ MODEL_PARAMETERS = ("VREF_V", "VR_V", "C2_FF", "VOS_MV", "BOW_MV", "TAU_NS", "P2
 # of this run in place of their own includes.
 
 def top_level_subcircuit():
+    """The wired top level and its phase wiring, without the includes of the blocks, which come
+    from the run's cells."""
     text = TOP_LEVEL.read_text()
-    match = re.search(r"^\.subckt hinge_sense\b.*?^\.ends hinge_sense\b.*?$", text, re.S | re.M | re.I)
-    if match is None:
+    if re.search(r"^\.subckt hinge_sense\b.*?^\.ends hinge_sense\b", text, re.S | re.M | re.I) is None:
         raise MeasurementError(f"{TOP_LEVEL} has no subcircuit hinge_sense")
-    return match.group(0) + "\n"
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n"
 
 
 def compose(deck, folder, parameters=None):

@@ -8,7 +8,7 @@ import gdstk
 SWITCHES = {
     "XC2": ("cap_mim_m3_1", 9.72, 9.72, 1),
     "XMs1n": ("nfet_01v8_lvt", 14, 0.35, 2),
-    "XMdummyn": ("nfet_01v8_lvt", 11.55, 0.35, 2),
+    "XMdummyn": ("nfet_01v8_lvt", 11.6, 0.35, 2),
     "XMdummyp": ("pfet_01v8", 11.7, 0.35, 2),
     "XMdelaynn": ("nfet_01v8", 0.5, 1, 1),
     "XMdelaynp": ("pfet_01v8", 1, 1, 1),

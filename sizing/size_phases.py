@@ -14,7 +14,7 @@ import gmid  # noqa: E402
 import size_switches  # noqa: E402
 
 VDD = 1.8
-WIRE_F = 10e-15                # the top's estimate for each phase net
+WIRE_F = 10e-15                # about the drawn top level's, 4 to 32 fF (layout/top_wiring.csv)
 OTA_MILLER_SWITCH_F = 45e-15   # hs_ota's switched-Miller TG, W = 20 lvt on p1 and on p1b
 STROBE_LOAD_F = 25e-15         # next stage: kit inv_2 and a 2 um NMOS, plus the pin
 EDGE_TARGET_S = 0.3e-9

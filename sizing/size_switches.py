@@ -41,7 +41,7 @@ POLY_MIN_UM = 0.6               # Magic reads a shorter piece as narrower than 0
 SENSE_F = 2.9e-12
 # The dummies and the leakage balancer are set in benches, not from the tables: the offset bench
 # at both supply ends of each process and temperature, and the leak bench at 105 C.
-DUMMY_N_W = 11.55
+DUMMY_N_W = 11.6
 DUMMY_P_W = 11.7
 LEAK_P_W = 16.5
 DELAY_N_W, DELAY_P_W, DELAY_L = 0.5, 1.0, 1.0

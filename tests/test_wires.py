@@ -49,16 +49,36 @@ def test_port_count_must_agree(tmp_path):
         wires.wiring(TOP, CASES / "wires_macro.spice", {**BLOCKS, "block_b": short})
 
 
+PHASE_TOP = """.subckt hinge_sense vdd vss in
+Xgen vdd vss in p1 p1b p1e p1eb p2 p2b p2e p2eb block_a
+.ends hinge_sense
+"""
+PHASE_LOADS = {net: ((k + 1) * 1e-15, "run") for k, net in enumerate(wires.PHASES)}
+
+
 def test_wired_netlist_puts_each_load_before_the_end():
-    text = wires.wired(TOP, {"in": (0.5e-15, "a"), "mid": (5e-15, "b"), "out": (2.5e-15, "c")})
+    text = wires.wired(PHASE_TOP, {"in": (0.5e-15, "a"), **PHASE_LOADS})
     lines = text.splitlines()
-    assert lines[-5:] == ["* TOP-LEVEL WIRING", "Cwire_in in vss 0.50f $ a", "Cwire_mid mid vss 5.00f $ b",
-                          "Cwire_out out vss 2.50f $ c", ".ends hinge_sense"]
+    end = lines.index(".ends hinge_sense")
+    assert lines[end - 10:end] == ["* TOP-LEVEL WIRING", "Cwire_in in vss 0.50f $ a"] + \
+        [f"Cwire_{net} {net} vss {k + 1}.00f $ run" for k, net in enumerate(wires.PHASES)]
+
+
+def test_phase_wiring_holds_the_phase_lines_alone():
+    lines = wires.wired(PHASE_TOP, {"in": (0.5e-15, "a"), **PHASE_LOADS}).splitlines()
+    start = lines.index(".subckt hinge_sense_phase_wiring p1 p1b p1e p1eb p2 p2b p2e p2eb vss")
+    assert lines[start + 1:] == [f"Cwire_{net} {net} vss {k + 1}.00f $ run" for k, net in enumerate(wires.PHASES)] + \
+        [".ends hinge_sense_phase_wiring"]
 
 
 def test_wired_netlist_needs_every_net():
-    with pytest.raises(wires.WiringError, match=r"missing for \['out'\]"):
-        wires.wired(TOP, {"in": (0.5e-15, "a"), "mid": (5e-15, "b")})
+    with pytest.raises(wires.WiringError, match=r"missing for \['in'\]"):
+        wires.wired(PHASE_TOP, PHASE_LOADS)
+
+
+def test_wired_netlist_needs_phase_lines():
+    with pytest.raises(wires.WiringError, match="no phase lines"):
+        wires.wired(TOP, {"in": (0.5e-15, "a"), "mid": (5e-15, "b"), "out": (2.5e-15, "c")})
 
 
 def test_table_round_trip(tmp_path):
