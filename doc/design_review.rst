@@ -295,10 +295,13 @@ Review of the second-release plan
      - The floorplan does not fit: the OTA's input pair is on its lower left and the
        sequencer's routed die is 50 × 50 µm.
      - serious
-     - Open. It belongs to the work that draws the whole macro. The OTA is now 138.5 ×
-       156.4 µm with its four slow plates over every row but the input pair's, which stays on
-       its lower left.
-     - none yet
+     - layout/macro.py places hs_switches under the OTA's input pair with the two blocks'
+       spines in line, so sense runs 13 µm straight up from one block into the other. hs_phases
+       and hs_bias stand in a column on the left, and the sequencer's routed die (50 × 49 µm)
+       takes the top of that column, far from sense. Analog pins leave at the bottom edge and
+       digital pins at the top, all in metal 3. The macro is 239.98 × 220.81 µm.
+     - signoff/hinge_sense_macro.toml (DRC, LVS, LEF, extraction, convert at every corner); the
+       top cell's own spacing and 5 µm checks in layout/macro.py
    * - P4
      - Wire loads in the schematic break LVS, and growing XC2 to carry them fails the 1% size
        rule.
