@@ -10,18 +10,15 @@ NAME = "hinge_sense"
 PHASES = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
 QUIET = ("sense", "vout")
 ANALOG = ("ibias", "vr", "vref", "sense", "drive_x", "drive_r", "vout")
-DIGITAL = ("clk", "pd", "count0", "count1", "count2", "count3", "bias_ext", "ready", "strobe")
 
 WIRE = 0.33  # as the blocks' spines
 PAD = 0.4
 PITCH = 0.8
 RING, RING_SPACE = 2.0, 0.8
-EDGE = 1.0  # from the macro's edge to the outer ring
 KEEP = 2.0  # from the inner ring to the blocks
 CLEAR = 5.0  # of phase lines from sense and vout
 SPACE = {M2: 0.14, M3: 0.3, M4: 0.3}
 PIN_LENGTH = 2.0
-M4PIN = (71, 16)
 
 
 def box_distance(a, b):
@@ -38,7 +35,7 @@ def bbox(polygon):
 class Placed:
     """A block's cell placed in the top cell, with its pins in the top cell's coordinates."""
 
-    def __init__(self, macro, name, x, y, mirror=False, rotation=0):
+    def __init__(self, macro, name, x, y, mirror=False):
         library = gdstk.read_gds(str(macro.folder / f"{name}.gds"))
         cells = {cell.name: cell for cell in library.cells}
         self.cell = cells[name]
@@ -47,8 +44,7 @@ class Placed:
                 macro.cells[cell.name] = cell
                 macro.library.add(cell)
         # a mirror in x is a reflection about the x axis turned half a turn
-        turn = rotation + (180 if mirror else 0)
-        self.reference = gdstk.Reference(self.cell, (0, 0), rotation=turn * 3.141592653589793 / 180,
+        self.reference = gdstk.Reference(self.cell, (0, 0), rotation=3.141592653589793 if mirror else 0,
                                          x_reflection=mirror)
         (x0, y0), (x1, y1) = self.reference.bounding_box()
         self.reference.origin = (snap(x - x0), snap(y - y0))
@@ -103,8 +99,8 @@ class Macro:
         self.pins = []  # (net, layer, box) of the macro's pins
         self.blocks = []
 
-    def place(self, name, x, y, mirror=False, rotation=0):
-        return Placed(self, name, x, y, mirror, rotation)
+    def place(self, name, x, y, mirror=False):
+        return Placed(self, name, x, y, mirror)
 
     # DRAWING
 
@@ -183,12 +179,16 @@ class Macro:
         raise AssertionError(f"{net}: no free height from {x0} to {x1}")
 
     def check(self):
-        """Spacing of the top cell's wires to every other net's metal, and the phase lines'
-        clearance from sense and vout."""
+        """Spacing of the top cell's wires to every other net's metal, the outline, and the phase
+        lines' clearance from sense and vout."""
         for net, layer, box in self.shapes:
             if layer in SPACE:
                 found = self.blocked(net, layer, box)
                 assert not found, f"{net} on {layer} at {box} meets {found}"
+        width, height = self.size
+        for net, layer, box in self.shapes:
+            assert box[0] >= 0 and box[1] >= 0 and box[2] <= width and box[3] <= height, \
+                f"{net} on {layer} at {box} leaves the outline"
         quiet = [s for s in self.shapes if s[0] in QUIET and s[1] in SPACE]
         for net, layer, box in self.shapes:
             if net in PHASES and layer in SPACE:
@@ -228,9 +228,9 @@ class Macro:
 # FLOORPLAN
 # hs_switches sits under the OTA's input pair with its spines in line with the OTA's, so that sense,
 # vref and vout run straight from one block into the other. The phase generator and the bias stand
-# to the left, mirrored so that their spines face the inner channel, and the sequencer, turned a
-# quarter, takes the upper left, far from sense. Analog pins leave at the bottom, digital ones at
-# the top, all in metal 3.
+# to the left, mirrored so that their spines face the inner channel, and the sequencer's routed
+# die takes the upper left, far from sense. Analog pins leave at the bottom, digital ones at the
+# top, all in metal 3.
 
 INNER_TRACKS = 16
 GAP = 2.0  # between blocks
@@ -245,11 +245,11 @@ def draw(folder):
     inside = ring_in + RING + KEEP
 
     # BLOCK SIZES
-    turns = {"hs_bias": (True, 0), "hs_phases": (True, 0), "hs_sequencer": (False, 0),
-             "hs_ota": (False, 0), "hs_switches": (False, 0)}
+    mirrored = {"hs_bias": True, "hs_phases": True, "hs_sequencer": False, "hs_ota": False,
+                "hs_switches": False}
     sizes, offsets = {}, {}
-    for name, (mirror, rotation) in turns.items():
-        probe = Macro(folder).place(name, 0, 0, mirror, rotation)
+    for name, mirror in mirrored.items():
+        probe = Macro(folder).place(name, 0, 0, mirror)
         sizes[name] = (probe.box[2] - probe.box[0], probe.box[3] - probe.box[1])
         offsets[name] = -probe.reference.bounding_box()[0][0] + probe.reference.origin[0]
 
@@ -264,9 +264,9 @@ def draw(folder):
     origin = left_ota + offsets["hs_ota"]
     switches = macro.place("hs_switches", origin - offsets["hs_switches"], inside)
     ota = macro.place("hs_ota", left_ota, switches.box[3] + GAP)
-    phases = macro.place("hs_phases", right - sizes["hs_phases"][0], inside, *turns["hs_phases"])
-    bias = macro.place("hs_bias", right - sizes["hs_bias"][0], phases.box[3] + STRAPS, *turns["hs_bias"])
-    sequencer = macro.place("hs_sequencer", column, bias.box[3] + STRAPS, *turns["hs_sequencer"])
+    phases = macro.place("hs_phases", right - sizes["hs_phases"][0], inside, mirror=True)
+    bias = macro.place("hs_bias", right - sizes["hs_bias"][0], phases.box[3] + STRAPS, mirror=True)
+    sequencer = macro.place("hs_sequencer", column, bias.box[3] + STRAPS)
     top = max(block.box[3] for block in macro.blocks)
     width = snap(ota.box[2] + KEEP + RING + RING_SPACE + RING + 0.5 + PIN_LENGTH)
     height = snap(top + KEEP + RING + RING_SPACE + RING + 0.5 + PIN_LENGTH)
@@ -279,17 +279,16 @@ def draw(folder):
     return macro
 
 
-def span(low, high, step=0.05, reverse=False):
-    """Heights from low to high, or from high down to low."""
+def span(low, high, step=0.05):
+    """Heights from low to high."""
     count = max(0, int((high - low) / step + 1e-6))
-    values = [snap(low + k * step) for k in range(count + 1)]
-    return values[::-1] if reverse else values
+    return [snap(low + k * step) for k in range(count + 1)]
 
 
-def along(spine, reverse=False):
+def along(spine):
     """Heights where a wire can meet a spine."""
-    x, y0, y1 = spine
-    return span(y0 + WIRE / 2, y1 - WIRE / 2, reverse=reverse)
+    _, y0, y1 = spine
+    return span(y0 + WIRE / 2, y1 - WIRE / 2)
 
 
 def wire(macro, switches, ota, phases, bias, sequencer, inner):
@@ -356,9 +355,9 @@ def wire(macro, switches, ota, phases, bias, sequencer, inner):
     # CONTROL AND BIAS
     reach(macro, "pd", tracks["pd_inner"], join, ota)
     reach(macro, "pd", tracks["pd_inner"], join, bias)
-    low = reach(macro, "bias_ext", tracks["bias_ext"], height, bias)
+    low = reach(macro, "bias_ext", tracks["bias_ext"], height - WIRE / 2, bias)
     pin(macro, "bias_ext", tracks["bias_ext"], height, low)
-    low = reach(macro, "strobe", tracks["strobe"], height, phases)
+    low = reach(macro, "strobe", tracks["strobe"], height - WIRE / 2, phases)
     pin(macro, "strobe", tracks["strobe"], height, low)
     x, y0, y1 = macro.land(bias, "nbias")
     y = macro.level("nbias", x, tracks["nbias"], along((x, y0, y1)))

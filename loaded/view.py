@@ -5,7 +5,7 @@ Usage: build/venv/bin/python loaded/view.py OUT_FOLDER
 circuit/{cell}.spice stay the LVS netlists, free of ideal parts. The loads are the couplings of
 2 fF or more that touch sense (inn in hs_ota), vout or C2's plates, read from Magic's extraction of
 each drawn block in build/signoff/{cell}/netlists/{cell}.spice, which `signoff run
-signoff/{cell}.toml` writes. Blocks that are not drawn are copied unchanged.
+signoff/{cell}.toml` writes. hs_bias and hs_phases are copied without loads.
 """
 
 import sys
