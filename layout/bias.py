@@ -1,6 +1,6 @@
 import pathlib
 
-from core import GAP, LI, LICON, M1, M3, MCON, NPC, POLY, POLYRES, PSDM, RPM, Block, cuts, interleave, rect, snap
+from core import GAP, M1, M3, SEGMENT_PITCH, Block, implants, interleave, rect, segment, snap
 
 # SIZE TABLE
 # model, W, L and fingers, as in core.py
@@ -42,9 +42,6 @@ BIAS = {
     "XMoutoff": ("nfet_01v8", 0.42, 0.15, 1),
 }
 
-PITCH = 1.35  # of resistor segments, as Row.res draws them
-
-
 def dummied(row, name, a, b):
     """One straight resistor segment between two dummy segments, whose ends are all on vss."""
     _, _, l, parts = row.block.sizes[name]
@@ -52,19 +49,11 @@ def dummied(row, name, a, b):
     length, x = snap(l), snap(row.x + 0.5)
     row.block.drawn.add(name)
     for i, (low, high) in enumerate((("vss", "vss"), (a, b), ("vss", "vss"))):
-        cx = x + i * PITCH
-        rect(row.cell, POLY, cx - 0.175, 0, cx + 0.175, length + 4.16)
-        rect(row.cell, POLYRES, cx - 0.175, 2.08, cx + 0.175, length + 2.08)
-        for y in (0.08, length + 2.08):
-            rect(row.cell, LICON, cx - 0.095, y, cx + 0.095, y + 2.0)
-            rect(row.cell, LI, cx - 0.175, y - 0.08, cx + 0.175, y + 2.08)
-            cuts(row.cell, MCON, cx - 0.085, y, cx + 0.085, y + 2.0, 0.17, 0.19)
-            rect(row.cell, M1, cx - 0.13, y - 0.06, cx + 0.13, y + 2.06)
+        cx = x + i * SEGMENT_PITCH
+        segment(row.cell, cx, length)
         row.pins += [(low, cx, 0.1, False), (high, cx, length + 4.06, True)]
-    end = x + 2 * PITCH
-    rect(row.cell, RPM, x - 0.635, -0.2, end + 0.635, length + 4.36)
-    rect(row.cell, PSDM, x - 0.285, -0.11, end + 0.285, length + 4.27)
-    rect(row.cell, NPC, x - 0.27, -0.095, end + 0.27, length + 4.255)
+    end = x + 2 * SEGMENT_PITCH
+    implants(row.cell, x, end, length)
     row.x = end + 0.5 + GAP + 0.5
     row.spans.append(None)
 

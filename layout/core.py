@@ -82,6 +82,7 @@ SETBACK = 3.0  # contact column from the gates, where a filtered net meets anoth
 MARGIN = 6.0  # of the vss plane beyond the fences of a filtered row
 CLEAR = 8.0  # of plane between a filtered row's outer track and the tracks of the next row
 WIDE = 0.29  # spacing of metal 2 to a sheet wider than 3 um
+SEGMENT_PITCH = 1.35  # of resistor segments
 
 
 def snap(value):
@@ -113,6 +114,24 @@ def tap(cell, net, x0, y0, x1, y1, inset=0.0):
     grow = (0.08 * across, 0.08 * (not across))
     rect(cell, LI, box[0] - grow[0], box[1] - grow[1], box[2] + grow[0], box[3] + grow[1])
     return (net, box[0] - grow[0], box[1] - grow[1], box[2] + grow[0], box[3] + grow[1])
+
+
+def segment(cell, cx, length):
+    """One straight res_high_po segment centred at cx, with its contact heads."""
+    rect(cell, POLY, cx - 0.175, 0, cx + 0.175, length + 4.16)
+    rect(cell, POLYRES, cx - 0.175, 2.08, cx + 0.175, length + 2.08)
+    for y in (0.08, length + 2.08):
+        rect(cell, LICON, cx - 0.095, y, cx + 0.095, y + 2.0)
+        rect(cell, LI, cx - 0.175, y - 0.08, cx + 0.175, y + 2.08)
+        cuts(cell, MCON, cx - 0.085, y, cx + 0.085, y + 2.0, 0.17, 0.19)
+        rect(cell, M1, cx - 0.13, y - 0.06, cx + 0.13, y + 2.06)
+
+
+def implants(cell, x, end, length):
+    """Resistor, implant and poly-cut layers over segments from x to end."""
+    rect(cell, RPM, x - 0.635, -0.2, end + 0.635, length + 4.36)
+    rect(cell, PSDM, x - 0.285, -0.11, end + 0.285, length + 4.27)
+    rect(cell, NPC, x - 0.27, -0.095, end + 0.27, length + 4.255)
 
 
 class Row:
@@ -229,21 +248,13 @@ class Row:
         length, x = snap(l / parts), snap(self.x + 0.5)
         self.block.drawn.add(name)
         for i in range(parts):
-            cx = x + i * 1.35
-            rect(self.cell, POLY, cx - 0.175, 0, cx + 0.175, length + 4.16)
-            rect(self.cell, POLYRES, cx - 0.175, 2.08, cx + 0.175, length + 2.08)
-            for y in (0.08, length + 2.08):
-                rect(self.cell, LICON, cx - 0.095, y, cx + 0.095, y + 2.0)
-                rect(self.cell, LI, cx - 0.175, y - 0.08, cx + 0.175, y + 2.08)
-                cuts(self.cell, MCON, cx - 0.085, y, cx + 0.085, y + 2.0, 0.17, 0.19)
-                rect(self.cell, M1, cx - 0.13, y - 0.06, cx + 0.13, y + 2.06)
+            cx = x + i * SEGMENT_PITCH
+            segment(self.cell, cx, length)
             if i + 1 < parts:
                 y = 0.1 if i % 2 else length + 3.5
-                rect(self.cell, M1, cx, y, cx + 1.35, y + 0.5)
-        end = x + (parts - 1) * 1.35
-        rect(self.cell, RPM, x - 0.635, -0.2, end + 0.635, length + 4.36)
-        rect(self.cell, PSDM, x - 0.285, -0.11, end + 0.285, length + 4.27)
-        rect(self.cell, NPC, x - 0.27, -0.095, end + 0.27, length + 4.255)
+                rect(self.cell, M1, cx, y, cx + SEGMENT_PITCH, y + 0.5)
+        end = x + (parts - 1) * SEGMENT_PITCH
+        implants(self.cell, x, end, length)
         self.pins.append((a, x, 0.1, False))
         self.pins.append((b, end, length + 4.06, True) if parts % 2 else (b, end, 0.1, False))
         self.x = end + 0.5 + GAP + 0.5
