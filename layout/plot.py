@@ -7,7 +7,8 @@ import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PROPERTIES = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-HIDDEN = {(70, 20), (70, 44), (71, 20)}
+OUTLINED = {(70, 20), (71, 20)}
+HIDDEN = {(70, 44)}
 WIDTH = 1400
 
 
@@ -24,13 +25,16 @@ def main(out):
     view.active_cellview().cell = top
     view.load_layer_props(str(PROPERTIES))
 
-    # metal 3 and 4 hidden, since the capacitor plates would cover the transistors under them
+    # metal 3 and 4 in outline, so that the capacitor plates do not cover the transistors
     layers = view.begin_layers()
     while not layers.at_end():
         properties = layers.current()
-        if (properties.source_layer, properties.source_datatype) in HIDDEN:
+        layer = (properties.source_layer, properties.source_datatype)
+        if layer in HIDDEN:
             properties.visible = False
-            view.set_layer_properties(layers, properties)
+        if layer in OUTLINED:
+            properties.dither_pattern = 1
+        view.set_layer_properties(layers, properties)
         layers.next()
     view.max_hier()
     view.zoom_fit()

@@ -11,11 +11,13 @@ the drive and C2-plate switches, which open on the late phase, never reaches the
 A sequencer holds phase 1 for a pin-set number of cycles after power-down and then raises ready.
 
 The circuits are hand-written SPICE subcircuits on the kit's devices, sized from gm/ID tables
-that `sizing/gmid.py` builds from ngspice sweeps. The sequencer is SystemVerilog, synthesised to
-sky130_fd_sc_hd cells and simulated as the kit's transistors in the whole-circuit benches. The
-core, hs_ota and hs_switches with C2, is drawn by `layout/core.py` (gdstk), passes Magic and
-KLayout DRC and netgen LVS, and every row of the readout runs on its extracted netlist
-(capacitance only). The OTA's four phase-1 plates cover every row but the input pair's, over a
+that `sizing/gmid.py` builds from ngspice sweeps. The sequencer is SystemVerilog, taken through
+the stock OpenROAD flow once in the build, and its routed block is simulated as the kit's
+transistors in the whole-circuit benches. Every analog block is drawn by a gdstk script
+(`layout/core.py`, `layout/bias.py`, `layout/phases.py`), and `layout/macro.py` places the blocks
+and the routed sequencer in the top cell and wires them. Each block and the whole macro pass
+Magic and KLayout DRC and netgen LVS, the macro has a LEF abstract, and every row of the readout
+runs on the extracted netlists (capacitance only). The OTA's four phase-1 plates cover every row but the input pair's, over a
 grounded metal-2 plane that shields the filtered bias nodes. A real-number SystemVerilog model of
 the readout (model/) takes its parameters from block runs at each corner and is compared with
 the transistors; the sequencer has a self-checking Icarus bench around that model, on its RTL and
@@ -34,17 +36,15 @@ on its gate netlist, and goes through the stock OpenROAD flow. doc/datasheet.md 
 ## Results
 
 The figures below come from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run`
-made on a clean clone of commit 2159b26 beside ../shared (2026-12-25, wall time 694 s), run under
+made on a clean clone of commit CI_COMMIT beside ../shared (2026-12-25), run under
 `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an empty HOME and the system's Python 3.13, which
-ended SIGNOFF PASS with the lock check passed. Earlier clean-clone `.ci/run`s on 25436cc and
-24cfa9e, whose circuits are the same, wrote the same values.csv, and the commits after 2159b26
-change only the README, the datasheet and the review table. In the run on 2159b26 the drawn core,
-hs_ota and
-hs_switches with C2, is simulated from its Magic extraction (capacitance only,
-`build/signoff/hinge_sense/netlists/hs_*.spice`, headed "extracted by Magic"); hs_bias,
-hs_phases, the synthesised sequencer and the kit's buffers are simulated from their schematics
-with junction areas and estimated wire loads. The sign-off table labels every transistor row "on
-the schematic"; the figures are still those of the mixed netlist just described. The columns are
+ended SIGNOFF PASS with the lock check passed. In that run hs_ota, hs_switches with C2, hs_bias,
+hs_phases and the routed sequencer are simulated from their Magic extractions (capacitance only,
+`build/signoff/hinge_sense/netlists/hs_*.spice`, headed "extracted by Magic"), joined by the top
+level of build/hinge_sense_wired.spice with the top cell's wire loads (see "The whole macro
+drawn" below); the kit's buffers of the bench are simulated from their schematics. The
+sign-off table labels every transistor row "on the schematic"; the figures are still those of
+the extracted netlists. The columns are
 the five locked corners: tt, ss_cold (1.62 V, −40 C), ss_hot (1.62 V, 105 C), ff_hot (1.98 V,
 105 C) and ff_hot_1v62 (1.62 V, 105 C), each with the resistor and capacitor corner that it
 names. The noise row is an estimate from .noise of the phase-1 and phase-2 loops plus kT/C, run
@@ -68,51 +68,55 @@ sequencer lets through.
 |---|---|---|---|---|---|---|---|---|
 | function_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.904 | – | – | – | – | met |
 | function | convert.span_v | ≥ 0.72, ≤ 1.08 V | 0.904 | 0.797 | 0.798 | 1.03 | 1.03 | met |
-| settling | settle.error_pct | ≤ 0.1 % | 0.00822 | 0.0170 | 0.0211 | 0.00751 | 0.0209 | met |
-| settling_2msps | settle.error_pct | ≤ 0.1 % | 0.0159 | 0.0258 | 0.0304 | 0.0192 | 0.0358 | met (stretch) |
-| inl | inl.inl_mv | ≤ 2.25 mV | 0.621 | 0.431 | 0.157 | 0.478 | 0.334 | met |
-| noise | noise.noise_ff | ≤ 0.4 fF | 0.320 | 0.313 | 0.313 | 0.323 | 0.319 | met |
-| noise_stretch | noise.noise_ff | ≤ 0.25 fF | 0.320 | 0.313 | 0.313 | 0.323 | 0.319 | missed (stretch) |
-| offset | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | −3.85 / −0.975 | – | – | – | – | met (mean −3σ / mean +3σ) |
+| settling | settle.error_pct | ≤ 0.1 % | 0.00924 | 0.0182 | 0.0283 | 0.00863 | 0.0213 | met |
+| settling_2msps | settle.error_pct | ≤ 0.1 % | 0.0177 | 0.0232 | 0.0377 | 0.0231 | 0.0352 | met (stretch) |
+| inl | inl.inl_mv | ≤ 2.25 mV | 0.546 | 0.367 | 0.254 | 0.222 | 0.590 | met |
+| noise | noise.noise_ff | ≤ 0.4 fF | 0.321 | 0.313 | 0.313 | 0.323 | 0.319 | met |
+| noise_stretch | noise.noise_ff | ≤ 0.25 fF | 0.321 | 0.313 | 0.313 | 0.323 | 0.319 | missed (stretch) |
+| offset | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | −2.69 / 0.837 | – | – | – | – | met (mean −3σ / mean +3σ) |
 | wakeup | wake.wake_us | ≤ 5 us | 4.39 | 4.39 | 4.39 | 4.39 | 4.39 | met |
-| pd_current | pd.ipd_ua | ≤ 2 uA | 0.0248 | 0.0218 | 0.0292 | 0.164 | 0.114 | met |
-| phase_margin | loop.pm_deg | ≥ 60 deg | 82.8 | 80.5 | 81.9 | 83.1 | 82.5 | met |
+| pd_current | pd.ipd_ua | ≤ 2 uA | 0.224 | 0.231 | 1.23 | 0.396 | 0.297 | met |
+| phase_margin | loop.pm_deg | ≥ 60 deg | 82.8 | 80.5 | 81.9 | 83.2 | 82.5 | met |
 | phase_margin_phase1 | loop.pm1_deg | ≥ 45 deg | 89.7 | 69.5 | 85.5 | 88.9 | 81.4 | met |
-| startup | startup.start_us | ≤ 5 us | 0.0759 | 0.129 | 0.115 | 0.0528 | 0.0855 | met |
+| startup | startup.start_us | ≤ 5 us | 0.0955 | 0.168 | 0.146 | 0.0649 | 0.109 | met |
 | power | power.power_mw | ≤ 2.2 mW | 1.38 | – | – | – | – | met |
-| model_agreement | model.error_mv | ≤ 4.5 mV | 0.303 | 0.788 | 0.458 | 0.320 | 0.577 | met |
+| model_agreement | model.error_mv | ≤ 4.5 mV | 1.17 | 0.243 | 0.505 | 0.550 | 0.903 | met |
 | logic_bench | seqbench.failures | ≤ 0 | 0 | – | – | – | – | met (RTL and netlist) |
 | logic_reset | seqbench.unknown_outputs | ≤ 0 | 0 | – | – | – | – | met (RTL and netlist) |
 | flow_violations | seqflow.violations | ≤ 0 | 0 | – | – | – | – | met |
-| flow_slack_slow | seqflow.slack_slow_ns | ≥ 0 ns | 0.545 | – | – | – | – | met (hold; ss, −40 C, 1.60 V) |
-| flow_slack_fast | seqflow.slack_fast_ns | ≥ 0 ns | 0.178 | – | – | – | – | met (hold; ff, −40 C, 1.95 V) |
-| ready_error | wake.ready_error_pct | ≤ 0.1 % | 0.00494 | 0.0185 | 0.0236 | 0.00450 | 0.00489 | met |
+| flow_slack_slow | seqflow.slack_slow_ns | ≥ 0 ns | 0.726 | – | – | – | – | met (hold; ss, −40 C, 1.60 V) |
+| flow_slack_fast | seqflow.slack_fast_ns | ≥ 0 ns | 0.239 | – | – | – | – | met (hold; ff, −40 C, 1.95 V) |
+| ready_error | wake.ready_error_pct | ≤ 0.1 % | 0.00476 | 0.0211 | 0.0262 | 0.00440 | 0.00828 | met |
 | function_ext_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.904 | – | – | – | – | met |
 | wakeup_ext_tt | wake.wake_us | ≤ 5 us | 4.39 | – | – | – | – | met |
 | pd_ibias | pd.ipd_ibias_ua | ≤ 0.1 uA | 3.7e−6 | 1.6e−6 | 5.1e−5 | 0.00017 | 0.00016 | met |
-| phase_gap | phases.gap_ns | ≥ 2 ns | 7.93 | 9.75 | 12.6 | 7.46 | 9.52 | met |
-| phase_gap_max | phases.gap_max_ns | ≤ 15 ns | 8.35 | 10.2 | 13.3 | 7.74 | 9.98 | met |
-| phase_early | phases.early_ns | ≥ 1 ns | 2.32 | 3.56 | 3.30 | 1.86 | 2.77 | met |
-| strobe_lead | phases.strobe_lead_ns | ≥ 2 ns | 5.03 | 7.89 | 7.12 | 3.92 | 5.84 | met |
+| phase_gap | phases.gap_ns | ≥ 2 ns | 8.40 | 10.6 | 13.3 | 7.54 | 9.89 | met |
+| phase_gap_max | phases.gap_max_ns | ≤ 15 ns | 8.44 | 10.6 | 13.4 | 7.54 | 9.95 | met |
+| phase_early | phases.early_ns | ≥ 1 ns | 2.70 | 4.10 | 3.93 | 2.16 | 3.25 | met |
+| strobe_lead | phases.strobe_lead_ns | ≥ 2 ns | 4.71 | 7.46 | 6.72 | 3.63 | 5.44 | met |
 | model_gain_tt | model.span_v | ≥ 0.882, ≤ 0.918 V | 0.904 | – | – | – | – | met |
-| offset_corners | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | – | −4.53 / −3.31 | 4.78 / 6.53 | 7.17 / 10.9 | 8.97 / 11.5 | met (mean −3σ / mean +3σ) |
-| phase_gap_mismatch | phases.gap_ns | ≥ 2 ns | 7.81 to 8.05 | 9.52 to 9.88 | – | – | – | met (10 samples) |
-| strobe_lead_mismatch | phases.strobe_lead_ns | ≥ 2 ns | 4.82 to 5.28 | 7.48 to 8.40 | – | – | – | met (10 samples) |
-| memory | settle.memory_mv | ≥ -0.1, ≤ 0.1 mV | −0.0442 | −0.0482 | −0.0426 | −0.0587 | −0.0550 | met |
-| memory_2msps | settle.memory_mv | ≥ -0.1, ≤ 0.1 mV | −0.0456 | −0.0535 | −0.0453 | −0.0555 | −0.0774 | met (stretch) |
-| offset_supply | offset.offset_supply_mv | ≥ -2, ≤ 2 mV | 1.53 | 1.50 | −1.52 | −1.32 | −1.32 | met |
+| offset_corners | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | – | −4.16 / −1.80 | 5.07 / 8.23 | 7.16 / 13.0 | 9.25 / 13.8 | met (mean −3σ / mean +3σ) |
+| phase_gap_mismatch | phases.gap_ns | ≥ 2 ns | 8.20 to 8.41 | 10.3 to 10.6 | – | – | – | met (10 samples) |
+| strobe_lead_mismatch | phases.strobe_lead_ns | ≥ 2 ns | 4.55 to 4.87 | 7.11 to 7.77 | – | – | – | met (10 samples) |
+| memory | settle.memory_mv | ≥ -0.1, ≤ 0.1 mV | −0.0505 | −0.0351 | −0.0494 | −0.0356 | −0.0540 | met |
+| memory_2msps | settle.memory_mv | ≥ -0.1, ≤ 0.1 mV | −0.0548 | −0.0568 | −0.0450 | −0.0668 | −0.0803 | met (stretch) |
+| offset_supply | offset.offset_supply_mv | ≥ -2, ≤ 2 mV | 1.62 | 1.84 | −1.51 | −1.50 | −1.50 | met |
 | core_area | hs_ota.area_um2 | reported | 23870 µm² | – | – | – | – | measured (stretch) |
 
-The two drawn blocks have configurations of their own (kind analog), each with a short bench of
-the block alone on its extracted netlist and its real load. Both ended SIGNOFF PASS in the same
-CI run, with KLayout and Magic DRC, netgen LVS and extraction passed.
+Each drawn block and the whole macro have configurations of their own (kind analog), each with a
+short bench on its extracted netlist and its real load. All five ended SIGNOFF PASS in the same
+CI run, with KLayout and Magic DRC, netgen LVS and extraction passed, and the macro's LEF passed
+signoff's lef check.
 
 | Block | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | Area |
 |---|---|---|---|---|---|---|---|---|
 | hs_ota | phase margin alone in its phase-2 network | ≥ 60 deg | 82.3 | 84.6 | 83.6 | 80.5 | 80.4 | 23870 µm² (152.6 × 156.4 µm) |
-| hs_switches (with C2) | net off-state current into sense at 105 C, vout 0.35 to 1.5 V | ≤ 10 pA | 0.37 | 1.80 | 1.80 | 1.09 | 1.84 | 2065 µm² (48.2 × 42.9 µm) |
+| hs_switches (with C2) | net off-state current into sense at 105 C, vout 0.35 to 1.5 V | ≤ 10 pA | 0.669 | 2.10 | 2.10 | 0.795 | 2.13 | 2101 µm² (48.2 × 43.6 µm) |
+| hs_bias | start-up on a 10 µs supply ramp | ≤ 5 µs | 0.0951 | 0.168 | 0.148 | 0.0647 | 0.109 | 2519 µm² (43.8 × 57.5 µm) |
+| hs_phases | non-overlap gap, both transitions | ≥ 2 ns | 8.01 | 10.3 | 12.9 | 7.19 | 9.56 | 3389 µm² (42.5 × 79.8 µm) |
+| hinge_sense (macro) | output span from −100 to +100 fF | ≥ 0.72, ≤ 1.08 V | 0.904 | 0.796 | 0.798 | 1.03 | 1.03 | 51926 µm² drawn, 239.98 × 220.82 µm in the LEF |
 
-The planted faults of that run were each caught (96 s):
+The planted faults of that run were each caught:
 
 | Fault | Kind | Patch on | Caught by |
 |---|---|---|---|
@@ -121,15 +125,82 @@ The planted faults of that run were each caught (96 s):
 | drive switches drawn on swapped phases | layout | layout/core.py | function_tt |
 | C2's plates swapped in the layout script | layout | layout/core.py | LVS of hs_switches |
 | count captured one rising edge late | logic | rtl/hs_sequencer.sv | logic_bench |
+| switches' vdd strap drawn without its vias | layout | layout/macro.py | LVS of hinge_sense (macro) |
 
 Nothing is open in `signoff/pending`: every locked row and every row of the project is met at
-every locked corner, on the extracted core where a transistor row is concerned. The three
+every locked corner, on the extracted blocks where a transistor row is concerned. The three
 stretch rows are printed and gate nothing. settling_2msps and memory_2msps are met at every
 corner. noise_stretch is missed at every corner (0.313 to 0.323 fF against 0.25 fF): under the
 estimate's method the switches on sense, the bench's own sources and kT/C alone come to about
 0.25 fF before any OTA noise (doc/failures/noise-stretch-floor.md).
 
+### The whole macro drawn
+
+Every block is now drawn, and the macro is one GDS with a LEF abstract, both built from source by
+`make layout macro` into build/layout/ (neither is committed). The top cell, hinge_sense, is drawn
+by `layout/macro.py`, which places the blocks and wires them point to point; there is no router.
+![The drawn macro](doc/macro_layout.png)
+
+| Block | Drawn by | Checked by |
+|---|---|---|
+| hs_ota | layout/core.py | signoff/hs_ota.toml |
+| hs_switches with C2 | layout/core.py | signoff/hs_switches.toml |
+| hs_bias | layout/bias.py | signoff/hs_bias.toml |
+| hs_phases | layout/phases.py | signoff/hs_phases.toml |
+| hs_sequencer | the stock flow, `make sequencer`: a 50 × 48.96 µm die, 64 cells with devices, 584.3 µm² of cells | seqbench and seqflow in signoff/hinge_sense.toml, and the macro's DRC and LVS |
+| hinge_sense | layout/macro.py: 239.98 × 220.82 µm in the LEF, 51926 µm² drawn | signoff/hinge_sense_macro.toml |
+
+**Floorplan.** hs_switches sits under the OTA's input pair, with the two blocks' spine columns in
+line, so that sense runs 14.3 µm straight up from the switches into the OTA's inn spine, and vref
+and vout do the same beside it. hs_phases and hs_bias stand in a column to the left, mirrored so
+that their spines face an inner channel of 16 tracks, and the sequencer's routed die takes the top
+of that column, the far side from sense. Vertical runs of the top cell are metal 3 and horizontal
+ones metal 4, with a via at every bend. The phase lines cross to the switches low on their spines;
+the script checks that every phase line of the top cell keeps 5 µm from sense and vout (the
+closest is p1b, 5.23 µm from vout), that its wires keep the spacing rules to each other and to
+every block's metal, and that nothing leaves the outline. To keep p1b off vout's run, the
+switches' spines of p1e, p1eb and p2 now come before p1b's.
+
+**Pins and supplies.** The seven analog pins (ibias, vr, vref, sense, drive_x, drive_r, vout)
+leave at the bottom edge and the nine digital ones (clk, pd, count0 to count3, bias_ext, ready,
+strobe) at the top, all in metal 3 and labelled in the top cell; vdd and vss have a pin at both
+edges. The supplies run as two rings, vdd outside and vss inside, whose sides along the pins are
+metal 4 and the others metal 3. Straps reach the OTA's supply spines from the top, those of the
+switches and the phase generator from the bottom, and the bias, the phase generator's tops, the
+OTA and the sequencer's metal-4 stripes through two pairs of straps across the left column. No
+strap crosses a capacitor's plates. The LEF abstract (build/layout/hinge_sense.lef) gives the
+size, the pins and an obstruction over the rest of li1 to metal 4.
+
+**The sequencer from one flow run.** `make sequencer` runs the stock flow once into build/flow.
+Its final netlist, written as SPICE of kit cells, is build/hs_sequencer.spice, the sequencer's
+schematic in every bench, in LVS and in the model bench, and its routed GDS, with the ports
+labelled as that subcircuit's, is build/layout/hs_sequencer.gds. seqflow judges that run and fails
+when it is missing or older than its sources. The die is 50 × 48.96 µm with the inputs on its
+north edge, under their own pins of the macro, and the outputs on its east edge; signals route on
+metal 1 to 3 under metal-4 supply stripes. count is static while pd is low, so it carries no hold
+check, and the flow adds no hold buffers on it; the kit's clkdlybuf4s15 cells are not used, since
+Magic's rules flag them (doc/failures/sequencer-clkdlybuf-drc.md).
+
+**Wire loads from the drawing.** circuit/hinge_sense.spice is the macro's LVS netlist and holds no
+ideal part. The benches take build/hinge_sense_wired.spice, which `make wired` writes: the same
+subcircuit with a capacitor on each net that the top cell wires, from layout/top_wiring.csv. That
+table is written by `make wire-loads` from `signoff extract` of the macro and of its blocks: a
+net's capacitance in the flat macro, less what the blocks' own extractions hold on the pins it
+joins (sense 6.7 fF, vout 11.0 fF, p1 32.3 fF, p1b 30.7 fF, the other phase lines 4 to 9 fF). The
+benches that drive the core from hs_phases without the top level (phases, settle, offset) add the
+phase lines' share through a subcircuit of the same file.
+
+**What changed in the circuits.** On the drawn phase generator the offset's change over supply
+moved out of its window (+3.6 mV at tt, +3.9 mV at ss_cold). p1eb drives only the PMOS dummy's
+inverter, and its driver is now the minimum inverter that the sizing rule gives for its 19 fF;
+the NMOS dummy is 11.6 µm (was 11.55) (doc/failures/switches-offset-supply-drawn-phases.md). On
+its extraction hs_phases needed smaller MOS capacitors in its early delay cells (W = 2.2 µm, was 3)
+to keep the longest gap under 15 ns (doc/failures/layout-phases-wire-loads.md).
+
 ### Second margin pass
+
+The figures of this section are those of the clean-clone CI run on commit 2159b26, before the
+whole macro was drawn.
 
 The first margin pass gave noise and settling room at every corner, with 27 pF of phase-1
 capacitance in four plates, the sink on a strong-inversion reference of its own, and poly in
@@ -155,7 +226,7 @@ the slow branch held sense for about 40 ns. Three recorded attempts (doc/failure
 - three nulling resistors in parallel, 0.5 kΩ, near 1/gm of the stronger drive, and a 1.7 pF
   Miller capacitor (doc/failures/ota-null-resistor.md).
 
-In the CI run above memory is −0.043 to −0.059 mV at 1 MS/s and −0.045 to −0.077 mV at
+In that run memory is −0.043 to −0.059 mV at 1 MS/s and −0.045 to −0.077 mV at
 2 MS/s, pm1 is 69.5° to 89.7°, and noise is 0.313 to 0.323 fF on the extracted core. The
 extracted core adds about −0.03 mV of memory at every corner over the schematic, a drift during
 the measured phase 2 that the next phase 1 clears, so it is not the autozero's settling. Power
@@ -203,8 +274,8 @@ build/signoff/hs_switches/netlists/hs_switches.spice that `signoff run signoff/h
 `signoff run signoff/hs_switches.toml` write. It stops with a message when either is missing or
 unreadable. loaded/hinge_sense.toml, outside signoff/, runs convert, settle, inl and noise on it
 at the five corners, so CI does not run them twice. The loaded figures come from `make loaded`
-on commit 25436cc, whose circuits, layout script and benches are those of the CI run; the
-extracted ones from the CI run above.
+on commit 25436cc, whose circuits, layout script and benches are those of the CI run on 2159b26;
+the extracted ones from that CI run, before the whole macro was drawn.
 
 | Figure | Netlist | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
 |---|---|---|---|---|---|---|

@@ -77,82 +77,96 @@ supply. Sign-off runs five corners, each with the resistor and capacitor corner 
 
 ## Performance
 
-Every figure below comes from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run` made
-on a clean clone of commit 2159b26 (2026-12-25). In that run hs_ota and hs_switches with C2 are
-simulated from their Magic extraction (capacitance only); hs_bias, hs_phases, the synthesised
-sequencer and the kit's buffers from their schematics, with junction areas and estimated wire
-loads. The column "From" says what made each figure: "extracted core" is that mixed netlist in
-ngspice, "model" is the real-number model with parameters from block runs on it, "logic" is the
-sequencer in Icarus (RTL and Yosys netlist), and "flow" is the routed sequencer in OpenROAD. The
-noise rows are an estimate from .noise of the phase-1 and phase-2 loops plus kT/C of C2, C_X and
+Every figure below comes from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run`
+made on a clean clone of commit CI_COMMIT (2026-12-25). In that run every analog block and the
+routed sequencer are simulated from their Magic extractions (capacitance only), joined by the top
+level with the wire loads of the drawn top cell; the kit's buffers of the bench are simulated from
+their schematics. The column "From" says what made each figure: "extracted blocks" is that
+netlist in ngspice, "model" is the real-number model with parameters from block runs on it,
+"logic" is the sequencer in Icarus (RTL and the flow's netlist), and "flow" is the routed
+sequencer in OpenROAD. The noise rows are an estimate from .noise of the phase-1 and phase-2 loops plus kT/C of C2, C_X and
 C_R, at 105 C at every corner; ngspice has no periodic noise analysis. Ranges of two values are
 mean − 3σ and mean + 3σ, and those of sampled timing rows the least and the greatest sample.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | From |
 |---|---|---|---|---|---|---|---|
-| function_tt (span, V) | 0.882 to 0.918 | 0.904 | – | – | – | – | extracted core |
-| function (span, V) | 0.72 to 1.08 | 0.904 | 0.797 | 0.798 | 1.03 | 1.03 | extracted core |
-| settling (error at 400 ns, %) | ≤ 0.1 | 0.00822 | 0.0170 | 0.0211 | 0.00751 | 0.0209 | extracted core |
-| settling_2msps (stretch, %) | ≤ 0.1 | 0.0159 | 0.0258 | 0.0304 | 0.0192 | 0.0358 | extracted core |
-| inl (mV) | ≤ 2.25 | 0.621 | 0.431 | 0.157 | 0.478 | 0.334 | extracted core |
-| noise (fF rms, estimate) | ≤ 0.4 | 0.320 | 0.313 | 0.313 | 0.323 | 0.319 | extracted core |
-| noise_stretch (fF rms) | ≤ 0.25 | 0.320 | 0.313 | 0.313 | 0.323 | 0.319 | extracted core |
-| offset (mV, mean ± 3σ, 30 samples) | −25 to 25 | −3.85 / −0.975 | – | – | – | – | extracted core |
-| wakeup (µs, count = 3) | ≤ 5 | 4.39 | 4.39 | 4.39 | 4.39 | 4.39 | extracted core |
-| pd_current (µA) | ≤ 2 | 0.0248 | 0.0218 | 0.0292 | 0.164 | 0.114 | extracted core |
-| phase_margin (phase-2 loop, deg) | ≥ 60 | 82.8 | 80.5 | 81.9 | 83.1 | 82.5 | extracted core |
-| phase_margin_phase1 (deg) | ≥ 45 | 89.7 | 69.5 | 85.5 | 88.9 | 81.4 | extracted core |
-| startup (bias on a supply ramp, µs) | ≤ 5 | 0.0759 | 0.129 | 0.115 | 0.0528 | 0.0855 | extracted core |
-| power (mW) | ≤ 2.2 | 1.38 | – | – | – | – | extracted core |
-| model_agreement (mV, 11 steps) | ≤ 4.5 | 0.303 | 0.788 | 0.458 | 0.320 | 0.577 | model against extracted core |
+| function_tt (span, V) | 0.882 to 0.918 | 0.904 | – | – | – | – | extracted blocks |
+| function (span, V) | 0.72 to 1.08 | 0.904 | 0.797 | 0.798 | 1.03 | 1.03 | extracted blocks |
+| settling (error at 400 ns, %) | ≤ 0.1 | 0.00924 | 0.0182 | 0.0283 | 0.00863 | 0.0213 | extracted blocks |
+| settling_2msps (stretch, %) | ≤ 0.1 | 0.0177 | 0.0232 | 0.0377 | 0.0231 | 0.0352 | extracted blocks |
+| inl (mV) | ≤ 2.25 | 0.546 | 0.367 | 0.254 | 0.222 | 0.590 | extracted blocks |
+| noise (fF rms, estimate) | ≤ 0.4 | 0.321 | 0.313 | 0.313 | 0.323 | 0.319 | extracted blocks |
+| noise_stretch (fF rms) | ≤ 0.25 | 0.321 | 0.313 | 0.313 | 0.323 | 0.319 | extracted blocks |
+| offset (mV, mean ± 3σ, 30 samples) | −25 to 25 | −2.69 / 0.837 | – | – | – | – | extracted blocks |
+| wakeup (µs, count = 3) | ≤ 5 | 4.39 | 4.39 | 4.39 | 4.39 | 4.39 | extracted blocks |
+| pd_current (µA) | ≤ 2 | 0.224 | 0.231 | 1.23 | 0.396 | 0.297 | extracted blocks |
+| phase_margin (phase-2 loop, deg) | ≥ 60 | 82.8 | 80.5 | 81.9 | 83.2 | 82.5 | extracted blocks |
+| phase_margin_phase1 (deg) | ≥ 45 | 89.7 | 69.5 | 85.5 | 88.9 | 81.4 | extracted blocks |
+| startup (bias on a supply ramp, µs) | ≤ 5 | 0.0955 | 0.168 | 0.146 | 0.0649 | 0.109 | extracted blocks |
+| power (mW) | ≤ 2.2 | 1.38 | – | – | – | – | extracted blocks |
+| model_agreement (mV, 11 steps) | ≤ 4.5 | 1.17 | 0.243 | 0.505 | 0.550 | 0.903 | model against extracted blocks |
 | logic_bench (failures) | 0 | 0 | – | – | – | – | logic |
 | logic_reset (unknown outputs) | 0 | 0 | – | – | – | – | logic |
 | flow_violations (DRC and antenna) | 0 | 0 | – | – | – | – | flow |
-| flow_slack_slow (ns) | ≥ 0 | 0.545 | – | – | – | – | flow, ss −40 C 1.60 V |
-| flow_slack_fast (ns) | ≥ 0 | 0.178 | – | – | – | – | flow, ff −40 C 1.95 V |
-| ready_error (%) | ≤ 0.1 | 0.00494 | 0.0185 | 0.0236 | 0.00450 | 0.00489 | extracted core |
-| function_ext_tt (span, V, bias_ext = 1) | 0.882 to 0.918 | 0.904 | – | – | – | – | extracted core |
-| wakeup_ext_tt (µs, bias_ext = 1) | ≤ 5 | 4.39 | – | – | – | – | extracted core |
-| pd_ibias (µA) | ≤ 0.1 | 3.7e−6 | 1.6e−6 | 5.1e−5 | 0.00017 | 0.00016 | extracted core |
-| phase_gap (ns) | ≥ 2 | 7.93 | 9.75 | 12.6 | 7.46 | 9.52 | extracted core |
-| phase_gap_max (ns) | ≤ 15 | 8.35 | 10.2 | 13.3 | 7.74 | 9.98 | extracted core |
-| phase_early (ns) | ≥ 1 | 2.32 | 3.56 | 3.30 | 1.86 | 2.77 | extracted core |
-| strobe_lead (ns) | ≥ 2 | 5.03 | 7.89 | 7.12 | 3.92 | 5.84 | extracted core |
+| flow_slack_slow (ns) | ≥ 0 | 0.726 | – | – | – | – | flow, ss −40 C 1.60 V |
+| flow_slack_fast (ns) | ≥ 0 | 0.239 | – | – | – | – | flow, ff −40 C 1.95 V |
+| ready_error (%) | ≤ 0.1 | 0.00476 | 0.0211 | 0.0262 | 0.00440 | 0.00828 | extracted blocks |
+| function_ext_tt (span, V, bias_ext = 1) | 0.882 to 0.918 | 0.904 | – | – | – | – | extracted blocks |
+| wakeup_ext_tt (µs, bias_ext = 1) | ≤ 5 | 4.39 | – | – | – | – | extracted blocks |
+| pd_ibias (µA) | ≤ 0.1 | 3.7e−6 | 1.6e−6 | 5.1e−5 | 0.00017 | 0.00016 | extracted blocks |
+| phase_gap (ns) | ≥ 2 | 8.40 | 10.6 | 13.3 | 7.54 | 9.89 | extracted blocks |
+| phase_gap_max (ns) | ≤ 15 | 8.44 | 10.6 | 13.4 | 7.54 | 9.95 | extracted blocks |
+| phase_early (ns) | ≥ 1 | 2.70 | 4.10 | 3.93 | 2.16 | 3.25 | extracted blocks |
+| strobe_lead (ns) | ≥ 2 | 4.71 | 7.46 | 6.72 | 3.63 | 5.44 | extracted blocks |
 | model_gain_tt (model span, V) | 0.882 to 0.918 | 0.904 | – | – | – | – | model |
-| offset_corners (mV, mean ± 3σ, 10 samples) | −25 to 25 | – | −4.53 / −3.31 | +4.78 / +6.53 | +7.17 / +10.9 | +8.97 / +11.5 | extracted core |
-| phase_gap_mismatch (ns, 10 samples) | ≥ 2 | 7.81 to 8.05 | 9.52 to 9.88 | – | – | – | extracted core |
-| strobe_lead_mismatch (ns, 10 samples) | ≥ 2 | 4.82 to 5.28 | 7.48 to 8.40 | – | – | – | extracted core |
-| memory (mV, eight samples of history) | −0.1 to 0.1 | −0.0442 | −0.0482 | −0.0426 | −0.0587 | −0.0550 | extracted core |
-| memory_2msps (stretch, mV) | −0.1 to 0.1 | −0.0456 | −0.0535 | −0.0453 | −0.0555 | −0.0774 | extracted core |
-| offset_supply (mV, 1.98 V less 1.62 V) | −2 to 2 | +1.53 | +1.50 | −1.52 | −1.32 | −1.32 | extracted core |
+| offset_corners (mV, mean ± 3σ, 10 samples) | −25 to 25 | – | −4.16 / −1.80 | +5.07 / +8.23 | +7.16 / +13.0 | +9.25 / +13.8 | extracted blocks |
+| phase_gap_mismatch (ns, 10 samples) | ≥ 2 | 8.20 to 8.41 | 10.3 to 10.6 | – | – | – | extracted blocks |
+| strobe_lead_mismatch (ns, 10 samples) | ≥ 2 | 4.55 to 4.87 | 7.11 to 7.77 | – | – | – | extracted blocks |
+| memory (mV, eight samples of history) | −0.1 to 0.1 | −0.0505 | −0.0351 | −0.0494 | −0.0356 | −0.0540 | extracted blocks |
+| memory_2msps (stretch, mV) | −0.1 to 0.1 | −0.0548 | −0.0568 | −0.0450 | −0.0668 | −0.0803 | extracted blocks |
+| offset_supply (mV, 1.98 V less 1.62 V) | −2 to 2 | +1.62 | +1.84 | −1.51 | −1.50 | −1.50 | extracted blocks |
 
 Every row is met but the noise stretch goal of 0.25 fF, which under this estimate lies near the
 floor that the switches on sense, the bench's sources and kT/C set (about 0.25 fF before any OTA
 noise). On the loaded view, every block's schematic with the wiring its layout adds on sense,
-vout and C2's plates (`make loaded`), function_tt reads 0.9051 V and noise 0.317 to 0.328 fF; the
-README compares the two netlists row by row.
+vout and C2's plates (`make loaded` on commit 25436cc, before the whole macro was drawn),
+function_tt read 0.9051 V and noise 0.317 to 0.328 fF; the README compares the two netlists row by
+row.
 
 The memory rows step dC 0.3 µs before S1 opens for the measured sample, which at 2 MS/s is the
 start of its phase 1. A proof mass that jumps full scale later in phase 1 leaves more of the step
 in that sample. The offset's change over supply (offset_supply) is taken without mismatch at
-each corner's process and temperature. After a one-point trim the zero moves by at most 1.5 mV,
-0.34% of full scale, between 1.62 and 1.98 V.
+each corner's process and temperature. After a one-point trim the zero moves by at most 1.84 mV,
+0.41% of full scale, between 1.62 and 1.98 V.
 
 ## Power and area
 
-At tt the readout takes 1.38 mW from vdd at 1 MS/s (row power), and 0.025 µA in power-down with
-the clock running (0.164 µA at ff_hot, row pd_current).
+At tt the readout takes 1.38 mW from vdd at 1 MS/s (row power). In power-down with the clock
+running it takes 0.22 to 0.40 µA, and 1.23 µA at ss_hot (row pd_current, limit 2 µA). These are
+about ten times the figures of the synthesised netlist that the sequencer had before it was
+routed (0.02 to 0.16 µA). The sequencer's netlist from its schematic gives the same 1.1 µA at
+ss_hot, and keeping the flow off its slow clkdlybuf4s cells did not change it, so it comes with
+the routed sequencer's clock tree and port buffers; we have not traced it to a cell.
+
+The macro is 239.98 × 220.82 µm in its LEF abstract (52,991 µm²), of which 51,926 µm² is drawn.
 
 | Block | Area | From |
 |---|---|---|
-| hs_ota | 23870 µm² (152.6 × 156.4 µm bounding box) | drawn, `layout/core.py` |
-| hs_switches with C2 | 2065 µm² (48.2 × 42.9 µm) | drawn, `layout/core.py` |
-| hs_sequencer | 50 × 50 µm die, 43 cells of 435 µm² | routed by the stock flow (seqflow bench) |
-| hs_bias, hs_phases | not drawn | schematic only |
+| hs_ota | 23870 µm² (152.6 × 156.4 µm) | drawn, `layout/core.py` |
+| hs_switches with C2 | 2101 µm² (48.2 × 43.6 µm) | drawn, `layout/core.py` |
+| hs_bias | 2519 µm² (43.8 × 57.5 µm) | drawn, `layout/bias.py` |
+| hs_phases | 3389 µm² (42.5 × 79.8 µm) | drawn, `layout/phases.py` |
+| hs_sequencer | 50 × 48.96 µm die, 64 cells with devices of 584.3 µm² | routed by the stock flow, `make sequencer` |
+| hinge_sense | 239.98 × 220.82 µm | top cell, `layout/macro.py` |
 
 Most of the OTA is its 27 pF of phase-1 capacitance in four 58 µm plates, which cover every row
 but the input pair's. A grounded metal-2 plane lies between the plates and the filtered bias
-rows. The whole macro is not drawn yet, so no macro area is given. ![Drawn core](core_layout.png)
+rows. The switches sit under the OTA's input pair, so sense runs 14.3 µm between the two blocks.
+The analog pins are on the bottom edge and the digital pins on the top edge, all metal 3; vdd and
+vss have a pin at both edges and run as two rings (vdd outside). The LEF abstract obstructs li1 to
+metal 4 over the whole area but the pins.
+
+![Drawn macro](macro_layout.png)
 
 ## The model
 
@@ -209,7 +223,8 @@ these:
 
 ## The sequencer
 
-hs_sequencer is 43 cells of sky130_fd_sc_hd after the flow's synthesis. pd resets it
+hs_sequencer is 64 cells of sky130_fd_sc_hd with devices after the stock flow, clock tree and
+port buffers included. pd resets it
 asynchronously; after pd falls, the first falling edge of clk arms it, and the next rising edge
 releases it. ready rises at the rising edge max(count, 3) − 1 periods after the release edge,
 and the first phase 2 begins at the falling edge after that.
@@ -221,16 +236,17 @@ and the first phase 2 begins at the falling edge after that.
 
 The range is set by where pd falls in the clock period. With count = 3 the analog core has
 settled before the first valid sample at every corner (rows wakeup and ready_error). The
-seqbench bench checks this timing on the RTL and on the Yosys netlist with the kit's Verilog
+seqbench bench checks this timing on the RTL and on the flow's final netlist with the kit's Verilog
 models: every count from 0 to 15, with counts 0 to 2 compared edge for edge with a second
 sequencer held at count 3, pd falling mid-phase and within 0, 1 and 3 ns of both clock edges,
 pd glitches of 50 to 390 ns in both directions, and phase_req free of any pulse shorter than its
 clock phase. Its reset test starts every register unknown. The seqflow bench takes the block
 through the stock OpenROAD flow on sky130hd, routed, with a 500 ns clock (300 ns high, the 2 MS/s
 phases), 5% derate and the pd recovery and removal checks. The figures in the table above are
-hold slacks, the worse of the two. Setup slack is 148.0 ns at the slow corner and 149.2 ns at the
+hold slacks, the worse of the two. Setup slack is 148.2 ns at the slow corner and 149.3 ns at the
 fast one (build/flow/checks/timing_slow.log and timing_fast.log of the CI run). The flow's LVS
-(`make lvs`) fails as installed and is not run.
+(`make lvs`) fails as installed and is not run; the routed block is matched by signoff's
+extraction (Magic and netgen) against its SPICE, alone and in the macro.
 
 The reset test has one case kept as a listed miss. With clk stopped low from power-up and pd
 falling before the clock first runs, the netlist's outputs read X after the clock starts (175
