@@ -197,6 +197,16 @@ the NMOS dummy is 11.6 µm (was 11.55) (doc/failures/switches-offset-supply-draw
 its extraction hs_phases needed smaller MOS capacitors in its early delay cells (W = 2.2 µm, was 3)
 to keep the longest gap under 15 ns (doc/failures/layout-phases-wire-loads.md).
 
+**What moved.** With the routed sequencer the power-down current with the clock running rose from
+0.02 to 0.16 µA to 0.22 to 0.40 µA, and 1.23 µA at ss_hot, against the 2 µA row. The sequencer's
+netlist from its schematic gives the same 1.1 µA at ss_hot, and keeping the flow off its slow
+clkdlybuf4s cells did not change it (`signoff sim signoff/hinge_sense.toml pd --corner ss_hot`),
+so it comes with the routed block's clock tree and port buffers; we have not traced it to a cell.
+The start-up time rose by 25 to 30% with the bias's drawn wiring on its start node, and the
+leakage into sense from 0.37 to 1.84 pA to 0.67 to 2.13 pA with the larger NMOS dummy. We did not
+run `make crossings` or `make loaded` again on the drawn macro, so doc/crossings.rst and the
+loaded-view table below are of the commits that they name.
+
 ### Second margin pass
 
 The figures of this section are those of the clean-clone CI run on commit 2159b26, before the
@@ -344,7 +354,7 @@ Icarus Verilog, OpenROAD and `signoff` are part of the machine image):
 
 | Command | What it does |
 |---|---|
-| `make run-tt` | makes a virtual environment in build/venv from requirements.txt with `python3 -m venv` (numpy, pytest, matplotlib and gdstk, all from PyPI), builds the gm/ID tables, the sequencer netlist and the core's GDS, and runs the whole readout at tt (convert, power and wake benches), printing their figures |
+| `make run-tt` | makes a virtual environment in build/venv from requirements.txt with `python3 -m venv` (numpy, pytest, matplotlib and gdstk, all from PyPI), builds the gm/ID tables, the routed sequencer (one run of the stock flow), every block's GDS and the macro's GDS and LEF, and runs the whole readout at tt (convert, power and wake benches), printing their figures |
 | `bash .ci/run` | what CI runs: installs what it uses, builds everything from source, runs the tests (`make check`: pytest, then `signoff run` on every configuration in `signoff/`) and prints `signoff/pending` |
 
 Every Python step runs from build/venv. The Makefile calls `build/venv/bin/python`, and the
@@ -367,8 +377,12 @@ values.csv) and names that folder in its last line.
 
 The test command is `make check`. `make test` runs pytest alone, and
 `signoff sim signoff/hinge_sense.toml BENCH --corner tt` runs one bench at one corner.
-`make layout` draws the core into build/layout/, `make picture` renders doc/core_layout.png from
-it, and `make sizes` prints every block's sizes from the gm/ID tables. `make loaded` runs the
+`make sequencer` runs the stock flow once into build/flow and writes the sequencer's netlist and
+routed GDS, `make layout` draws the analog blocks into build/layout/, `make macro` draws the top
+cell and its LEF over them, `make wired` writes the benches' top level with the top cell's wire
+loads, `make picture` renders doc/macro_layout.png, and `make sizes` prints every block's sizes
+from the gm/ID tables. `make wire-loads`, outside CI, writes layout/top_wiring.csv again from
+`signoff extract` of the macro and its blocks. `make loaded` runs the
 loaded view at the five corners into build/loaded/run/spec (table.md and values.csv). Four targets
 make records outside CI and write them into doc/:
 
@@ -384,37 +398,38 @@ benches at every corner, compares the locked limits, and plants the faults liste
 configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`.
 
-That `.ci/run` took 694 s of wall time and 79 CPU-minutes (4669 s user and 69 s
-system, from `/usr/bin/time` around `bash .ci/run`) on a clean clone of commit 2159b26 on this
+That `.ci/run` took CI_WALL s of wall time and CI_CPU CPU-minutes (CI_USER s user and CI_SYS s
+system, from `/usr/bin/time` around `bash .ci/run`) on a clean clone of commit CI_COMMIT on this
 machine (8 cores, nothing else running), under `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an
-empty HOME, so that build/venv was made from the system's Python 3.13. The spec check of
-hinge_sense took 570 s and its four planted faults 88 s. A machine of this kind may have
-2 cores, where CI must end within 120 minutes, so we hold CI to 200 CPU-minutes in all. The review
-of the previous release measured 177 CPU-minutes for `.ci/run`.
+empty HOME, so that build/venv was made from the system's Python 3.13. A machine of this kind may
+have 2 cores, where CI must end within 120 minutes, so we hold CI to 200 CPU-minutes in all. The
+clean-clone run before the whole macro was drawn (commit 2159b26) took 694 s and 79 CPU-minutes.
+Most of the rise is the routed sequencer: its netlist has a clock tree and port buffers, and the
+whole-circuit benches (convert, wake, inl, pd, power and the model bench) take about twice the
+CPU time they took with the synthesised netlist.
 
-The spec check runs each bench at five corners on the extracted core, the model bench at each
+The spec check runs each bench at five corners on the extracted blocks, the model bench at each
 corner, 30 mismatch samples of the offset bench at tt and 10 at each other corner, 10 samples of
-the phase timing at tt and ss_cold, the sequencer's Icarus benches (under a second) and its stock
-flow (about 90 s). Summed over its runs under CI's load, settle takes about 24 minutes, the model
-bench about 17, wake 15, offset 10, inl 8, convert 4 and phases 2; the rest take a minute or
-less each. Besides the kit, ngspice, Yosys and `signoff`, CI needs Icarus Verilog and OpenROAD
-with its flow scripts in $FLOW_HOME (/opt/orfs/flow where the variable is not set), all on the
-machine image.
+the phase timing at tt and ss_cold, and the sequencer's Icarus benches; the flow itself runs once
+in the build (about 60 s). The macro's configuration (DRC, LVS, LEF, extraction and convert at
+five corners) takes about 100 s, and each block's own configuration a few seconds. Besides the
+kit, ngspice, Yosys and `signoff`, CI needs Icarus Verilog and OpenROAD with its flow scripts in
+$FLOW_HOME (/opt/orfs/flow where the variable is not set), all on the machine image.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
-| circuit/ | one subcircuit a file: hs_bias, hs_ota, hs_switches, hs_phases, and the top hinge_sense with estimated wire loads between the blocks |
-| layout/ | the gdstk script that draws hs_ota and hs_switches, and the script of the layout picture |
-| rtl/ | the sequencer, its build script (Yosys to kit cells, then a SPICE subcircuit in build/), its Icarus benches in rtl/tb/ and the script behind the seqbench bench |
+| circuit/ | one subcircuit a file: hs_bias, hs_ota, hs_switches, hs_phases, and the top hinge_sense, the macro's LVS netlist |
+| layout/ | the gdstk scripts that draw hs_ota and hs_switches (core.py), hs_bias and hs_phases, the top cell and its LEF (macro.py), the writer of the top cell's wire loads and its table (wires.py, top_wiring.csv), and the script of the layout picture |
+| rtl/ | the sequencer, its build script (one run of the stock flow, then a SPICE subcircuit of its final netlist and its routed GDS in build/), its Icarus benches in rtl/tb/ and the script behind the seqbench bench |
 | model/ | the real-number SystemVerilog model of the readout and its transfer testbench under the sequencer |
-| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, and the script behind the seqflow bench |
+| flow/ | the sequencer's configuration, constraints, pin and power-grid scripts for the stock OpenROAD flow, the flow's shared environment, and the script behind the seqflow bench |
 | sizing/ | gm/ID tables from ngspice sweeps, and a sizing script for each block that prints the sizes the SPICE uses |
 | benches/ | plain ngspice decks, one figure group each, the two blocks' own benches (block_ota, block_switches), and the shared bench parts (kit buffers on a bench supply, the sensor, the next stage, the analog core in its bench) |
 | hinge_sense/ | measurement code (raw-file reader, settling, INL, noise integration, wake-up, spectra, the model's parameter fits), the benches' post-processing, the model bench, the model records and the datasheet plots |
-| tests/ | pytest cases of the measurement code, of the crossings, sequencer-bench and flow scripts, and the planted faults |
-| signoff/ | the configurations (hinge_sense, and hs_ota and hs_switches of kind analog), the locked limits (an exact copy) and the pending list |
+| tests/ | pytest cases of the measurement code, of the crossings, sequencer-bench, sequencer-build, flow and wire-load scripts, and the planted faults |
+| signoff/ | the configurations (hinge_sense of kind models; hinge_sense_macro, hs_ota, hs_switches, hs_bias and hs_phases of kind analog), the locked limits (an exact copy) and the pending list |
 | crossings/ | the configuration of the crossing corners and the script behind `make crossings` |
 | loaded/ | the loaded view's writer (the blocks with their drawn wiring) and its configuration, run by `make loaded` |
 | doc/ | the datasheet and its plots, the design-review table, the design failures met, the crossing record and the model's linearity and noise records |
