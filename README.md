@@ -367,11 +367,11 @@ picks another one. A fault's `make layout` sees the same PATH, so signoff should
 Debian's python3 needs the python3-venv package for `python3 -m venv`, and `.ci/run` installs it
 where it is missing.
 
-On a clean clone of commit 15021df, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME,
-`make run-tt` took 223 s of wall time on this machine with nothing else running: build/venv
-from the system's Python 3.13, the gm/ID tables, the sequencer netlist and the GDS in about half a
-minute, and the three benches the rest (the wake bench, two 7.1 µs whole-circuit runs at
-reltol 1e-5, is the longest). `signoff sim` writes each bench's runs into
+On a clean clone of commit cc5c194, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME,
+`make run-tt` took 442 s of wall time (721 s user, 15 s system) on this machine with nothing
+else running: build/venv from the system's Python 3.13, the gm/ID tables, the stock flow's run
+of the sequencer (about 60 s), the blocks' and the macro's GDS, and then the three benches (the
+wake bench, two 7.1 µs whole-circuit runs at reltol 1e-5, is the longest). `signoff sim` writes each bench's runs into
 build/signoff/hinge_sense.sim.BENCH/spec/ (each run's deck, log and raw files, with table.md and
 values.csv) and names that folder in its last line.
 
