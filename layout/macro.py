@@ -80,12 +80,6 @@ class Placed:
         assert len(found) == 1, f"{self.name}: {len(found)} pins {net} on {layer}"
         return found[0]
 
-    def spine(self, net):
-        """x of a vertical spine and its span."""
-        x0, y0, x1, y1 = self.pin(net)
-        assert y1 - y0 > x1 - x0 or abs((x1 - x0) - WIRE) < 0.01, f"{self.name}: {net} is no vertical spine"
-        return snap((x0 + x1) / 2), y0, y1
-
 
 class Macro:
     def __init__(self, folder):
@@ -121,11 +115,11 @@ class Macro:
         self.rect(net, M2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.rect(net, M3, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
 
-    def route(self, net, points, width=WIRE):
+    def route(self, net, points):
         """Vertical runs in metal 3 and horizontal ones in metal 4, a via at every bend. A run that
         ends on a block's spine of metal 3 joins it in its own layer or through a via."""
         points = [(snap(x), snap(y)) for x, y in points]
-        half = width / 2
+        half = WIRE / 2
         for (xa, ya), (xb, yb) in zip(points, points[1:]):
             assert xa == xb or ya == yb, f"{net}: diagonal run"
             layer = M3 if xa == xb else M4
@@ -222,7 +216,6 @@ class Macro:
         lines += ["    LAYER met3 ;", f"      RECT 0.000 {PIN_LENGTH:.3f} {width:.3f} {height - PIN_LENGTH:.3f} ;",
                   "  END", f"END {NAME}", "", "END LIBRARY", ""]
         return "\n".join(lines)
-
 
 
 # FLOORPLAN
