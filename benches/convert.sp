@@ -1,6 +1,8 @@
 convert: output span from dC = -100 fF to +100 fF, whole circuit
 .include ../build/hinge_sense_wired.spice
 .include lib/bench_parts.spice
+* The span is read to 0.1 mV: the default reltol left up to 1.3 mV of numerical error in a sample.
+.option reltol=1e-5 vntol=1e-7
 .param bias_ext=0
 
 Vdd vdd 0 {vdd}

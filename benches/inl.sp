@@ -1,6 +1,8 @@
 inl: transfer over 11 values of dC stepped in phase 1, whole circuit
 .include ../build/hinge_sense_wired.spice
 .include lib/bench_parts.spice
+* The INL is read to 0.1 mV: the default reltol left up to 1.3 mV of numerical error in a sample.
+.option reltol=1e-5 vntol=1e-7
 
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}

@@ -66,11 +66,11 @@ sequencer lets through.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.904 | – | – | – | – | met |
-| function | convert.span_v | ≥ 0.72, ≤ 1.08 V | 0.904 | 0.797 | 0.798 | 1.03 | 1.03 | met |
+| function_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.903 | – | – | – | – | met |
+| function | convert.span_v | ≥ 0.72, ≤ 1.08 V | 0.903 | 0.797 | 0.798 | 1.03 | 1.03 | met |
 | settling | settle.error_pct | ≤ 0.1 % | 0.00924 | 0.0182 | 0.0283 | 0.00863 | 0.0213 | met |
 | settling_2msps | settle.error_pct | ≤ 0.1 % | 0.0177 | 0.0232 | 0.0377 | 0.0231 | 0.0352 | met (stretch) |
-| inl | inl.inl_mv | ≤ 2.25 mV | 0.546 | 0.367 | 0.254 | 0.222 | 0.590 | met |
+| inl | inl.inl_mv | ≤ 2.25 mV | 0.766 | 0.338 | 0.239 | 0.222 | 0.543 | met |
 | noise | noise.noise_ff | ≤ 0.4 fF | 0.321 | 0.313 | 0.313 | 0.323 | 0.319 | met |
 | noise_stretch | noise.noise_ff | ≤ 0.25 fF | 0.321 | 0.313 | 0.313 | 0.323 | 0.319 | missed (stretch) |
 | offset | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | −2.69 / 0.837 | – | – | – | – | met (mean −3σ / mean +3σ) |
@@ -80,13 +80,13 @@ sequencer lets through.
 | phase_margin_phase1 | loop.pm1_deg | ≥ 45 deg | 89.7 | 69.5 | 85.5 | 88.9 | 81.4 | met |
 | startup | startup.start_us | ≤ 5 us | 0.0955 | 0.168 | 0.146 | 0.0649 | 0.109 | met |
 | power | power.power_mw | ≤ 2.2 mW | 1.38 | – | – | – | – | met |
-| model_agreement | model.error_mv | ≤ 4.5 mV | 1.17 | 0.243 | 0.505 | 0.550 | 0.903 | met |
+| model_agreement | model.error_mv | ≤ 4.5 mV | 1.15 | 0.243 | 0.488 | 0.550 | 0.903 | met |
 | logic_bench | seqbench.failures | ≤ 0 | 0 | – | – | – | – | met (RTL and netlist) |
 | logic_reset | seqbench.unknown_outputs | ≤ 0 | 0 | – | – | – | – | met (RTL and netlist) |
 | flow_violations | seqflow.violations | ≤ 0 | 0 | – | – | – | – | met |
 | flow_slack_slow | seqflow.slack_slow_ns | ≥ 0 ns | 0.726 | – | – | – | – | met (hold; ss, −40 C, 1.60 V) |
 | flow_slack_fast | seqflow.slack_fast_ns | ≥ 0 ns | 0.239 | – | – | – | – | met (hold; ff, −40 C, 1.95 V) |
-| ready_error | wake.ready_error_pct | ≤ 0.1 % | 0.00476 | 0.0211 | 0.0262 | 0.00440 | 0.00828 | met |
+| ready_error | wake.ready_error_pct | ≤ 0.1 % | 0.00470 | 0.0213 | 0.0250 | 0.00176 | 0.00535 | met |
 | function_ext_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.904 | – | – | – | – | met |
 | wakeup_ext_tt | wake.wake_us | ≤ 5 us | 4.39 | – | – | – | – | met |
 | pd_ibias | pd.ipd_ibias_ua | ≤ 0.1 uA | 3.7e−6 | 1.6e−6 | 5.1e−5 | 0.00017 | 0.00016 | met |

@@ -90,11 +90,11 @@ mean − 3σ and mean + 3σ, and those of sampled timing rows the least and the 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | From |
 |---|---|---|---|---|---|---|---|
-| function_tt (span, V) | 0.882 to 0.918 | 0.904 | – | – | – | – | extracted blocks |
-| function (span, V) | 0.72 to 1.08 | 0.904 | 0.797 | 0.798 | 1.03 | 1.03 | extracted blocks |
+| function_tt (span, V) | 0.882 to 0.918 | 0.903 | – | – | – | – | extracted blocks |
+| function (span, V) | 0.72 to 1.08 | 0.903 | 0.797 | 0.798 | 1.03 | 1.03 | extracted blocks |
 | settling (error at 400 ns, %) | ≤ 0.1 | 0.00924 | 0.0182 | 0.0283 | 0.00863 | 0.0213 | extracted blocks |
 | settling_2msps (stretch, %) | ≤ 0.1 | 0.0177 | 0.0232 | 0.0377 | 0.0231 | 0.0352 | extracted blocks |
-| inl (mV) | ≤ 2.25 | 0.546 | 0.367 | 0.254 | 0.222 | 0.590 | extracted blocks |
+| inl (mV) | ≤ 2.25 | 0.766 | 0.338 | 0.239 | 0.222 | 0.543 | extracted blocks |
 | noise (fF rms, estimate) | ≤ 0.4 | 0.321 | 0.313 | 0.313 | 0.323 | 0.319 | extracted blocks |
 | noise_stretch (fF rms) | ≤ 0.25 | 0.321 | 0.313 | 0.313 | 0.323 | 0.319 | extracted blocks |
 | offset (mV, mean ± 3σ, 30 samples) | −25 to 25 | −2.69 / 0.837 | – | – | – | – | extracted blocks |
@@ -104,13 +104,13 @@ mean − 3σ and mean + 3σ, and those of sampled timing rows the least and the 
 | phase_margin_phase1 (deg) | ≥ 45 | 89.7 | 69.5 | 85.5 | 88.9 | 81.4 | extracted blocks |
 | startup (bias on a supply ramp, µs) | ≤ 5 | 0.0955 | 0.168 | 0.146 | 0.0649 | 0.109 | extracted blocks |
 | power (mW) | ≤ 2.2 | 1.38 | – | – | – | – | extracted blocks |
-| model_agreement (mV, 11 steps) | ≤ 4.5 | 1.17 | 0.243 | 0.505 | 0.550 | 0.903 | model against extracted blocks |
+| model_agreement (mV, 11 steps) | ≤ 4.5 | 1.15 | 0.243 | 0.488 | 0.550 | 0.903 | model against extracted blocks |
 | logic_bench (failures) | 0 | 0 | – | – | – | – | logic |
 | logic_reset (unknown outputs) | 0 | 0 | – | – | – | – | logic |
 | flow_violations (DRC and antenna) | 0 | 0 | – | – | – | – | flow |
 | flow_slack_slow (ns) | ≥ 0 | 0.726 | – | – | – | – | flow, ss −40 C 1.60 V |
 | flow_slack_fast (ns) | ≥ 0 | 0.239 | – | – | – | – | flow, ff −40 C 1.95 V |
-| ready_error (%) | ≤ 0.1 | 0.00476 | 0.0211 | 0.0262 | 0.00440 | 0.00828 | extracted blocks |
+| ready_error (%) | ≤ 0.1 | 0.00470 | 0.0213 | 0.0250 | 0.00176 | 0.00535 | extracted blocks |
 | function_ext_tt (span, V, bias_ext = 1) | 0.882 to 0.918 | 0.904 | – | – | – | – | extracted blocks |
 | wakeup_ext_tt (µs, bias_ext = 1) | ≤ 5 | 4.39 | – | – | – | – | extracted blocks |
 | pd_ibias (µA) | ≤ 0.1 | 3.7e−6 | 1.6e−6 | 5.1e−5 | 0.00017 | 0.00016 | extracted blocks |
@@ -189,18 +189,18 @@ The parameters that the CI run above gave:
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
 |---|---|---|---|---|---|
-| C2 (fF) | 199.05 | 225.99 | 225.54 | 174.31 | 174.57 |
-| v_os (mV) | −2.39 | −3.99 | +5.56 | +8.81 | +10.13 |
-| bow (mV) | +0.49 | +0.61 | +0.20 | +0.36 | −0.04 |
-| τ, effective (ns) | 38.0 | 38.5 | 42.0 | 35.4 | 42.9 |
-| τ, main pole (ns) | 12.2 | 14.2 | 14.5 | 11.6 | 12.9 |
-| phase_req falling to phase 2 (ns) | 20.0 | 27.0 | 30.2 | 17.4 | 23.4 |
-| phase_req rising to strobe falling (ns) | 0.31 | 0.43 | 0.45 | 0.25 | 0.33 |
+| C2 (fF) | 199.05 | 225.98 | 225.54 | 174.31 | 174.56 |
+| v_os (mV) | −0.96 | −3.10 | +6.44 | +9.72 | +11.22 |
+| bow (mV) | +0.46 | +0.59 | +0.21 | +0.34 | −0.05 |
+| τ, effective (ns) | 39.4 | 38.7 | 42.9 | 35.4 | 41.7 |
+| τ, main pole (ns) | 12.2 | 14.2 | 14.5 | 11.6 | 13.0 |
+| phase_req falling to phase 2 (ns) | 23.4 | 32.6 | 35.4 | 19.7 | 27.0 |
+| phase_req rising to strobe falling (ns) | 0.69 | 1.01 | 1.02 | 0.54 | 0.73 |
 | sense capacitance in phase 2 (fF) | 2996 | 3119 | 3044 | 2965 | 3008 |
 | OTA noise held on sense, phase 1 (µV rms) | 70.4 | 54.0 | 75.8 | 81.9 | 78.9 |
 | OTA noise at vout, phase 2 (µV rms) | 527 | 434 | 535 | 677 | 689 |
 | temperature of the run (C) | 27 | −40 | 105 | 105 | 105 |
-| model against transistors (mV) | 0.30 | 0.79 | 0.46 | 0.32 | 0.58 |
+| model against transistors (mV) | 1.15 | 0.24 | 0.49 | 0.55 | 0.90 |
 
 The loop does not settle as one pole. It reaches 0.1% within about 100 ns on a main pole of 12
 to 15 ns, then sits on a slow tail near 0.01% at tt that decays through the rest of phase 2
