@@ -36,7 +36,7 @@ on its gate netlist, and goes through the stock OpenROAD flow. doc/datasheet.md 
 ## Results
 
 The figures below come from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run`
-made on a clean clone of commit CI_COMMIT beside ../shared (2026-12-25), run under
+made on a clean clone of commit bbd4d23 beside ../shared (2026-12-25), run under
 `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an empty HOME and the system's Python 3.13, which
 ended SIGNOFF PASS with the lock check passed. In that run hs_ota, hs_switches with C2, hs_bias,
 hs_phases and the routed sequencer are simulated from their Magic extractions (capacitance only,
@@ -66,11 +66,11 @@ sequencer lets through.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.903 | – | – | – | – | met |
-| function | convert.span_v | ≥ 0.72, ≤ 1.08 V | 0.903 | 0.797 | 0.798 | 1.03 | 1.03 | met |
+| function_tt | convert.span_v | ≥ 0.882, ≤ 0.918 V | 0.904 | – | – | – | – | met |
+| function | convert.span_v | ≥ 0.72, ≤ 1.08 V | 0.904 | 0.797 | 0.798 | 1.03 | 1.03 | met |
 | settling | settle.error_pct | ≤ 0.1 % | 0.00924 | 0.0182 | 0.0283 | 0.00863 | 0.0213 | met |
 | settling_2msps | settle.error_pct | ≤ 0.1 % | 0.0177 | 0.0232 | 0.0377 | 0.0231 | 0.0352 | met (stretch) |
-| inl | inl.inl_mv | ≤ 2.25 mV | 0.766 | 0.338 | 0.239 | 0.222 | 0.543 | met |
+| inl | inl.inl_mv | ≤ 2.25 mV | 0.520 | 0.425 | 0.269 | 0.472 | 0.233 | met |
 | noise | noise.noise_ff | ≤ 0.4 fF | 0.321 | 0.313 | 0.313 | 0.323 | 0.319 | met |
 | noise_stretch | noise.noise_ff | ≤ 0.25 fF | 0.321 | 0.313 | 0.313 | 0.323 | 0.319 | missed (stretch) |
 | offset | offset.vo_offset_mv | ≥ -25, ≤ 25 mV | −2.69 / 0.837 | – | – | – | – | met (mean −3σ / mean +3σ) |
@@ -80,7 +80,7 @@ sequencer lets through.
 | phase_margin_phase1 | loop.pm1_deg | ≥ 45 deg | 89.7 | 69.5 | 85.5 | 88.9 | 81.4 | met |
 | startup | startup.start_us | ≤ 5 us | 0.0955 | 0.168 | 0.146 | 0.0649 | 0.109 | met |
 | power | power.power_mw | ≤ 2.2 mW | 1.38 | – | – | – | – | met |
-| model_agreement | model.error_mv | ≤ 4.5 mV | 1.15 | 0.243 | 0.488 | 0.550 | 0.903 | met |
+| model_agreement | model.error_mv | ≤ 4.5 mV | 0.306 | 0.213 | 0.283 | 0.328 | 0.415 | met |
 | logic_bench | seqbench.failures | ≤ 0 | 0 | – | – | – | – | met (RTL and netlist) |
 | logic_reset | seqbench.unknown_outputs | ≤ 0 | 0 | – | – | – | – | met (RTL and netlist) |
 | flow_violations | seqflow.violations | ≤ 0 | 0 | – | – | – | – | met |
@@ -114,7 +114,7 @@ signoff's lef check.
 | hs_switches (with C2) | net off-state current into sense at 105 C, vout 0.35 to 1.5 V | ≤ 10 pA | 0.669 | 2.10 | 2.10 | 0.795 | 2.13 | 2101 µm² (48.2 × 43.6 µm) |
 | hs_bias | start-up on a 10 µs supply ramp | ≤ 5 µs | 0.0951 | 0.168 | 0.148 | 0.0647 | 0.109 | 2519 µm² (43.8 × 57.5 µm) |
 | hs_phases | non-overlap gap, both transitions | ≥ 2 ns | 8.01 | 10.3 | 12.9 | 7.19 | 9.56 | 3389 µm² (42.5 × 79.8 µm) |
-| hinge_sense (macro) | output span from −100 to +100 fF | ≥ 0.72, ≤ 1.08 V | 0.904 | 0.796 | 0.798 | 1.03 | 1.03 | 51926 µm² drawn, 239.98 × 220.82 µm in the LEF |
+| hinge_sense (macro) | output span from −100 to +100 fF | ≥ 0.72, ≤ 1.08 V | 0.904 | 0.796 | 0.798 | 1.03 | 1.03 | 51887 µm² drawn, 239.98 × 220.82 µm in the LEF |
 
 The planted faults of that run were each caught:
 
@@ -148,7 +148,7 @@ by `layout/macro.py`, which places the blocks and wires them point to point; the
 | hs_bias | layout/bias.py | signoff/hs_bias.toml |
 | hs_phases | layout/phases.py | signoff/hs_phases.toml |
 | hs_sequencer | the stock flow, `make sequencer`: a 50 × 48.96 µm die, 64 cells with devices, 584.3 µm² of cells | seqbench and seqflow in signoff/hinge_sense.toml, and the macro's DRC and LVS |
-| hinge_sense | layout/macro.py: 239.98 × 220.82 µm in the LEF, 51926 µm² drawn | signoff/hinge_sense_macro.toml |
+| hinge_sense | layout/macro.py: 239.98 × 220.82 µm in the LEF, 51887 µm² drawn | signoff/hinge_sense_macro.toml |
 
 **Floorplan.** hs_switches sits under the OTA's input pair, with the two blocks' spine columns in
 line, so that sense runs 14.3 µm straight up from the switches into the OTA's inn spine, and vref
@@ -206,6 +206,12 @@ The start-up time rose by 25 to 30% with the bias's drawn wiring on its start no
 leakage into sense from 0.37 to 1.84 pA to 0.67 to 2.13 pA with the larger NMOS dummy. We did not
 run `make crossings` or `make loaded` again on the drawn macro, so doc/crossings.rst and the
 loaded-view table below are of the commits that they name.
+
+**Numerical noise in convert and inl.** Two CI runs whose netlists differed by 0.02 fF on two
+digital lines read function_tt 0.90429 and 0.90302 V: one sample of the convert bench moved by
+1.3 mV at the project's default reltol of 1e-4, and agreed to 1 µV at 1e-5. The convert and inl
+benches now run at reltol 1e-5, as settle, offset and wake already did
+(doc/failures/convert-inl-numerical-noise.md).
 
 ### Second margin pass
 
@@ -398,15 +404,17 @@ benches at every corner, compares the locked limits, and plants the faults liste
 configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`.
 
-That `.ci/run` took CI_WALL s of wall time and CI_CPU CPU-minutes (CI_USER s user and CI_SYS s
-system, from `/usr/bin/time` around `bash .ci/run`) on a clean clone of commit CI_COMMIT on this
+That `.ci/run` took 1679 s of wall time and 169 CPU-minutes (10032 s user and 96 s
+system, from `/usr/bin/time` around `bash .ci/run`) on a clean clone of commit bbd4d23 on this
 machine (8 cores, nothing else running), under `env -i PATH=/usr/local/bin:/usr/bin:/bin` with an
 empty HOME, so that build/venv was made from the system's Python 3.13. A machine of this kind may
 have 2 cores, where CI must end within 120 minutes, so we hold CI to 200 CPU-minutes in all. The
 clean-clone run before the whole macro was drawn (commit 2159b26) took 694 s and 79 CPU-minutes.
-Most of the rise is the routed sequencer: its netlist has a clock tree and port buffers, and the
+Most of the rise is the routed sequencer, whose netlist has a clock tree and port buffers: the
 whole-circuit benches (convert, wake, inl, pd, power and the model bench) take about twice the
-CPU time they took with the synthesised netlist.
+CPU time they took with the synthesised netlist. The convert and inl benches at reltol 1e-5 add
+the rest (the clean-clone run just before that change, on f6861cb, took 1268 s and
+128 CPU-minutes). The spec check of hinge_sense took 1072 s and its four planted faults 349 s.
 
 The spec check runs each bench at five corners on the extracted blocks, the model bench at each
 corner, 30 mismatch samples of the offset bench at tt and 10 at each other corner, 10 samples of

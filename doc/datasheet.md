@@ -78,7 +78,7 @@ supply. Sign-off runs five corners, each with the resistor and capacitor corner 
 ## Performance
 
 Every figure below comes from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run`
-made on a clean clone of commit CI_COMMIT (2026-12-25). In that run every analog block and the
+made on a clean clone of commit bbd4d23 (2026-12-25). In that run every analog block and the
 routed sequencer are simulated from their Magic extractions (capacitance only), joined by the top
 level with the wire loads of the drawn top cell; the kit's buffers of the bench are simulated from
 their schematics. The column "From" says what made each figure: "extracted blocks" is that
@@ -90,11 +90,11 @@ mean − 3σ and mean + 3σ, and those of sampled timing rows the least and the 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | From |
 |---|---|---|---|---|---|---|---|
-| function_tt (span, V) | 0.882 to 0.918 | 0.903 | – | – | – | – | extracted blocks |
-| function (span, V) | 0.72 to 1.08 | 0.903 | 0.797 | 0.798 | 1.03 | 1.03 | extracted blocks |
+| function_tt (span, V) | 0.882 to 0.918 | 0.904 | – | – | – | – | extracted blocks |
+| function (span, V) | 0.72 to 1.08 | 0.904 | 0.797 | 0.798 | 1.03 | 1.03 | extracted blocks |
 | settling (error at 400 ns, %) | ≤ 0.1 | 0.00924 | 0.0182 | 0.0283 | 0.00863 | 0.0213 | extracted blocks |
 | settling_2msps (stretch, %) | ≤ 0.1 | 0.0177 | 0.0232 | 0.0377 | 0.0231 | 0.0352 | extracted blocks |
-| inl (mV) | ≤ 2.25 | 0.766 | 0.338 | 0.239 | 0.222 | 0.543 | extracted blocks |
+| inl (mV) | ≤ 2.25 | 0.520 | 0.425 | 0.269 | 0.472 | 0.233 | extracted blocks |
 | noise (fF rms, estimate) | ≤ 0.4 | 0.321 | 0.313 | 0.313 | 0.323 | 0.319 | extracted blocks |
 | noise_stretch (fF rms) | ≤ 0.25 | 0.321 | 0.313 | 0.313 | 0.323 | 0.319 | extracted blocks |
 | offset (mV, mean ± 3σ, 30 samples) | −25 to 25 | −2.69 / 0.837 | – | – | – | – | extracted blocks |
@@ -104,7 +104,7 @@ mean − 3σ and mean + 3σ, and those of sampled timing rows the least and the 
 | phase_margin_phase1 (deg) | ≥ 45 | 89.7 | 69.5 | 85.5 | 88.9 | 81.4 | extracted blocks |
 | startup (bias on a supply ramp, µs) | ≤ 5 | 0.0955 | 0.168 | 0.146 | 0.0649 | 0.109 | extracted blocks |
 | power (mW) | ≤ 2.2 | 1.38 | – | – | – | – | extracted blocks |
-| model_agreement (mV, 11 steps) | ≤ 4.5 | 1.15 | 0.243 | 0.488 | 0.550 | 0.903 | model against extracted blocks |
+| model_agreement (mV, 11 steps) | ≤ 4.5 | 0.306 | 0.213 | 0.283 | 0.328 | 0.415 | model against extracted blocks |
 | logic_bench (failures) | 0 | 0 | – | – | – | – | logic |
 | logic_reset (unknown outputs) | 0 | 0 | – | – | – | – | logic |
 | flow_violations (DRC and antenna) | 0 | 0 | – | – | – | – | flow |
@@ -148,7 +148,7 @@ routed (0.02 to 0.16 µA). The sequencer's netlist from its schematic gives the 
 ss_hot, and keeping the flow off its slow clkdlybuf4s cells did not change it, so it comes with
 the routed sequencer's clock tree and port buffers; we have not traced it to a cell.
 
-The macro is 239.98 × 220.82 µm in its LEF abstract (52,991 µm²), of which 51,926 µm² is drawn.
+The macro is 239.98 × 220.82 µm in its LEF abstract (52,991 µm²), of which 51,887 µm² is drawn.
 
 | Block | Area | From |
 |---|---|---|
@@ -200,7 +200,7 @@ The parameters that the CI run above gave:
 | OTA noise held on sense, phase 1 (µV rms) | 70.4 | 54.0 | 75.8 | 81.9 | 78.9 |
 | OTA noise at vout, phase 2 (µV rms) | 527 | 434 | 535 | 677 | 689 |
 | temperature of the run (C) | 27 | −40 | 105 | 105 | 105 |
-| model against transistors (mV) | 1.15 | 0.24 | 0.49 | 0.55 | 0.90 |
+| model against transistors (mV) | 0.31 | 0.21 | 0.28 | 0.33 | 0.42 |
 
 The loop does not settle as one pole. It reaches 0.1% within about 100 ns on a main pole of 12
 to 15 ns, then sits on a slow tail near 0.01% at tt that decays through the rest of phase 2
