@@ -16,15 +16,17 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from macro import PHASES
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from loaded.view import ExtractionError, couplings  # noqa: E402
+
 TOP = ROOT / "circuit/hinge_sense.spice"
 TABLE = ROOT / "layout/top_wiring.csv"
 WIRED = ROOT / "build/hinge_sense_wired.spice"
 MACRO = "hinge_sense"
 PHASE_WIRING = "hinge_sense_phase_wiring"
-PHASES = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
 
 
 class WiringError(Exception):
