@@ -10,7 +10,7 @@ $(error PYTHON is $(VENV)/bin/python, which signoff runs by name; PYTHON_BASE pi
 endif
 
 .PHONY: all deps gmid gmid-corners sequencer layout macro wired wire-loads picture sizes test signoff check run-tt crossings clean \
-	linearity noise-record datasheet loaded FORCE
+	linearity noise-record datasheet loaded integrator FORCE
 
 all: gmid sequencer layout macro wired
 
@@ -90,6 +90,14 @@ LOADED_RUN := build/loaded/run
 loaded: all
 	$(PYTHON) loaded/view.py build/loaded
 	$(SIGNOFF) sim loaded/hinge_sense.toml convert settle inl noise --out $(LOADED_RUN)
+
+# figures for the integrator at every corner, outside CI
+INTEGRATOR_RUN := build/integrator/run
+INTEGRATOR_SUPPLY :=
+INTEGRATOR_LOADS :=
+INTEGRATOR_RANGE :=
+integrator: all
+	$(SIGNOFF) sim integrator/hinge_sense.toml $(INTEGRATOR_SUPPLY) $(INTEGRATOR_LOADS) $(INTEGRATOR_RANGE) --out $(INTEGRATOR_RUN)
 
 # analog blocks drawn by script into build/layout
 layout: deps

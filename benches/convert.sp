@@ -19,7 +19,7 @@ Vc2 count_src2 0 0
 Vc3 count_src3 0 0
 Vext bias_ext_src 0 {bias_ext*vdd}
 * dC steps from -100 to +100 fF in phase 1 at 5.2 us
-Vdc dc 0 PWL(0 -100 5.2u -100 5.21u 100)
+Vdc dc 0 PWL(0 {-full_scale_ff} 5.2u {-full_scale_ff} 5.21u {full_scale_ff})
 
 Xh vdd vbench ibias_supply clk_src pd_src count_src0 count_src1 count_src2 count_src3 bias_ext_src dc
 + held strobe ready pd vout bench_readout

@@ -16,10 +16,14 @@ Vc1 count_src1 0 0
 Vc2 count_src2 0 0
 Vc3 count_src3 0 0
 Vext bias_ext_src 0 0
-* dC (1 V = 1 fF) steps by 20 fF at 3.2 us + k us, in phase 1; sampled at 4 us + k us
-Vdc dc 0 PWL(0 -100 3.2u -100 3.21u -100 4.2u -100 4.21u -80 5.2u -80 5.21u -60 6.2u -60 6.21u -40
-+ 7.2u -40 7.21u -20 8.2u -20 8.21u 0 9.2u 0 9.21u 20 10.2u 20 10.21u 40 11.2u 40 11.21u 60
-+ 12.2u 60 12.21u 80 13.2u 80 13.21u 100)
+* dC (1 V = 1 fF) steps by a tenth of full scale at 3.2 us + k us, in phase 1; sampled at 4 us + k us
+Vdc dc 0 PWL(0 {-full_scale_ff} 3.2u {-full_scale_ff} 3.21u {-full_scale_ff}
++ 4.2u {-full_scale_ff} 4.21u {-0.8*full_scale_ff} 5.2u {-0.8*full_scale_ff}
++ 5.21u {-0.6*full_scale_ff} 6.2u {-0.6*full_scale_ff} 6.21u {-0.4*full_scale_ff}
++ 7.2u {-0.4*full_scale_ff} 7.21u {-0.2*full_scale_ff} 8.2u {-0.2*full_scale_ff} 8.21u 0 9.2u 0
++ 9.21u {0.2*full_scale_ff} 10.2u {0.2*full_scale_ff} 10.21u {0.4*full_scale_ff}
++ 11.2u {0.4*full_scale_ff} 11.21u {0.6*full_scale_ff} 12.2u {0.6*full_scale_ff}
++ 12.21u {0.8*full_scale_ff} 13.2u {0.8*full_scale_ff} 13.21u {full_scale_ff})
 
 Xh vdd vbench ibias_supply clk_src pd_src count_src0 count_src1 count_src2 count_src3 bias_ext_src dc
 + held strobe ready pd vout bench_readout

@@ -34,7 +34,7 @@ Xnext vout held strobe vbench bench_sampler
 
 .control
 set num_threads=1
-save v(held) v(strobe) v(vref)
+save v(held) v(vout) v(strobe) v(vref)
 
 * The first sample is read, 20 ns after strobe falls at about 0.9 us. The third one, after two
 * more periods, differed from it by 3 uV or less at tt and ss_cold at both supply ends.
@@ -46,6 +46,10 @@ meas tran held_sample find v(held) at=$&instant
 meas tran vref_pin find v(vref) at=$&strobe_end
 let offset = 1000 * (held_sample - vref_pin)
 echo "vo_offset_mv = $&offset"
+* The OTA's own output as strobe falls, before the next stage's charge, for the model
+meas tran vout_sample find v(vout) at=$&strobe_end
+let vout_offset = 1000 * (vout_sample - vref_pin)
+echo "vout_offset_mv = $&vout_offset"
 
 * CHANGE OVER SUPPLY
 * Without mismatch only: the offset at 1.98 V less that at 1.62 V, at this corner's process and

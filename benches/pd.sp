@@ -13,7 +13,7 @@ Vc1 count_src1 0 {vdd}
 Vc2 count_src2 0 0
 Vc3 count_src3 0 0
 Vext bias_ext_src 0 0
-Vdc dc 0 100
+Vdc dc 0 {full_scale_ff}
 
 Xh vdd vbench ibias_supply clk_src pd_src count_src0 count_src1 count_src2 count_src3 bias_ext_src dc
 + held strobe ready pd vout bench_readout

@@ -15,7 +15,7 @@ Vc2 count_src2 0 0
 Vc3 count_src3 0 0
 Vext bias_ext_src 0 0
 * full-scale input alternating in phase 1, the heaviest drive
-Vdc dc 0 PULSE(-100 100 0.2u 10n 10n 990n 2u)
+Vdc dc 0 PULSE({-full_scale_ff} {full_scale_ff} 0.2u 10n 10n 990n 2u)
 
 Xh vdd vbench ibias_supply clk_src pd_src count_src0 count_src1 count_src2 count_src3 bias_ext_src dc
 + held strobe ready pd vout bench_readout

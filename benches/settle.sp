@@ -7,8 +7,10 @@ settle: phase-2 step error against a 4 us phase 2, dC = +100 and -100 fF, and me
 .include lib/bench_parts.spice
 .param clock_mhz=1
 .param period={1u/clock_mhz}
-.param dc_ff=100
-.param dc_history=100
+.param polarity=1
+.param history_polarity=1
+.param dc_ff={polarity*full_scale_ff}
+.param dc_history={history_polarity*full_scale_ff}
 * The model bench needs only the two steps: it skips the memory run and takes one normal period.
 .param memory_run=1
 .param history=9
@@ -56,8 +58,8 @@ set periods = $&history_all
 save v(vout) v(held) v(strobe) v(phase_req)
 tran 0.1n $&stop 0 1n
 write settle_pos.raw v(vout) v(held) v(strobe) v(phase_req)
-alterparam dc_ff=-100
-alterparam dc_history=-100
+alterparam polarity=-1
+alterparam history_polarity=-1
 alterparam history=$&history_neg
 reset
 tran 0.1n $&stop 0 1n
@@ -66,7 +68,7 @@ write settle_neg.raw v(vout) v(held) v(strobe) v(phase_req)
 * +100 fF after eight samples at -100 fF, against settle_pos
 echo "memory_run = $&memory_run"
 if memory_run
-alterparam dc_ff=100
+alterparam polarity=1
 alterparam history=$periods
 reset
 tran 0.1n $&stop_memory 0 1n

@@ -13,8 +13,27 @@ import numpy as np
 from . import inl, noise, raw, settling, wake
 from .waveform import MeasurementError, crossings, samples
 
-SENSOR_F = 2e-12          # bench sensor, C_X + C_R
-FULL_SCALE_FF = 100.0
+BENCH_PARTS = Path(__file__).resolve().parent.parent / "benches" / "lib" / "bench_parts.spice"
+
+
+def bench_parameter(name, path=BENCH_PARTS):
+    """Value of the one line '.param NAME=number' in the bench parts."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"bench parts: {error}") from None
+    found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.M | re.I)
+    if len(found) != 1:
+        raise MeasurementError(f"{path} has {len(found)} lines '.param {name}=', not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{path}: .param {name}={found[0]} is not a number") from None
+
+
+SENSOR_F = 2e-15 * bench_parameter("sensor_electrode_ff")    # C_X + C_R
+SENSE_PARASITIC_F = 1e-15 * bench_parameter("sensor_parasitic_ff")
+FULL_SCALE_FF = bench_parameter("full_scale_ff")
 INL_STEPS = np.linspace(-FULL_SCALE_FF, FULL_SCALE_FF, 11)
 SETTLE_TOLERANCE_PCT = 0.1
 MEMORY_HISTORY = 8          # samples of -100 fF before the +100 fF one

@@ -1,24 +1,30 @@
 * BENCH PARTS
 * Shared by the benches: digital drivers, the sensor and the next stage.
 
+* SENSOR AND FULL SCALE
+* The model bench and the figures read these lines, so the sensor is typed here alone.
+.param sensor_electrode_ff=1000
+.param sensor_parasitic_ff=300
+.param full_scale_ff=100
+
 * Digital pin driver: kit buffer on the bench supply vbench
 .subckt bench_driver in out vbench
 Xbuf in 0 0 vbench vbench out sky130_fd_sc_hd__buf_2
 .ends bench_driver
 
-* Sensor half-bridge: C_X and C_R of 1 pF +- dC/2, 0.3 pF on sense
+* Sensor half-bridge: C_X and C_R of one electrode +- dC/2, and the parasitic on sense
 .subckt bench_sensor drive_x drive_r sense dc_ff=0
-Cx drive_x sense {1p + dc_ff*0.5e-15}
-Cr drive_r sense {1p - dc_ff*0.5e-15}
-Cpar sense 0 0.3p
+Cx drive_x sense {(sensor_electrode_ff + 0.5*dc_ff)*1e-15}
+Cr drive_r sense {(sensor_electrode_ff - 0.5*dc_ff)*1e-15}
+Cpar sense 0 {sensor_parasitic_ff*1e-15}
 .ends bench_sensor
 
 * Moving proof mass: dC in fF follows the voltage on node dc (1 V = 1 fF)
-* Each electrode is 1 pF plus 0.5 fF driven by dc times its voltage, so a step of dC moves the
+* Each electrode is its own capacitance plus 0.5 fF driven by dc times its voltage, so a step of dC moves the
 * charge that a real mass would, at both ends. A B-source current with ddt() stalled ngspice here.
 .subckt bench_sensor_moving drive_x drive_r sense dc
-Cx drive_x sense 1p
-Cr drive_r sense 1p
+Cx drive_x sense {sensor_electrode_ff*1e-15}
+Cr drive_r sense {sensor_electrode_ff*1e-15}
 Bxs kxs 0 V = v(dc)*v(drive_x, sense) + v(sense)
 Bxd kxd 0 V = -v(dc)*v(drive_x, sense) + v(drive_x)
 Cxs kxs sense 0.5f
@@ -27,7 +33,7 @@ Brs krs 0 V = -v(dc)*v(drive_r, sense) + v(sense)
 Brd krd 0 V = v(dc)*v(drive_r, sense) + v(drive_r)
 Crs krs sense 0.5f
 Crd krd drive_r 0.5f
-Cpar sense 0 0.3p
+Cpar sense 0 {sensor_parasitic_ff*1e-15}
 .ends bench_sensor_moving
 
 * Next stage: kit transmission gate onto 1 pF, closed while strobe is high
