@@ -30,9 +30,9 @@ Xh vdd vbench ibias_supply clk_src pd_src count_src0 count_src1 count_src2 count
 
 .control
 set num_threads=1
-save v(held) v(strobe) v(dc)
+save v(held) v(vout) v(strobe) v(dc)
 * Steps of up to 5 ns between edges. At 10 ns the numerical noise of the samples moves the INL by 0.02 mV.
 tran 2n 14.1u 0 5n
-write inl.raw v(held) v(strobe) v(dc)
+write inl.raw v(held) v(vout) v(strobe) v(dc)
 .endc
 .end

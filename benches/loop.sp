@@ -41,7 +41,7 @@ Iprobe 0 ota_out dc 0 ac 0
 
 .control
 set num_threads=1
-save v(ota_out) v(vout) i(vprobe)
+save v(ota_out) v(vout) v(sense) i(vprobe)
 
 * phase 2: voltage then current injection
 alter vprobe ac = 1
@@ -60,6 +60,14 @@ let pm2 = 180 + loop2_cross_phase
 let ugf2_mhz = loop2_cross_hz/1e6
 echo "pm_deg = $&pm2"
 echo "ugf2_mhz = $&ugf2_mhz"
+
+* Feedback factor and loop gain at 100 Hz, where the hold inductor and the OTA's pole are both
+* negligible, for the model
+let divider = mag(ac1.v(sense)/ac1.v(vout))
+meas ac beta_100hz find divider at=100
+meas ac loop2_db_100hz find loop2_db at=100
+echo "beta2 = $&beta_100hz"
+echo "loop2_db = $&loop2_db_100hz"
 
 * phase 1: S1 closed, slow Miller capacitor in
 alterparam phase1=1

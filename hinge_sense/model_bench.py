@@ -1,5 +1,5 @@
-"""Model bench: block runs give the readout model its parameters, then the model and the
-transistors run the same 11-step sweep and the largest difference is printed.
+"""Model bench: block runs give the readout model its parameters, then the model predicts vout as
+strobe falls over the inl bench's steps, and its largest difference from the transistors is printed.
 
 Usage: python3 -m hinge_sense.model_bench
 """
@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import inl, noise, raw, settling
-from .model_fit import (edge_delays, effective_time_constant, gain_and_bow, largest_difference,
+from .model_fit import (edge_delays, effective_time_constant, largest_difference, open_loop_shape,
                         read_transfer, time_constant)
 from .post import FULL_SCALE_FF, INL_STEPS, SENSOR_F, environment, logged, run_folder, threshold
 from .waveform import MeasurementError, crossings, samples
@@ -27,9 +27,11 @@ MODEL_SOURCES = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v"
                  ROOT / "model/transfer_tb.sv"]
 TOP_LEVEL = ROOT / "build/hinge_sense_wired.spice"
 BENCH_PARTS = ROOT / "benches/lib/bench_parts.spice"
-STEP_FF = 100.0
-MODEL_PARAMETERS = ("VREF_V", "VR_V", "C2_FF", "VOS_MV", "BOW_MV", "TAU_NS", "P2_DELAY_NS",
-                    "STROBE_DELAY_NS", "TEMP_C", "CSENSE_FF", "NOISE_P1_UV", "NOISE_P2_UV")
+# The OTA's shape is fitted over the output's moves, a little beyond full scale.
+SHAPE_SPAN_V = 0.5
+MODEL_PARAMETERS = ("VREF_V", "VR_V", "C2_FF", "VOS_MV", "BETA", "LOOP_GAIN", "GAIN_K2", "GAIN_K3",
+                    "TAU_NS", "P2_DELAY_NS", "STROBE_DELAY_NS", "TEMP_C", "SENSOR_FF", "CSENSE_FF",
+                    "NOISE_P1_UV", "NOISE_P2_UV")
 
 
 # DECKS
@@ -80,9 +82,8 @@ def simulate(name, folder, parameters=None):
 # PARAMETERS
 
 def step_parameters(work):
-    """Settled ends of the long phase 2, both time constants and the phase delays."""
+    """Both time constants of the long phase 2, and the phase delays."""
     level = threshold()
-    settled = {}
     main_taus = []
     effective_taus = []
     delays = []
@@ -103,11 +104,10 @@ def step_parameters(work):
         closing, opening, high = edge_delays(time, request, strobe, level, long_start)
         error_pct, _ = settling.step_error_pct(time, vout, held, strobe, request, level)
 
-        settled[polarity] = values[-1]
         main_taus.append(tau)
         effective_taus.append(effective_time_constant(high, error_pct))
         delays.append((closing, opening))
-    return settled, max(main_taus), max(effective_taus), np.mean(delays, axis=0)
+    return max(main_taus), max(effective_taus), np.mean(delays, axis=0)
 
 
 def noise_parameters(work):
@@ -118,12 +118,22 @@ def noise_parameters(work):
     return math.sqrt(squares[0]), math.sqrt(squares[1]), logged(work, "csense_ff")
 
 
+def shape_parameters(work, zero_v):
+    """Open-loop gain and shape of the OTA from its DC sweep about the output at dC = 0."""
+    plot = raw.read_one(work / "open_loop.raw")
+    reference = float(environment("SIGNOFF_VREF"))
+    return open_loop_shape(plot["v(vout)"], reference - plot["v(sense)"], zero_v, SHAPE_SPAN_V)
+
+
 def transistor_sweep(work):
+    """vout as strobe falls, and the next stage's held sample, at each step of the inl run."""
     plot = raw.read_one(work / "inl.raw")
-    edges, values = samples(plot.scale, plot["v(held)"], plot["v(strobe)"], threshold())
+    level = threshold()
+    edges, held = samples(plot.scale, plot["v(held)"], plot["v(strobe)"], level)
+    _, vout = samples(plot.scale, plot["v(vout)"], plot["v(strobe)"], level, delay=0.0)
     levels = np.interp(edges, plot.scale, plot["v(dc)"])
     chosen = inl.steps_from_schedule(levels, INL_STEPS, 0.5)
-    return values[chosen]
+    return vout[: edges.size][chosen], held[chosen]
 
 
 # MODEL
@@ -148,42 +158,48 @@ def run_model(parameters, folder, name="transfer", plusargs=()):
 def simulate_all(folder):
     """The block runs and the transistor sweep at once, one ngspice each."""
     runs = {"settle": {"memory_run": 0, "history": 1}, "offset": {"supply_change": 0}, "noise": None,
-            "inl": None}
+            "loop": None, "open_loop": None, "inl": None}
     with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
         futures = {name: pool.submit(simulate, name, folder, parameters) for name, parameters in runs.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
-def model_parameters(folder, works):
-    """The model's parameters from the block runs."""
+def model_parameters(works):
+    """The model's parameters, each from a block run other than the inl sweep."""
     drive = float(environment("SIGNOFF_VR"))
     reference = float(environment("SIGNOFF_VREF"))
     temperature = float(environment("SIGNOFF_TEMP"))
 
-    settled, main_tau, tau, (p2_delay, strobe_delay) = step_parameters(works["settle"])
-    vos_mv = logged(works["offset"], "vo_offset_mv")
-    c2_ff, bow_mv = gain_and_bow(settled["pos"], settled["neg"], reference + 1e-3 * vos_mv, STEP_FF, drive)
+    main_tau, tau, (p2_delay, strobe_delay) = step_parameters(works["settle"])
+    vos_mv = logged(works["offset"], "vout_offset_mv")
+    open_loop_gain, gain_k2, gain_k3 = shape_parameters(works["open_loop"], reference + 1e-3 * vos_mv)
     noise_p1, noise_p2, csense_ff = noise_parameters(works["noise"])
 
     return {
-        "VREF_V": reference, "VR_V": drive, "C2_FF": c2_ff, "VOS_MV": vos_mv, "BOW_MV": bow_mv,
-        "TAU_NS": 1e9 * tau, "TAU_MAIN_NS": 1e9 * main_tau, "P2_DELAY_NS": 1e9 * p2_delay, "STROBE_DELAY_NS": 1e9 * strobe_delay,
-        "TEMP_C": temperature, "CSENSE_FF": csense_ff,
-        "NOISE_P1_UV": 1e6 * noise_p1, "NOISE_P2_UV": 1e6 * noise_p2,
+        "VREF_V": reference, "VR_V": drive, "C2_FF": logged(works["noise"], "c2_ff"), "VOS_MV": vos_mv,
+        "BETA": logged(works["loop"], "beta2"), "LOOP_GAIN": 10 ** (logged(works["loop"], "loop2_db") / 20),
+        "GAIN_K2": gain_k2, "GAIN_K3": gain_k3, "A0_OPEN_DB": 20 * math.log10(open_loop_gain),
+        "TAU_NS": 1e9 * tau, "TAU_MAIN_NS": 1e9 * main_tau, "P2_DELAY_NS": 1e9 * p2_delay,
+        "STROBE_DELAY_NS": 1e9 * strobe_delay, "TEMP_C": temperature, "SENSOR_FF": 1e15 * SENSOR_F,
+        "CSENSE_FF": csense_ff, "NOISE_P1_UV": 1e6 * noise_p1, "NOISE_P2_UV": 1e6 * noise_p2,
     }
+
+
+def sweep_arguments(steps=INL_STEPS.size):
+    return [f"+steps={steps}", f"+low_ff={-FULL_SCALE_FF}", f"+high_ff={FULL_SCALE_FF}"]
 
 
 def figures(folder):
     works = simulate_all(folder)
-    parameters = model_parameters(folder, works)
-    transistors = transistor_sweep(works["inl"])
+    parameters = model_parameters(works)
+    vout, held = transistor_sweep(works["inl"])
 
     # The transistors make no noise in a transient, so the model is compared without it.
     model_only = {name: parameters[name] for name in MODEL_PARAMETERS}
-    pairs = run_model({**model_only, "NOISE": 0}, folder)
+    pairs = run_model({**model_only, "NOISE": 0}, folder, plusargs=sweep_arguments())
     chosen = inl.steps_from_schedule(pairs[:, 0], INL_STEPS, 0.5)
     model = pairs[chosen, 1]
-    error, where = largest_difference(INL_STEPS, model, transistors)
+    error, where = largest_difference(INL_STEPS, model, vout)
 
     estimate = noise.input_referred_ff(
         (1e-6 * parameters["NOISE_P1_UV"]) ** 2, (1e-6 * parameters["NOISE_P2_UV"]) ** 2,
@@ -193,6 +209,9 @@ def figures(folder):
         "error_mv": 1e3 * error,
         "error_at_ff": where,
         "span_v": model[-1] - model[0],
+        "span_transistors_v": vout[-1] - vout[0],
+        "sampler_low_mv": 1e3 * (held[0] - vout[0]),
+        "sampler_high_mv": 1e3 * (held[-1] - vout[-1]),
         "noise_ff": estimate["noise_ff"],
         **{name.lower(): value for name, value in parameters.items()},
     }

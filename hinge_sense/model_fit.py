@@ -80,21 +80,39 @@ def effective_time_constant(duration, error_pct):
     return duration / math.log(100.0 / error_pct)
 
 
-def gain_and_bow(positive_v, negative_v, zero_v, step_ff, drive_v):
-    """Feedback capacitance and even-order bow from settled outputs at +step, -step and 0.
+def open_loop_shape(vout, input_v, zero_v, span_v, least_points=20):
+    """Open-loop gain and the shape of the OTA's input against its output move, from a DC sweep.
 
-    Returns (C2 in fF, bow in mV at the full step)."""
-    values = (positive_v, negative_v, zero_v, step_ff, drive_v)
-    if not all(math.isfinite(value) for value in values):
-        raise MeasurementError("gain needs finite outputs")
-    if step_ff <= 0 or drive_v <= 0:
-        raise MeasurementError("step and drive must be positive")
-    span = positive_v - negative_v
-    if span <= 0:
-        raise MeasurementError(f"span of {span:+.4g} V: the transfer is inverted or flat")
-    c2_ff = 2 * step_ff * drive_v / span
-    bow_mv = 1e3 * (0.5 * (positive_v + negative_v) - zero_v)
-    return c2_ff, bow_mv
+    input_v is the OTA's differential input, rising with vout. With x = vout - zero_v and e the
+    input's change from its value at x = 0, e = (x + k2 x^2 + k3 x^3) / a0 is fitted over
+    |x| <= span_v. Returns (a0, k2, k3)."""
+    vout = np.asarray(vout, dtype=float)
+    input_v = np.asarray(input_v, dtype=float)
+    if vout.ndim != 1 or vout.shape != input_v.shape or vout.size < 2:
+        raise MeasurementError("the sweep needs equal one-dimensional arrays")
+    if not (np.all(np.isfinite(vout)) and np.all(np.isfinite(input_v))):
+        raise MeasurementError("the sweep holds NaN or infinity")
+    steps = np.diff(vout)
+    if np.all(steps < 0):
+        vout, input_v = vout[::-1], input_v[::-1]
+    elif not np.all(steps > 0):
+        raise MeasurementError("vout is not monotonic over the sweep")
+    if not all(math.isfinite(value) for value in (zero_v, span_v)) or span_v <= 0:
+        raise MeasurementError("the fit needs a finite level and a positive span")
+    if vout[0] > zero_v - span_v or vout[-1] < zero_v + span_v:
+        raise MeasurementError(f"the sweep covers {vout[0]:.3f} to {vout[-1]:.3f} V, not "
+                               f"{zero_v - span_v:.3f} to {zero_v + span_v:.3f} V")
+    move = vout - zero_v
+    error = input_v - np.interp(zero_v, vout, input_v)
+    inside = np.abs(move) <= span_v
+    if np.count_nonzero(inside) < least_points:
+        raise MeasurementError(f"{np.count_nonzero(inside)} points inside the span, fewer than {least_points}")
+    x = move[inside]
+    basis = np.column_stack([x, x ** 2, x ** 3])
+    (first, second, third), *_ = np.linalg.lstsq(basis, error[inside], rcond=None)
+    if first <= 0:
+        raise MeasurementError(f"input slope of {first:.3g} V/V: the OTA does not invert as wired")
+    return 1.0 / first, second / first, third / first
 
 
 def read_transfer(path):

@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from . import inl, spectrum
-from .model_bench import MODEL_PARAMETERS, run_model
-from .post import FULL_SCALE_FF, printed
+from .model_bench import MODEL_PARAMETERS, run_model, sweep_arguments
+from .post import printed
 from .waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -98,12 +98,12 @@ def linearity():
         folder = BUILD / "linearity" / corner
         folder.mkdir(parents=True, exist_ok=True)
         pairs = run_model({**parameters_of(figures[corner]), "NOISE": 0}, folder, "linearity",
-                          [f"+steps={LINEARITY_STEPS}", f"+low_ff={-FULL_SCALE_FF}", f"+high_ff={FULL_SCALE_FF}"])
+                          sweep_arguments(LINEARITY_STEPS))
         if pairs.shape[0] != LINEARITY_STEPS:
             raise MeasurementError(f"{corner}: the model gave {pairs.shape[0]} of {LINEARITY_STEPS} steps")
         error, gain, _ = inl.best_fit_inl(pairs[:, 0], pairs[:, 1])
         values = figures[corner]
-        lines.append((corner, f"{values['c2_ff']:.2f}", f"{values['bow_mv']:+.3f}", f"{1e3 * gain:.4f}",
+        lines.append((corner, f"{values['c2_ff']:.2f}", f"{values['loop_gain']:.0f}", f"{1e3 * gain:.4f}",
                       f"{1e3 * error:.3f}", "met" if 1e3 * error <= limit else "missed",
                       f"{values['error_mv']:.3f}", "met" if values["error_mv"] <= agreement else "missed"))
     return "\n".join([
@@ -114,12 +114,12 @@ def linearity():
         f"the readout model then ran {LINEARITY_STEPS} steps of dC from -100 to +100 fF under the sequencer's",
         "RTL, without its noise. These are figures of the model, not of the transistors.",
         "",
-        "The model's only term that is not linear is the second-order bow that the block runs give",
-        "(the mean of the +100 and -100 fF outputs against the output at dC = 0). Its best-fit INL is",
-        "two thirds of the bow, so this record shows the bow's share of the transistors' INL and",
-        "nothing of their odd-order bending, which the 11-step inl row holds on the transistors.",
+        "The model's only term that is not linear is the OTA's finite gain, which falls with the output's",
+        "move: its open-loop DC sweep gives the shape, and the loop bench the phase-2 loop gain at vref.",
+        "This record shows that term's share of the INL, of vout as strobe falls, and nothing of the",
+        "next stage's own charge, which the inl row's held samples include.",
         "",
-        table(["Corner", "C2 (fF)", "Bow (mV)", "Gain (mV/fF)", f"Model INL, {LINEARITY_STEPS} steps (mV)",
+        table(["Corner", "C2 (fF)", "Loop gain (V/V)", "Gain (mV/fF)", f"Model INL, {LINEARITY_STEPS} steps (mV)",
                f"Against {limit} mV", "Model against transistors, 11 steps (mV)", f"Against {agreement} mV"],
               lines),
         "",

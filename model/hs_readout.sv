@@ -5,10 +5,12 @@ module hs_readout #(
     // TRANSFER
     parameter real VREF_V = 0.9,           // output reference
     parameter real VR_V = 0.9,             // drive step
-    parameter real C2_FF = 200.0,          // feedback capacitance, from the phase-2 steps
+    parameter real C2_FF = 200.0,          // feedback capacitance
     parameter real VOS_MV = 0.0,           // output offset at dC = 0
-    parameter real BOW_MV = 0.0,           // second-order term at full scale
-    parameter real FULL_SCALE_FF = 100.0,
+    parameter real BETA = 0.06,            // phase-2 feedback factor, C2 over all of sense
+    parameter real LOOP_GAIN = 400.0,      // phase-2 loop gain at low frequency, V/V
+    parameter real GAIN_K2 = 0.0,          // OTA input against output move, second order, 1/V
+    parameter real GAIN_K3 = 0.0,          // third order, 1/V^2
 
     // TIMING
     parameter real TAU_NS = 50.0,          // phase-2 loop time constant
@@ -19,7 +21,7 @@ module hs_readout #(
     parameter bit NOISE = 1'b1,
     parameter integer SEED = 1,
     parameter real TEMP_C = 27.0,
-    parameter real SENSOR_FF = 2000.0,     // C_X + C_R
+    parameter real SENSOR_FF = 0.0,        // C_X + C_R, given by the bench
     parameter real CSENSE_FF = 2500.0,     // everything on sense in phase 2
     parameter real NOISE_P1_UV = 0.0,      // OTA noise held on sense at the end of phase 1
     parameter real NOISE_P2_UV = 0.0       // OTA noise at vout in phase 2
@@ -31,7 +33,7 @@ module hs_readout #(
     output logic p2,
     output logic strobe,
     output real  vout,
-    output real  held
+    output real  vo                        // vout as strobe falls
 );
 
     localparam real BOLTZMANN = 1.380649e-23;
@@ -62,11 +64,27 @@ module hs_readout #(
     endfunction
 
     // SETTLED OUTPUT
+    // Charge balance on sense in phase 2: C2 x = dC VR - (C2 / BETA) e(x), where x is the output's
+    // move from its level at dC = 0 and e(x) the OTA's input for it,
+    // e(x) = (x + GAIN_K2 x^2 + GAIN_K3 x^3) / A0 with A0 = LOOP_GAIN / BETA.
     function automatic real settled_v(input real imbalance_ff);
-        real relative;
-        relative = imbalance_ff / FULL_SCALE_FF;
-        settled_v = VREF_V + VOS_MV * 1.0e-3 + imbalance_ff * VR_V / C2_FF
-                  + BOW_MV * 1.0e-3 * relative * relative;
+        real ideal;
+        real open_loop;
+        real move;
+        real input_v;
+        real input_slope;
+        ideal = imbalance_ff * VR_V / C2_FF;
+        open_loop = LOOP_GAIN / BETA;
+        move = ideal;
+
+        // Newton steps; the correction is a fraction of a percent, so a few suffice.
+        repeat (6) begin
+            input_v = (move + GAIN_K2 * move * move + GAIN_K3 * move * move * move) / open_loop;
+            input_slope = (1.0 + 2.0 * GAIN_K2 * move + 3.0 * GAIN_K3 * move * move) / open_loop;
+            move = move - (move + input_v / BETA - ideal) / (1.0 + input_slope / BETA);
+        end
+
+        settled_v = VREF_V + VOS_MV * 1.0e-3 + move;
         if (NOISE) settled_v = settled_v + noise_v();
     endfunction
 
@@ -108,7 +126,7 @@ module hs_readout #(
         if (!pd && strobe) begin
             #(STROBE_DELAY_NS);
             if (mine == epoch) begin
-                held = final_v + (start_v - final_v) * $exp(-($realtime - phase2_start_ns) / TAU_NS);
+                vo = final_v + (start_v - final_v) * $exp(-($realtime - phase2_start_ns) / TAU_NS);
                 strobe = 1'b0;
                 p2 = 1'b0;
                 p1 = 1'b1;
@@ -122,7 +140,11 @@ module hs_readout #(
         p2 = 1'b0;
         strobe = 1'b0;
         vout = 0.0;
-        held = 0.0;
+        vo = 0.0;
+        if (NOISE && SENSOR_FF <= 0.0) begin
+            $display("hs_readout: SENSOR_FF must be given for a model with noise");
+            $fatal(1);
+        end
     end
 
 endmodule

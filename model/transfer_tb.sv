@@ -1,4 +1,4 @@
-// Transfer of the readout model under the sequencer: one line of dC and held output a sample.
+// Transfer of the readout model under the sequencer: one line of dC and output a sample.
 `timescale 1ns / 1ps
 
 module transfer_tb #(
@@ -6,13 +6,17 @@ module transfer_tb #(
     parameter real VR_V = 0.9,
     parameter real C2_FF = 200.0,
     parameter real VOS_MV = 0.0,
-    parameter real BOW_MV = 0.0,
+    parameter real BETA = 0.06,
+    parameter real LOOP_GAIN = 400.0,
+    parameter real GAIN_K2 = 0.0,
+    parameter real GAIN_K3 = 0.0,
     parameter real TAU_NS = 50.0,
     parameter real P2_DELAY_NS = 5.0,
     parameter real STROBE_DELAY_NS = 1.0,
     parameter bit NOISE = 1'b0,
     parameter integer SEED = 1,
     parameter real TEMP_C = 27.0,
+    parameter real SENSOR_FF = 0.0,
     parameter real CSENSE_FF = 2500.0,
     parameter real NOISE_P1_UV = 0.0,
     parameter real NOISE_P2_UV = 0.0,
@@ -30,20 +34,21 @@ module transfer_tb #(
     logic strobe;
     real dc_ff = 0.0;
     real vout;
-    real held;
+    real vo;
 
     hs_sequencer sequencer (
         .clk(clk), .pd(pd), .count(count), .phase_req(phase_req), .ready(ready)
     );
 
     hs_readout #(
-        .VREF_V(VREF_V), .VR_V(VR_V), .C2_FF(C2_FF), .VOS_MV(VOS_MV), .BOW_MV(BOW_MV),
-        .TAU_NS(TAU_NS), .P2_DELAY_NS(P2_DELAY_NS), .STROBE_DELAY_NS(STROBE_DELAY_NS),
-        .NOISE(NOISE), .SEED(SEED), .TEMP_C(TEMP_C), .CSENSE_FF(CSENSE_FF),
+        .VREF_V(VREF_V), .VR_V(VR_V), .C2_FF(C2_FF), .VOS_MV(VOS_MV), .BETA(BETA),
+        .LOOP_GAIN(LOOP_GAIN), .GAIN_K2(GAIN_K2), .GAIN_K3(GAIN_K3), .TAU_NS(TAU_NS), .P2_DELAY_NS(P2_DELAY_NS), .STROBE_DELAY_NS(STROBE_DELAY_NS),
+        .NOISE(NOISE), .SEED(SEED), .TEMP_C(TEMP_C), .SENSOR_FF(SENSOR_FF),
+        .CSENSE_FF(CSENSE_FF),
         .NOISE_P1_UV(NOISE_P1_UV), .NOISE_P2_UV(NOISE_P2_UV)
     ) readout (
         .pd(pd), .phase_req(phase_req), .dc_ff(dc_ff), .p1(p1), .p2(p2), .strobe(strobe),
-        .vout(vout), .held(held)
+        .vout(vout), .vo(vo)
     );
 
     // CLOCK
@@ -61,8 +66,8 @@ module transfer_tb #(
     integer steps = 11;
     integer per_step = 1;
     integer skip = 2;
-    real low_ff = -100.0;
-    real high_ff = 100.0;
+    real low_ff;
+    real high_ff;
     integer file;
     integer sample = 0;
     integer step = 0;
@@ -76,8 +81,10 @@ module transfer_tb #(
         void'($value$plusargs("steps=%d", steps));
         void'($value$plusargs("per_step=%d", per_step));
         void'($value$plusargs("skip=%d", skip));
-        void'($value$plusargs("low_ff=%f", low_ff));
-        void'($value$plusargs("high_ff=%f", high_ff));
+        if (!$value$plusargs("low_ff=%f", low_ff) || !$value$plusargs("high_ff=%f", high_ff)) begin
+            $display("transfer_tb: +low_ff and +high_ff are missing");
+            $fatal(1);
+        end
         if (!$value$plusargs("out=%s", out)) begin
             $display("transfer_tb: +out=FILE is missing");
             $fatal(1);
@@ -98,7 +105,7 @@ module transfer_tb #(
     // SAMPLES
     always @(negedge strobe) begin
         if (sample >= skip) begin
-            $fwrite(file, "%.6f %.9f\n", dc_ff, held);
+            $fwrite(file, "%.6f %.9f\n", dc_ff, vo);
             if ((sample - skip + 1) % per_step == 0) begin
                 step = step + 1;
                 if (step == steps) begin

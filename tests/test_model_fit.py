@@ -104,34 +104,66 @@ def test_effective_time_constant_of_impossible_error_fails(error_pct):
         model_fit.effective_time_constant(400e-9, error_pct)
 
 
-# GAIN AND BOW
+# OPEN-LOOP SHAPE
 
-def test_gain_of_ideal_transfer():
-    c2_ff, bow_mv = model_fit.gain_and_bow(1.35, 0.45, 0.9, 100.0, 0.9)
-    assert c2_ff == pytest.approx(200.0)
-    assert bow_mv == pytest.approx(0.0, abs=1e-9)
-
-
-def test_gain_tells_twice_the_capacitance():
-    c2_ff, _ = model_fit.gain_and_bow(1.125, 0.675, 0.9, 100.0, 0.9)
-    assert c2_ff == pytest.approx(400.0)
+def open_loop_sweep(a0=5000.0, k2=0.1, k3=-0.3, zero=0.899, offset=1.2e-3, points=201):
+    """A DC sweep whose input follows (x + k2 x^2 + k3 x^3) / a0 exactly."""
+    move = np.linspace(-0.6, 0.6, points)
+    return zero + move, offset + (move + k2 * move ** 2 + k3 * move ** 3) / a0
 
 
-def test_bow_sign_follows_the_ends():
-    _, up = model_fit.gain_and_bow(1.352, 0.452, 0.9, 100.0, 0.9)
-    _, down = model_fit.gain_and_bow(1.348, 0.448, 0.9, 100.0, 0.9)
-    assert up == pytest.approx(2.0)
-    assert down == pytest.approx(-2.0)
+def test_open_loop_shape_of_known_sweep():
+    a0, k2, k3 = model_fit.open_loop_shape(*open_loop_sweep(), 0.899, 0.5)
+    assert a0 == pytest.approx(5000.0, rel=1e-6)
+    assert k2 == pytest.approx(0.1, abs=1e-6)
+    assert k3 == pytest.approx(-0.3, abs=1e-6)
 
 
-def test_inverted_transfer_fails():
+def test_open_loop_shape_tells_half_the_gain():
+    a0, _, _ = model_fit.open_loop_shape(*open_loop_sweep(a0=2500.0), 0.899, 0.5)
+    assert a0 == pytest.approx(2500.0, rel=1e-6)
+
+
+def test_open_loop_shape_keeps_the_signs():
+    _, k2, k3 = model_fit.open_loop_shape(*open_loop_sweep(k2=-0.1, k3=0.3), 0.899, 0.5)
+    assert k2 == pytest.approx(-0.1, abs=1e-6)
+    assert k3 == pytest.approx(0.3, abs=1e-6)
+
+
+def test_open_loop_shape_of_falling_sweep():
+    vout, input_v = open_loop_sweep()
+    assert model_fit.open_loop_shape(vout[::-1], input_v[::-1], 0.899, 0.5) == pytest.approx(
+        model_fit.open_loop_shape(vout, input_v, 0.899, 0.5))
+
+
+def test_open_loop_shape_about_the_level_given():
+    # The same curve read about another level has another shape: the level is not ignored.
+    _, k2, _ = model_fit.open_loop_shape(*open_loop_sweep(zero=0.95), 0.899, 0.5)
+    assert k2 != pytest.approx(0.1, abs=1e-3)
+
+
+def test_open_loop_shape_of_inverted_input_fails():
+    vout, input_v = open_loop_sweep()
+    with pytest.raises(MeasurementError, match="invert"):
+        model_fit.open_loop_shape(vout, -input_v, 0.899, 0.5)
+
+
+def test_open_loop_shape_of_short_sweep_fails():
+    vout, input_v = open_loop_sweep()
+    inside = vout < 1.3
+    with pytest.raises(MeasurementError, match="covers"):
+        model_fit.open_loop_shape(vout[inside], input_v[inside], 0.899, 0.5)
+
+
+def test_open_loop_shape_of_garbled_sweep_fails():
+    vout, input_v = open_loop_sweep()
+    input_v[50] = math.nan
     with pytest.raises(MeasurementError):
-        model_fit.gain_and_bow(0.45, 1.35, 0.9, 100.0, 0.9)
-
-
-def test_gain_of_missing_value_fails():
-    with pytest.raises(MeasurementError):
-        model_fit.gain_and_bow(math.nan, 0.45, 0.9, 100.0, 0.9)
+        model_fit.open_loop_shape(vout, input_v, 0.899, 0.5)
+    vout, input_v = open_loop_sweep()
+    vout[[10, 11]] = vout[[11, 10]]
+    with pytest.raises(MeasurementError, match="monotonic"):
+        model_fit.open_loop_shape(vout, input_v, 0.899, 0.5)
 
 
 # MODEL OUTPUT

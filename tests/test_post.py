@@ -202,3 +202,32 @@ def test_noise_missing_capacitance_fails(run, capsys):
 
 def test_unknown_bench_is_refused(run):
     assert post.main(["nokit"]) == 2
+
+
+# BENCH PARAMETERS
+
+def test_bench_parameter_is_read(tmp_path):
+    parts = tmp_path / "parts.spice"
+    parts.write_text("* parts\n.param sensor_electrode_ff=1000\n.param full_scale_ff = 120\n")
+    assert post.bench_parameter("sensor_electrode_ff", parts) == 1000.0
+    assert post.bench_parameter("full_scale_ff", parts) == 120.0
+
+
+def test_bench_sensor_of_the_project():
+    assert post.SENSOR_F == pytest.approx(2e-12)
+    assert post.FULL_SCALE_FF == pytest.approx(100.0)
+    assert post.INL_STEPS[0] == -post.FULL_SCALE_FF and post.INL_STEPS[-1] == post.FULL_SCALE_FF
+
+
+@pytest.mark.parametrize("text", ["", ".param full_scale_ff=100\n.param full_scale_ff=120\n",
+                                  ".param full_scale_ff={2*50}\n", "* .param full_scale_ff=100\n"])
+def test_bench_parameter_missing_twice_or_garbled_fails(tmp_path, text):
+    parts = tmp_path / "parts.spice"
+    parts.write_text(text)
+    with pytest.raises(post.MeasurementError):
+        post.bench_parameter("full_scale_ff", parts)
+
+
+def test_bench_parameter_of_missing_file_fails(tmp_path):
+    with pytest.raises(post.MeasurementError):
+        post.bench_parameter("full_scale_ff", tmp_path / "none.spice")

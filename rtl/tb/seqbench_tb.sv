@@ -27,7 +27,7 @@ module seqbench_tb;
     logic strobe;
     real dc_ff = DC_FF;
     real vout;
-    real held;
+    real vo;
 
     hs_sequencer sequencer (
         .clk(clk), .pd(pd), .count(count), .phase_req(phase_req), .ready(ready)
@@ -54,7 +54,7 @@ module seqbench_tb;
         .VREF_V(VREF_V), .P2_DELAY_NS(P2_DELAY_NS), .NOISE(1'b0)
     ) readout (
         .pd(pd), .phase_req(phase_req), .dc_ff(dc_ff), .p1(p1), .p2(p2), .strobe(strobe),
-        .vout(vout), .held(held)
+        .vout(vout), .vo(vo)
     );
 
     // CLOCK
@@ -112,7 +112,7 @@ module seqbench_tb;
     real request_fall_ns;
     real strobe_rise_ns;
     real strobe_fall_ns;
-    real first_held;
+    real first_vo;
     integer ready_rises = 0;
 
     task automatic clear_record();
@@ -120,7 +120,7 @@ module seqbench_tb;
         request_fall_ns = -1.0;
         strobe_rise_ns = -1.0;
         strobe_fall_ns = -1.0;
-        first_held = 0.0;
+        first_vo = 0.0;
     endtask
 
     // READY MONITOR
@@ -145,7 +145,7 @@ module seqbench_tb;
     always @(negedge strobe)
         if (watching && strobe_rise_ns >= 0.0 && strobe_fall_ns < 0.0) begin
             strobe_fall_ns = $realtime;
-            first_held = held;
+            first_vo = vo;
         end
 
     // PHASE_REQ MONITOR
@@ -268,10 +268,10 @@ module seqbench_tb;
         if (strobe_fall_ns - strobe_rise_ns < LOW_NS - P2_DELAY_NS - SLACK_NS)
             fail($sformatf("%s: first phase 2 lasted %0.3f ns", subject, strobe_fall_ns - strobe_rise_ns));
         settled = readout.settled_v(dc_ff);
-        error_pct = 100.0 * magnitude(first_held - settled) / magnitude(settled - VREF_V);
+        error_pct = 100.0 * magnitude(first_vo - settled) / magnitude(settled - VREF_V);
         if (error_pct > LIMIT_PCT)
             fail($sformatf("%s: first sample %0.6f V, settled %0.6f V, error %0.4f %%", subject,
-                           first_held, settled, error_pct));
+                           first_vo, settled, error_pct));
     endtask
 
     // LOW GLITCH CHECK
