@@ -10,7 +10,7 @@ $(error PYTHON is $(VENV)/bin/python, which signoff runs by name; PYTHON_BASE pi
 endif
 
 .PHONY: all deps gmid gmid-corners sequencer layout macro wired wire-loads picture sizes test signoff check run-tt crossings clean \
-	linearity noise-record datasheet loaded integrator FORCE
+	linearity noise-record datasheet loaded integrator tables FORCE
 
 all: gmid sequencer layout macro wired
 
@@ -37,7 +37,7 @@ gmid-corners: sizing/gmid.py deps
 	$(PYTHON) sizing/gmid.py --corners all
 
 # the sequencer through the stock flow: its netlist, schematic and routed layout
-SEQUENCER := build/hs_sequencer.spice build/hs_sequencer.v build/layout/hs_sequencer.gds
+SEQUENCER := build/hs_sequencer.spice build/hs_sequencer.v build/layout/hs_sequencer.gds build/hs_sequencer.json
 sequencer: $(SEQUENCER)
 
 $(SEQUENCER) &: rtl/hs_sequencer.sv rtl/build_sequencer.py flow/stock.py flow/config.mk \
@@ -98,6 +98,12 @@ INTEGRATOR_LOADS :=
 INTEGRATOR_RANGE :=
 integrator: all
 	$(SIGNOFF) sim integrator/hinge_sense.toml $(INTEGRATOR_SUPPLY) $(INTEGRATOR_LOADS) $(INTEGRATOR_RANGE) --out $(INTEGRATOR_RUN)
+
+# results tables of the README and the datasheet, from a CI run's build/signoff and the
+# integrator's run
+TABLES_BUILD ?= build/signoff
+tables: deps
+	$(PYTHON) -m hinge_sense.tables $(TABLES_BUILD) --integrator $(INTEGRATOR_RUN) README.md doc/datasheet.md
 
 # analog blocks drawn by script into build/layout
 layout: deps

@@ -27,6 +27,7 @@ METALS = range(68, 73)   # met1 to met5
 SPICE = ROOT / "build/hs_sequencer.spice"
 VERILOG = ROOT / "build/hs_sequencer.v"
 LAYOUT = ROOT / "build/layout/hs_sequencer.gds"
+SUMMARY = ROOT / "build/hs_sequencer.json"
 
 NETLIST_TCL = """\
 read_db $::env(SEQUENCER_ODB)
@@ -215,7 +216,7 @@ def write_layout(source, target):
 
 def main():
     # a failed run must not leave the last good outputs behind
-    for stale in (SPICE, VERILOG, LAYOUT):
+    for stale in (SPICE, VERILOG, LAYOUT, SUMMARY):
         stale.unlink(missing_ok=True)
     try:
         settings, sources = stock.run()
@@ -229,6 +230,8 @@ def main():
     write_spice(design, SPICE, cells)
     shutil.copyfile(results / "6_final.v", VERILOG)
     write_layout(results / "6_final.gds", LAYOUT)
+    SUMMARY.write_text(json.dumps({"die_um": list(die), "cells_with_devices": len(areas),
+                                   "cell_area_um2": round(sum(areas), 2)}) + "\n")
     stock.mark_finished(sources)
 
     print(f"hs_sequencer: {die[0]:g} x {die[1]:g} um die, {len(areas)} cells with devices of "
