@@ -46,8 +46,9 @@ meas tran held_sample find v(held) at=$&instant
 meas tran vref_pin find v(vref) at=$&strobe_end
 let offset = 1000 * (held_sample - vref_pin)
 echo "vo_offset_mv = $&offset"
-* The OTA's own output as strobe falls, before the next stage's charge, for the model
-meas tran vout_sample find v(vout) at=$&strobe_end
+* The OTA's own output as strobe begins to fall, before the next stage's switch kicks it, for the model
+let before = strobe_end - 2n
+meas tran vout_sample find v(vout) at=$&before
 let vout_offset = 1000 * (vout_sample - vref_pin)
 echo "vout_offset_mv = $&vout_offset"
 

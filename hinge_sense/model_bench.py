@@ -29,6 +29,9 @@ TOP_LEVEL = ROOT / "build/hinge_sense_wired.spice"
 BENCH_PARTS = ROOT / "benches/lib/bench_parts.spice"
 # The OTA's shape is fitted over the output's moves, a little beyond full scale.
 SHAPE_SPAN_V = 0.5
+# The next stage's switch has already kicked vout by up to 1.3 mV at strobe's mid-swing crossing,
+# so vout is read as strobe begins to fall, 2 ns before that crossing; the offset bench does the same.
+BEFORE_STROBE_S = 2e-9
 MODEL_PARAMETERS = ("VREF_V", "VR_V", "C2_FF", "VOS_MV", "BETA", "LOOP_GAIN", "GAIN_K2", "GAIN_K3",
                     "TAU_NS", "P2_DELAY_NS", "STROBE_DELAY_NS", "TEMP_C", "SENSOR_FF", "CSENSE_FF",
                     "NOISE_P1_UV", "NOISE_P2_UV")
@@ -126,11 +129,11 @@ def shape_parameters(work, zero_v):
 
 
 def transistor_sweep(work):
-    """vout as strobe falls, and the next stage's held sample, at each step of the inl run."""
+    """vout as strobe begins to fall, and the next stage's held sample, at each step of the inl run."""
     plot = raw.read_one(work / "inl.raw")
     level = threshold()
     edges, held = samples(plot.scale, plot["v(held)"], plot["v(strobe)"], level)
-    _, vout = samples(plot.scale, plot["v(vout)"], plot["v(strobe)"], level, delay=0.0)
+    _, vout = samples(plot.scale, plot["v(vout)"], plot["v(strobe)"], level, delay=-BEFORE_STROBE_S)
     levels = np.interp(edges, plot.scale, plot["v(dc)"])
     chosen = inl.steps_from_schedule(levels, INL_STEPS, 0.5)
     return vout[: edges.size][chosen], held[chosen]

@@ -33,7 +33,7 @@ module hs_readout #(
     output logic p2,
     output logic strobe,
     output real  vout,
-    output real  vo                        // vout as strobe falls
+    output real  vo                        // vout as strobe begins to fall
 );
 
     localparam real BOLTZMANN = 1.380649e-23;

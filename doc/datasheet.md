@@ -36,21 +36,24 @@ after power-down before it raises ready.
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V, ground |
-| clk | input | sample clock, 1 MHz; high 600 ns (phase 1), low 400 ns (phase 2) |
-| pd | input | power-down, high = off, asynchronous; must be high while vdd ramps (the sequencer's only reset) |
-| count0 to count3 | input | wake-up hold of max(count, 3) clock periods of phase 1 after pd falls, so counts 0 to 2 hold it as long as 3 does. At 2 MS/s the count must be 6 or more, since the analog core needs about 3 µs after power-down. Static while pd is low |
-| ready | output | rises at the clock edge that ends the hold; the sample at the end of the next phase 2 is the first valid one (count of 3 or more at 1 MS/s) |
-| bias_ext | input | 0 = internal beta multiplier, 1 = external current on ibias; change only in power-down |
-| ibias | input | 10 µA from the chip's PMOS source, sunk by a diode-connected NMOS while pd is low; cut in power-down, so the source pulls the pin up and stops |
-| vr | analog input | 0.9 V drive reference |
-| vref | analog input | 0.9 V output reference, the OTA's non-inverting input |
-| drive_x, drive_r | analog outputs | drive electrodes of C_X and C_R |
-| sense | analog input | proof-mass node, the OTA's summing node |
-| vout | analog output | Vo, to be sampled by the next stage while strobe is high |
-| strobe | output | high while vout may be tracked in phase 2; it falls first at the end of phase 2, at least 2 ns before any phase-2 switch opens, so the next stage ends its sampling on this edge |
+The macro has 18 pins, all on metal 3: the analog ones on the bottom edge and the digital ones on
+the top edge, with vdd and vss on both (see "Views and size" for their positions).
+
+| Pin | Direction | Function | Condition | In power-down |
+|---|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, ground | pd high while vdd ramps | current in "Supply current" |
+| clk | input | sample clock, 1 MHz, high 600 ns (phase 1) and low 400 ns (phase 2) | may run or stop in power-down; we recommend running it while pd is high (see "The sequencer") | ignored, the sequencer is held in reset |
+| pd | input | power-down, high = off, asynchronous | high while vdd ramps, since it is the sequencer's only reset | high |
+| count0 to count3 | input | wake-up hold of max(count, 3) clock periods of phase 1 after pd falls; 6 or more at 2 MS/s | static while pd is low | may change |
+| bias_ext | input | 0 = internal beta multiplier, 1 = external current on ibias | change only while pd is high | may change |
+| ibias | input | 10 µA from the chip's PMOS source, sunk by a diode-connected NMOS while pd is low | sunk in both modes while pd is low; mirrored to the OTA only with bias_ext = 1 | cut: the source pulls the pin up and stops (row pd_ibias) |
+| ready | output | rises at the clock edge that ends the hold; the next phase 2 gives the first valid sample | low until the hold ends | low |
+| strobe | output | high while the next stage may track vout in phase 2; falls first, at least 2 ns before any phase-2 switch opens | the next stage ends its sampling on the falling edge | low |
+| vr | analog input | 0.9 V drive reference | low impedance at the sample rate (1 kΩ in the benches) | connected to drive_x, no DC load |
+| vref | analog input | 0.9 V output reference, the OTA's non-inverting input | as vr | gate and switch load only |
+| drive_x, drive_r | analog outputs | drive electrodes of C_X and C_R, stepped by V_R in opposite directions in phase 2 | to the sensor's drive electrodes alone | drive_x at vr, drive_r at vss (phase-1 state) |
+| sense | analog input | proof-mass node, the OTA's summing node | sensor and its wiring alone; its parasitic is in "Sensor range" | tied to vout through S1, so near vss |
+| vout | analog output | Vo, to be sampled by the next stage while strobe is high | capacitive load only (see "Output load") | pulled to vss |
 
 ## Operating conditions
 
@@ -58,7 +61,8 @@ after power-down before it raises ready.
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | −40 to 105 C |
-| Sample rate | 1 MS/s (clk 1 MHz, 600 ns high); 2 MS/s with a 200 ns phase 2 is a stretch goal |
+| Sample rate | 1 MS/s: clk 1 MHz, high 600 ns (phase 1) and low 400 ns (phase 2), 60% duty. Every row holds there |
+| 2 MS/s | clk 2 MHz, high 300 ns and low 200 ns. Only settling_2msps and memory_2msps are run there, both stretch rows, both met at every corner; count must then be 6 or more |
 | V_R and vref | 0.9 V each, through 1 kΩ in the benches |
 | Bias | 10 µA into ibias from a PMOS source, or the internal beta multiplier |
 | Sensor | C_X and C_R of 1 pF ± dC/2, 0.3 pF of parasitic capacitance on sense |
@@ -77,149 +81,119 @@ supply. Sign-off runs five corners, each with the resistor and capacitor corner 
 
 ## Performance
 
-Every figure below comes from the whole `signoff run signoff/hinge_sense.toml` that `.ci/run`
-made on a clean clone of commit bbd4d23 (2026-12-25). In that run every analog block and the
-routed sequencer are simulated from their Magic extractions (capacitance only), joined by the top
-level with the wire loads of the drawn top cell; the kit's buffers of the bench are simulated from
-their schematics. The column "From" says what made each figure: "extracted blocks" is that
-netlist in ngspice, "model" is the real-number model with parameters from block runs on it,
-"logic" is the sequencer in Icarus (RTL and the flow's netlist), and "flow" is the routed
-sequencer in OpenROAD. The noise rows are an estimate from .noise of the phase-1 and phase-2 loops plus kT/C of C2, C_X and
-C_R, at 105 C at every corner; ngspice has no periodic noise analysis. Ranges of two values are
-mean − 3σ and mean + 3σ, and those of sampled timing rows the least and the greatest sample.
+Every figure of this section comes from the whole `signoff run` of each configuration in
+signoff/ that `.ci/run` made on a clean clone, named in each table's first line. In that run every
+analog block and the routed sequencer are simulated from their Magic extractions (capacitance
+only), joined by the top level with the wire loads of the drawn top cell; the kit's buffers of
+the bench are simulated from their schematics. model_agreement and model_gain_tt are figures of
+the real-number model with parameters from block runs on that netlist, logic_bench and
+logic_reset of the sequencer in Icarus (RTL and the flow's netlist), and the flow rows of the
+routed sequencer in OpenROAD (slow corner ss, −40 C, 1.60 V; fast corner ff, −40 C, 1.95 V; hold
+slack is the worse of the two). The noise rows are an estimate from .noise of the phase-1 and
+phase-2 loops plus kT/C of C2, C_X and C_R, at 105 C at every corner; ngspice has no periodic
+noise analysis. Cells of two values are mean − 3σ and mean + 3σ, and ranges are the least and
+the greatest of the mismatch samples.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | From |
-|---|---|---|---|---|---|---|---|
-| function_tt (span, V) | 0.882 to 0.918 | 0.904 | – | – | – | – | extracted blocks |
-| function (span, V) | 0.72 to 1.08 | 0.904 | 0.797 | 0.798 | 1.03 | 1.03 | extracted blocks |
-| settling (error at 400 ns, %) | ≤ 0.1 | 0.00924 | 0.0182 | 0.0283 | 0.00863 | 0.0213 | extracted blocks |
-| settling_2msps (stretch, %) | ≤ 0.1 | 0.0177 | 0.0232 | 0.0377 | 0.0231 | 0.0352 | extracted blocks |
-| inl (mV) | ≤ 2.25 | 0.520 | 0.425 | 0.269 | 0.472 | 0.233 | extracted blocks |
-| noise (fF rms, estimate) | ≤ 0.4 | 0.321 | 0.313 | 0.313 | 0.323 | 0.319 | extracted blocks |
-| noise_stretch (fF rms) | ≤ 0.25 | 0.321 | 0.313 | 0.313 | 0.323 | 0.319 | extracted blocks |
-| offset (mV, mean ± 3σ, 30 samples) | −25 to 25 | −2.69 / 0.837 | – | – | – | – | extracted blocks |
-| wakeup (µs, count = 3) | ≤ 5 | 4.39 | 4.39 | 4.39 | 4.39 | 4.39 | extracted blocks |
-| pd_current (µA) | ≤ 2 | 0.224 | 0.231 | 1.23 | 0.396 | 0.297 | extracted blocks |
-| phase_margin (phase-2 loop, deg) | ≥ 60 | 82.8 | 80.5 | 81.9 | 83.2 | 82.5 | extracted blocks |
-| phase_margin_phase1 (deg) | ≥ 45 | 89.7 | 69.5 | 85.5 | 88.9 | 81.4 | extracted blocks |
-| startup (bias on a supply ramp, µs) | ≤ 5 | 0.0955 | 0.168 | 0.146 | 0.0649 | 0.109 | extracted blocks |
-| power (mW) | ≤ 2.2 | 1.38 | – | – | – | – | extracted blocks |
-| model_agreement (mV, 11 steps) | ≤ 4.5 | 0.306 | 0.213 | 0.283 | 0.328 | 0.415 | model against extracted blocks |
-| logic_bench (failures) | 0 | 0 | – | – | – | – | logic |
-| logic_reset (unknown outputs) | 0 | 0 | – | – | – | – | logic |
-| flow_violations (DRC and antenna) | 0 | 0 | – | – | – | – | flow |
-| flow_slack_slow (ns) | ≥ 0 | 0.726 | – | – | – | – | flow, ss −40 C 1.60 V |
-| flow_slack_fast (ns) | ≥ 0 | 0.239 | – | – | – | – | flow, ff −40 C 1.95 V |
-| ready_error (%) | ≤ 0.1 | 0.00470 | 0.0213 | 0.0250 | 0.00176 | 0.00535 | extracted blocks |
-| function_ext_tt (span, V, bias_ext = 1) | 0.882 to 0.918 | 0.904 | – | – | – | – | extracted blocks |
-| wakeup_ext_tt (µs, bias_ext = 1) | ≤ 5 | 4.39 | – | – | – | – | extracted blocks |
-| pd_ibias (µA) | ≤ 0.1 | 3.7e−6 | 1.6e−6 | 5.1e−5 | 0.00017 | 0.00016 | extracted blocks |
-| phase_gap (ns) | ≥ 2 | 8.40 | 10.6 | 13.3 | 7.54 | 9.89 | extracted blocks |
-| phase_gap_max (ns) | ≤ 15 | 8.44 | 10.6 | 13.4 | 7.54 | 9.95 | extracted blocks |
-| phase_early (ns) | ≥ 1 | 2.70 | 4.10 | 3.93 | 2.16 | 3.25 | extracted blocks |
-| strobe_lead (ns) | ≥ 2 | 4.71 | 7.46 | 6.72 | 3.63 | 5.44 | extracted blocks |
-| model_gain_tt (model span, V) | 0.882 to 0.918 | 0.904 | – | – | – | – | model |
-| offset_corners (mV, mean ± 3σ, 10 samples) | −25 to 25 | – | −4.16 / −1.80 | +5.07 / +8.23 | +7.16 / +13.0 | +9.25 / +13.8 | extracted blocks |
-| phase_gap_mismatch (ns, 10 samples) | ≥ 2 | 8.20 to 8.41 | 10.3 to 10.6 | – | – | – | extracted blocks |
-| strobe_lead_mismatch (ns, 10 samples) | ≥ 2 | 4.55 to 4.87 | 7.11 to 7.77 | – | – | – | extracted blocks |
-| memory (mV, eight samples of history) | −0.1 to 0.1 | −0.0505 | −0.0351 | −0.0494 | −0.0356 | −0.0540 | extracted blocks |
-| memory_2msps (stretch, mV) | −0.1 to 0.1 | −0.0548 | −0.0568 | −0.0450 | −0.0668 | −0.0803 | extracted blocks |
-| offset_supply (mV, 1.98 V less 1.62 V) | −2 to 2 | +1.62 | +1.84 | −1.51 | −1.50 | −1.50 | extracted blocks |
+<!-- table corners -->
+<!-- end of table -->
 
 Every row is met but the noise stretch goal of 0.25 fF, which under this estimate lies near the
 floor that the switches on sense, the bench's sources and kT/C set (about 0.25 fF before any OTA
-noise). On the loaded view, every block's schematic with the wiring its layout adds on sense,
-vout and C2's plates (`make loaded` on commit 25436cc, before the whole macro was drawn),
-function_tt read 0.9051 V and noise 0.317 to 0.328 fF; the README compares the two netlists row by
-row.
+noise, doc/failures/noise-stretch-floor.md).
 
 The memory rows step dC 0.3 µs before S1 opens for the measured sample, which at 2 MS/s is the
 start of its phase 1. A proof mass that jumps full scale later in phase 1 leaves more of the step
 in that sample. The offset's change over supply (offset_supply) is taken without mismatch at
-each corner's process and temperature. After a one-point trim the zero moves by at most 1.84 mV,
-0.41% of full scale, between 1.62 and 1.98 V.
+each corner's process and temperature.
 
-## Power and area
+Each drawn block and the whole macro have a configuration of their own (kind analog): KLayout
+and Magic DRC, netgen LVS, extraction, and a short bench on the extracted netlist with its real
+load. The macro's configuration also checks the LEF with signoff's lef check.
 
-At tt the readout takes 1.38 mW from vdd at 1 MS/s (row power). In power-down with the clock
-running it takes 0.22 to 0.40 µA, and 1.23 µA at ss_hot (row pd_current, limit 2 µA). These are
-about ten times the figures of the synthesised netlist that the sequencer had before it was
-routed (0.02 to 0.16 µA). The sequencer's netlist from its schematic gives the same 1.1 µA at
-ss_hot, and keeping the flow off its slow clkdlybuf4s cells did not change it, so it comes with
-the routed sequencer's clock tree and port buffers; we have not traced it to a cell.
+<!-- table blocks -->
+<!-- end of table -->
 
-The macro is 239.98 × 220.82 µm in its LEF abstract (52,991 µm²), of which 51,887 µm² is drawn.
+## Views and size
 
-| Block | Area | From |
+These views ship, each built from source by the Makefile; none of the built files is committed.
+
+| View | File | Made by |
 |---|---|---|
-| hs_ota | 23870 µm² (152.6 × 156.4 µm) | drawn, `layout/core.py` |
-| hs_switches with C2 | 2101 µm² (48.2 × 43.6 µm) | drawn, `layout/core.py` |
-| hs_bias | 2519 µm² (43.8 × 57.5 µm) | drawn, `layout/bias.py` |
-| hs_phases | 3389 µm² (42.5 × 79.8 µm) | drawn, `layout/phases.py` |
-| hs_sequencer | 50 × 48.96 µm die, 64 cells with devices of 584.3 µm² | routed by the stock flow, `make sequencer` |
-| hinge_sense | 239.98 × 220.82 µm | top cell, `layout/macro.py` |
+| LVS netlist | circuit/hinge_sense.spice with circuit/hs_*.spice and build/hs_sequencer.spice | hand-written blocks; the sequencer's from the stock flow's final netlist (`make sequencer`) |
+| Layout | build/layout/hinge_sense.gds | `make layout sequencer macro` (gdstk scripts in layout/ and the flow's routed GDS) |
+| Abstract | build/layout/hinge_sense.lef | `make macro` |
+| Model | model/hs_readout.sv, with parameters printed by the model bench at each corner | hand-written; see "The model" |
+| Benches' top level | build/hinge_sense_wired.spice, the LVS netlist with the top cell's wire loads | `make wired` |
+
+<!-- table macro -->
+<!-- end of table -->
+
+<!-- table areas -->
+<!-- end of table -->
 
 Most of the OTA is its 27 pF of phase-1 capacitance in four 58 µm plates, which cover every row
 but the input pair's. A grounded metal-2 plane lies between the plates and the filtered bias
 rows. The switches sit under the OTA's input pair, so sense runs 14.3 µm between the two blocks.
-The analog pins are on the bottom edge and the digital pins on the top edge, all metal 3; vdd and
-vss have a pin at both edges and run as two rings (vdd outside). The LEF abstract obstructs li1 to
-metal 4 over the whole area but the pins.
+vdd and vss run as two rings (vdd outside) with straps into every block, none over a capacitor's
+plates.
 
 ![Drawn macro](macro_layout.png)
 
+## For integration
+
+INTEGRATION
+
 ## The model
 
-model/hs_readout.sv is a real-number SystemVerilog model of one sample. The sequencer's RTL
-drives its phase_req, and its output at the end of phase 2 is
+model/hs_readout.sv is a real-number SystemVerilog model of one sample under the sequencer's RTL.
+It predicts vout as strobe begins to fall, the value that the next stage then holds. In phase 2
+the charge dC·V_R moves onto C2, and the OTA's finite gain leaves an input error e(x) on sense for
+an output move x, which all of the sense capacitance C2/β holds:
 
-    Vo = vref + v_os + dC · V_R / C2 + bow · (dC / 100 fF)² + n,  settled as 1 − exp(−T2 / τ)
+    C2 · x = dC · V_R − (C2 / β) · e(x),   e(x) = (x + k2·x² + k3·x³) / A0,   A0 = T / β
+    Vo = vref + v_os + x,  settled from vref as 1 − exp(−T2 / τ)
 
-where T2 is the time from phase 2 closing to strobe falling, which follows the clock, and n is
-kT/C of C2, C_X and C_R and the OTA's phase-1 and phase-2 noise, drawn from seeded Gaussians.
-The model bench (`model`) takes every parameter from block runs at the corner it runs at: C2
-from the settled ends of the ±100 fF phase-2 steps of the settle bench (run with one normal
-period before the long phase 2), bow from their mean
-against the offset bench's output at dC = 0, v_os from that bench, τ as the first-order time
-constant that leaves the settle bench's error at the end of the 400 ns phase 2, the phase delays
-from the same waveforms, and the noise from the noise bench's .noise. It then runs the model and
-the transistors (the inl deck) over the same 11 steps and prints the largest difference.
+T is the phase-2 loop gain and β the feedback factor, T2 is the time from phase 2 closing to
+strobe falling, which follows the clock, and a noise term adds kT/C of C2, C_X and C_R and the
+OTA's phase-1 and phase-2 noise from seeded Gaussians.
 
-The parameters that the CI run above gave:
+The model bench (`model`) takes each parameter at the corner it runs at from a block run other
+than the transfer it is compared with, then runs the model over the inl bench's 11 steps and
+compares it with the transistors' vout in that inl run, read 2 ns before strobe's mid-swing
+crossing, since at the crossing the next stage's switch has already kicked vout by up to 1.3 mV. The table gives the
+parameters with the bench that made each, and the agreement.
 
-| Parameter | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
-|---|---|---|---|---|---|
-| C2 (fF) | 199.05 | 225.98 | 225.54 | 174.31 | 174.56 |
-| v_os (mV) | −0.96 | −3.10 | +6.44 | +9.72 | +11.22 |
-| bow (mV) | +0.46 | +0.59 | +0.21 | +0.34 | −0.05 |
-| τ, effective (ns) | 39.4 | 38.7 | 42.9 | 35.4 | 41.7 |
-| τ, main pole (ns) | 12.2 | 14.2 | 14.5 | 11.6 | 13.0 |
-| phase_req falling to phase 2 (ns) | 23.4 | 32.6 | 35.4 | 19.7 | 27.0 |
-| phase_req rising to strobe falling (ns) | 0.69 | 1.01 | 1.02 | 0.54 | 0.73 |
-| sense capacitance in phase 2 (fF) | 2996 | 3119 | 3044 | 2965 | 3008 |
-| OTA noise held on sense, phase 1 (µV rms) | 70.4 | 54.0 | 75.8 | 81.9 | 78.9 |
-| OTA noise at vout, phase 2 (µV rms) | 527 | 434 | 535 | 677 | 689 |
-| temperature of the run (C) | 27 | −40 | 105 | 105 | 105 |
-| model against transistors (mV) | 0.31 | 0.21 | 0.28 | 0.33 | 0.42 |
+<!-- table model -->
+<!-- end of table -->
+
+C2 is the current through the switches' C2 path at 1 MHz in a copy of hs_switches held in
+phase 2, so it carries the block's own wiring across C2. β and T are read at 100 Hz, where the
+hold inductor of the loop bench and the OTA's dominant pole are both negligible. β there is about
+0.056 against 0.067 above 100 kHz: the input pair's gate-drain capacitance is multiplied by the
+first stage's gain at low frequency, and the settled charge balance sees that value. The shape
+k2, k3 is a least-squares fit of the OTA's input against vout over ±0.5 V about the output at
+dC = 0, from a DC sweep of sense in phase 2 (benches/open_loop.sp); its gain at that level
+agrees with T/β within 0.1 dB. v_os is vout 2 ns before strobe's fall less vref in the offset bench. τ is
+the first-order time constant that leaves the settle bench's error at the end of the 400 ns
+phase 2; the main-pole τ is printed as a check. The sensor's C_X + C_R comes from the benches'
+own parts (benches/lib/bench_parts.spice), as does the full scale of the sweep.
+
+The next stage's own charge is not part of the model. The bench's sampler (a transmission gate
+onto 1 pF) moves held from vout by the amounts in the table's last two lines, and every held
+figure of the rows, inl and convert among them, includes it.
 
 The loop does not settle as one pole. It reaches 0.1% within about 100 ns on a main pole of 12
 to 15 ns, then sits on a slow tail near 0.01% at tt that decays through the rest of phase 2
-(plot below). The tail of about 0.3 mV that the first release showed came from vout kicking the
-OTA's filtered bias nodes, which its layout now shields. The model's single τ is set to carry the
-error at 1 MS/s, so for a shorter phase 2 it overstates the settling error and for a
-longer one it understates it. Its only term that is not linear is the bow, so its INL is the
-bow's share of the transistors' INL alone.
+(plot below). The model's single τ is set to carry the error at 1 MS/s, so for a shorter phase 2
+it overstates the settling error and for a longer one it understates it.
 
 Two records use the model, with parameters from the model bench at every corner. Both were made
-on the first release's circuits (commits 00d44f4 and c67a695) and have not been run again on
-these:
+on the first release's circuits and an earlier form of the model (commits 00d44f4 and c67a695)
+and have not been run again:
 
-- doc/linearity.md (`make linearity`): 201 steps over ±100 fF. The model's INL is 0.07 to
-  0.43 mV, against 0.31 to 0.94 mV of the transistors over 11 steps.
+- doc/linearity.md (`make linearity`): 201 steps over ±100 fF.
 - doc/noise_record.md (`make noise-record`): 2^20 samples at dC = 0 and 105 C. The record's rms
-  lies within 0.2% of the noise row's estimate at every corner; the dynamic range in a 100 Hz
-  band is 81.5 to 84.7 dB against a full-scale sine. The five corners share seed 1, so their band
-  figures share one draw's scatter, which lies about 7% below the white-noise value.
+  lay within 0.2% of the noise row's estimate at every corner.
 
 ## The sequencer
 
