@@ -93,7 +93,7 @@ loaded: all
 
 # figures for the integrator at every corner, outside CI
 INTEGRATOR_RUN := build/integrator/run
-INTEGRATOR_SUPPLY :=
+INTEGRATOR_SUPPLY := supply pins pin_cap
 INTEGRATOR_LOADS :=
 INTEGRATOR_RANGE :=
 integrator: all

@@ -1,6 +1,6 @@
 """Figures of the benches, from the raw files a run leaves in $SIGNOFF_DIR.
 
-Usage: python3 -m hinge_sense.post {settle,noise,inl,wake}
+Usage: python3 -m hinge_sense.post {settle,noise,inl,wake,supply,pins,pin_cap}
 """
 
 import os
@@ -10,10 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import inl, noise, raw, settling, wake
+from . import currents, inl, noise, pins, raw, settling, wake
 from .waveform import MeasurementError, crossings, samples
 
-BENCH_PARTS = Path(__file__).resolve().parent.parent / "benches" / "lib" / "bench_parts.spice"
+ROOT = Path(__file__).resolve().parent.parent
+BENCH_PARTS = ROOT / "benches" / "lib" / "bench_parts.spice"
+SEQUENCER_NETLIST = ROOT / "build" / "hs_sequencer.spice"
 
 
 def bench_parameter(name, path=BENCH_PARTS):
@@ -147,7 +149,87 @@ def wake_figures(folder):
     return figures
 
 
-BENCHES = {"settle": settle_figures, "noise": noise_figures, "inl": inl_figures, "wake": wake_figures}
+# SUPPLY BENCH WINDOWS
+OPERATION = (5e-6, 7e-6)                    # full scale alternating, after ready
+HELD = {"pos": (7e-6, 8e-6), "zero": (9e-6, 10e-6), "neg": (11e-6, 12e-6)}
+HELD_DC = {"pos": 1.0, "zero": 0.0, "neg": -1.0}
+CLOCK_RUNNING = (1e-6, 3e-6)
+CLOCK_STOPPED = (4e-6, 6e-6)
+PEAK_WIDTH = 10e-9
+
+
+def drawn_figures(prefix, scale, time, current, window):
+    """Mean, instantaneous peak and largest 10 ns mean of a drawn current, in the given unit."""
+    return {f"{prefix}": scale * currents.mean(time, current, *window),
+            f"{prefix}_peak": scale * currents.peak(time, current, *window),
+            f"{prefix}_peak10": scale * currents.peak_average(time, current, *window, PEAK_WIDTH)}
+
+
+def supply_figures(folder):
+    run = raw.read_one(folder / "supply_run.raw")
+    time = run.scale
+    level = threshold()
+    ready = crossings(time, run["v(ready)"], level, 1)
+    if ready.size != 1 or ready[0] > OPERATION[0]:
+        raise MeasurementError(f"ready rises {ready.size} times, first at {ready[:1]} s, not once before 5 us")
+    for name, (start, stop) in HELD.items():
+        dc = run["v(dc)"][(time >= start) & (time <= stop)]
+        expected = HELD_DC[name] * FULL_SCALE_FF
+        if dc.size == 0 or np.abs(dc - expected).max() > 1e-3 * FULL_SCALE_FF:
+            raise MeasurementError(f"dC is not {expected:g} fF over {start:g} to {stop:g} s")
+
+    figures = {}
+    drawn = {"ivdd": -run["i(vdd)"], "iibias": -run["i(vibias)"]}
+    operation = drawn_figures("ivdd", 1e3, time, drawn["ivdd"], OPERATION)
+    figures["ivdd_ua"] = 1e3 * operation["ivdd"]
+    figures["ivdd_peak_ma"] = operation["ivdd_peak"]
+    figures["ivdd_peak10_ma"] = operation["ivdd_peak10"]
+    figures["iibias_ua"] = 1e6 * currents.mean(time, drawn["iibias"], *OPERATION)
+
+    for pin, vector in (("vr", "i(v.xh.vvr)"), ("vref", "i(v.xh.vvref)")):
+        means = []
+        for name, window in HELD.items():
+            charge = -currents.charge(time, run[vector], *window)
+            figures[f"q{pin}_{name}_fc"] = 1e15 * charge
+            means.append(charge / (window[1] - window[0]))
+        figures[f"i{pin}_ua"] = 1e6 * max(means, key=abs)
+
+    down = raw.read_one(folder / "supply_pd.raw")
+    if np.max(down["v(ready)"]) > level:
+        raise MeasurementError("ready rises in power-down")
+    time, ivdd = down.scale, -down["i(vdd)"]
+    running = drawn_figures("ipd", 1e6, time, ivdd, CLOCK_RUNNING)
+    stopped = drawn_figures("istop", 1e9, time, ivdd, CLOCK_STOPPED)
+    figures.update({f"{name}_ua": value for name, value in running.items()})
+    figures.update({f"{name}_na": value for name, value in stopped.items()})
+    figures["ipd_ibias_pa"] = -1e12 * currents.mean(time, down["i(vibias)"], *CLOCK_RUNNING)
+    return figures
+
+
+def pins_figures(folder):
+    pins.check_sequencer(SEQUENCER_NETLIST)
+    sweep = raw.read_one(folder / "pins_dc.raw")
+    figures = {}
+    for pin, outputs in pins.FIRST_CELL_OUTPUTS.items():
+        levels = [currents.input_levels(sweep["v(in)"], sweep[output]) for output in outputs]
+        figures[f"vil_{pin}_v"] = min(low for low, _ in levels)
+        figures[f"vih_{pin}_v"] = max(high for _, high in levels)
+    return figures
+
+
+def pin_cap_figures(folder):
+    figures = {}
+    for pin in pins.FIRST_CELL_OUTPUTS:
+        values = []
+        for state in ("low", "high"):
+            plot = raw.read_one(folder / f"pins_ac_{state}_{pin}.raw")
+            values.extend(currents.capacitance(plot.scale, plot[f"i(v{pin})"]))
+        figures[f"cin_{pin}_ff"] = 1e15 * max(values)
+    return figures
+
+
+BENCHES = {"settle": settle_figures, "noise": noise_figures, "inl": inl_figures, "wake": wake_figures,
+           "supply": supply_figures, "pins": pins_figures, "pin_cap": pin_cap_figures}
 
 
 def main(argv=None):
