@@ -1,7 +1,6 @@
 pins: input levels of the digital inputs, a DC sweep through each pin's first cells
 .include ../circuit/hs_bias.spice
 .include ../circuit/hs_ota.spice
-.include lib/bench_parts.spice
 
 * The first cells are placed here on their own, on one swept input. In the whole macro the
 * sequencer's latches took some 50 Newton iterations at every point of a DC sweep.
