@@ -116,3 +116,11 @@ def test_lef_without_size_or_direction_fails(tmp_path, cut):
     path.write_text((FOLDER / "macro.lef").read_text().replace(cut, ""))
     with pytest.raises(MeasurementError):
         tables.read_lef(path)
+
+
+def test_groups_follow_the_headings(tmp_path):
+    (tmp_path / "config.toml").write_text(
+        'name = "integrator"\n\n# SUPPLY, REFERENCES AND PINS\n\n[[bench]]\nname = "supply"\n\n[[spec]]\n'
+        'name = "supply_current"\n\n# LOADS AND OVERRANGE\n\n[[spec]]\nname = "vout_load"\n')
+    assert tables.groups("config.toml", tmp_path) == {"supply": ["supply", "supply_current"],
+                                                       "loads": ["vout_load"]}

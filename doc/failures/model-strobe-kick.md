@@ -14,8 +14,9 @@ widened the transistors' span by about 0.95 mV. 2 ns before the crossing vout si
 of its value 5 ns earlier at every step.
 
 **Fix.** The model bench reads vout 2 ns before strobe's mid-swing crossing in the inl run, and
-the offset bench prints vout_offset_mv at the same instant for the model's v_os. On the same inl
-run at tt the model then agrees within 0.21 mV at every step, against 0.62 mV before.
+the offset bench prints vout_offset_mv at the same instant for the model's v_os. model_agreement
+then reads 0.10 to 0.27 mV over the five corners (0.10 mV at tt, 0.24 mV at ff_hot), against
+0.40 to 1.03 mV before (`signoff sim signoff/hinge_sense.toml model`, on the extracted blocks).
 
 While tracing it we also saw the vref pin move by −27 µV at −100 fF and −6 µV at +100 fF at the
 end of phase 2, through the bench's 1 kΩ source. The model does not carry it; it is worth about
