@@ -94,7 +94,7 @@ loaded: all
 # figures for the integrator at every corner, outside CI
 INTEGRATOR_RUN := build/integrator/run
 INTEGRATOR_SUPPLY :=
-INTEGRATOR_LOADS :=
+INTEGRATOR_LOADS := vout_load strobe_load ready_load overrange
 INTEGRATOR_RANGE :=
 integrator: all
 	$(SIGNOFF) sim integrator/hinge_sense.toml $(INTEGRATOR_SUPPLY) $(INTEGRATOR_LOADS) $(INTEGRATOR_RANGE) --out $(INTEGRATOR_RUN)

@@ -1,6 +1,6 @@
 """Figures of the benches, from the raw files a run leaves in $SIGNOFF_DIR.
 
-Usage: python3 -m hinge_sense.post {settle,noise,inl,wake}
+Usage: python3 -m hinge_sense.post {settle,noise,inl,wake,overrange}
 """
 
 import os
@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import inl, noise, raw, settling, wake
-from .waveform import MeasurementError, crossings, samples
+from . import inl, noise, overrange, raw, settling, wake
+from .waveform import MeasurementError, crossings, samples, value_at
 
 BENCH_PARTS = Path(__file__).resolve().parent.parent / "benches" / "lib" / "bench_parts.spice"
 
@@ -147,7 +147,17 @@ def wake_figures(folder):
     return figures
 
 
-BENCHES = {"settle": settle_figures, "noise": noise_figures, "inl": inl_figures, "wake": wake_figures}
+def overrange_figures(folder):
+    plot = raw.read_one(folder / "overrange.raw")
+    edges, values = samples(plot.scale, plot["v(held)"], plot["v(strobe)"], threshold())
+    levels = value_at(plot.scale, plot["v(dc)"], edges)
+    tracked = value_at(plot.scale, plot["v(vout)"], edges)
+    return overrange.figures(levels, values, tracked, FULL_SCALE_FF, float(environment("SIGNOFF_VREF")),
+                             SETTLE_TOLERANCE_PCT)
+
+
+BENCHES = {"settle": settle_figures, "noise": noise_figures, "inl": inl_figures, "wake": wake_figures,
+           "overrange": overrange_figures}
 
 
 def main(argv=None):
