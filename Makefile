@@ -93,11 +93,13 @@ loaded: all
 
 # figures for the integrator at every corner, outside CI
 INTEGRATOR_RUN := build/integrator/run
+INTEGRATOR_JOBS ?= 8
 INTEGRATOR_SUPPLY := supply pins pin_cap
-INTEGRATOR_LOADS :=
+INTEGRATOR_LOADS := vout_load strobe_load ready_load overrange
 INTEGRATOR_RANGE :=
 integrator: all
-	$(SIGNOFF) sim integrator/hinge_sense.toml $(INTEGRATOR_SUPPLY) $(INTEGRATOR_LOADS) $(INTEGRATOR_RANGE) --out $(INTEGRATOR_RUN)
+	$(SIGNOFF) sim integrator/hinge_sense.toml $(INTEGRATOR_SUPPLY) $(INTEGRATOR_LOADS) $(INTEGRATOR_RANGE) \
+		-j $(INTEGRATOR_JOBS) --out $(INTEGRATOR_RUN)
 
 # results tables of the README and the datasheet, from a CI run's build/signoff and the
 # integrator's run

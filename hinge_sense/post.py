@@ -1,6 +1,6 @@
 """Figures of the benches, from the raw files a run leaves in $SIGNOFF_DIR.
 
-Usage: python3 -m hinge_sense.post {settle,noise,inl,wake,supply,pins,pin_cap}
+Usage: python3 -m hinge_sense.post {settle,noise,inl,wake,supply,pins,pin_cap,overrange}
 """
 
 import os
@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import currents, inl, noise, pins, raw, settling, wake
-from .waveform import MeasurementError, crossings, samples
+from . import currents, inl, noise, overrange, pins, raw, settling, wake
+from .waveform import MeasurementError, crossings, samples, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_PARTS = ROOT / "benches" / "lib" / "bench_parts.spice"
@@ -228,8 +228,18 @@ def pin_cap_figures(folder):
     return figures
 
 
+def overrange_figures(folder):
+    plot = raw.read_one(folder / "overrange.raw")
+    edges, values = samples(plot.scale, plot["v(held)"], plot["v(strobe)"], threshold())
+    levels = value_at(plot.scale, plot["v(dc)"], edges)
+    tracked = value_at(plot.scale, plot["v(vout)"], edges)
+    return overrange.figures(levels, values, tracked, FULL_SCALE_FF, float(environment("SIGNOFF_VREF")),
+                             SETTLE_TOLERANCE_PCT)
+
+
 BENCHES = {"settle": settle_figures, "noise": noise_figures, "inl": inl_figures, "wake": wake_figures,
-           "supply": supply_figures, "pins": pins_figures, "pin_cap": pin_cap_figures}
+           "supply": supply_figures, "pins": pins_figures, "pin_cap": pin_cap_figures,
+           "overrange": overrange_figures}
 
 
 def main(argv=None):
