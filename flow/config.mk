@@ -39,8 +39,10 @@ export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 
 # REPAIR
 # Magic's full rules find licon.8a errors in the kit's clkdlybuf4s15 cells, which the macro's
-# DRC reads, so the repair steps may not pick them.
+# DRC reads, so the repair steps may not pick them. dlygate4sd3_1's W = 0.42, L = 0.5 hvt PMOS
+# leaks 0.5 uA in the kit's ss model at 105 C, which held pd_current at 1.2 uA there.
 export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
