@@ -171,8 +171,11 @@ by `layout/macro.py`, which places the blocks and wires them point to point; the
 | hs_switches with C2 | layout/core.py | signoff/hs_switches.toml |
 | hs_bias | layout/bias.py | signoff/hs_bias.toml |
 | hs_phases | layout/phases.py | signoff/hs_phases.toml |
-| hs_sequencer | the stock flow, `make sequencer`: a 50 × 48.96 µm die, 64 cells with devices, 584.3 µm² of cells | seqbench and seqflow in signoff/hinge_sense.toml, and the macro's DRC and LVS |
-| hinge_sense | layout/macro.py: 239.98 × 220.82 µm in the LEF, 51887 µm² drawn | signoff/hinge_sense_macro.toml |
+| hs_sequencer | the stock flow, `make sequencer` | seqbench and seqflow in signoff/hinge_sense.toml, and the macro's DRC and LVS |
+| hinge_sense | layout/macro.py | signoff/hinge_sense_macro.toml |
+
+The sizes of every cell, the sequencer's cell count and the LEF's pins are in the datasheet's
+"Views and size", written by `make tables` from the build.
 
 **Floorplan.** hs_switches sits under the OTA's input pair, with the two blocks' spine columns in
 line, so that sense runs 14.3 µm straight up from the switches into the OTA's inn spine, and vref
@@ -222,11 +225,10 @@ its extraction hs_phases needed smaller MOS capacitors in its early delay cells 
 to keep the longest gap under 15 ns (doc/failures/layout-phases-wire-loads.md).
 
 **What moved.** With the routed sequencer the power-down current with the clock running rose from
-0.02 to 0.16 µA to 0.22 to 0.40 µA, and 1.23 µA at ss_hot, against the 2 µA row. The sequencer's
-netlist from its schematic gives the same 1.1 µA at ss_hot, and keeping the flow off its slow
-clkdlybuf4s cells did not change it (`signoff sim signoff/hinge_sense.toml pd --corner ss_hot`),
-so it comes with the routed block's clock tree and port buffers; we have not traced it to a cell.
-The start-up time rose by 25 to 30% with the bias's drawn wiring on its start node, and the
+0.02 to 0.16 µA to 0.22 to 0.40 µA, and 1.23 µA at ss_hot, against the 2 µA row. It was later
+traced to the flow's hold-fix delay gates, whose long hvt PMOS leaks about 0.5 µA in the kit's ss
+model at 105 C; that cell is now on the flow's don't-use list
+(doc/failures/sequencer-hold-gate-leak.md). The start-up time rose by 25 to 30% with the bias's drawn wiring on its start node, and the
 leakage into sense from 0.37 to 1.84 pA to 0.67 to 2.13 pA with the larger NMOS dummy. We did not
 run `make crossings` or `make loaded` again on the drawn macro, so doc/crossings.rst and the
 loaded-view table below are of the commits that they name.
@@ -368,9 +370,9 @@ little room at that crossing. Two verdicts were missed, both of the project's of
   reaches sense moves with temperature and the resistor corner as well as the supply, and no
   pair of dummy widths covers those two with the locked corners
   (doc/failures/switches-offset-supply.md).
-- The model is first order in its settling and has only a second-order term for the transfer's
-  bow, so it carries neither the loop's slow settling tail nor the transistors' odd-order INL
-  (doc/datasheet.md, "The model").
+- The model is first order in its settling, so it does not carry the loop's slow settling tail,
+  and it leaves out the vref pin's small move in phase 2 through its source (doc/datasheet.md,
+  "The model").
 
 ## Layout of the repository
 

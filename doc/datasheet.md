@@ -141,7 +141,56 @@ plates.
 
 ## For integration
 
-INTEGRATION
+The figures of this section come from `make integrator`, which runs the benches of
+integrator/hinge_sense.toml (outside CI) at the five corners on the same extracted blocks as the
+sign-off; each table's first line names the run. Every row there is reported and gates nothing.
+signoff labels these runs "schematic", but each run's cells are the Magic extractions.
+
+### Supply current, references and digital pins
+
+The supply bench runs the whole circuit at 1 MS/s with dC alternating between −100 and +100 fF,
+then holds dC at +100, 0 and −100 fF for a period each to read the charge that each reference
+pin gives up in a sample, then enters power-down with the clock running and then stopped. Peaks
+are read from an ideal supply with 1 ns edges on the bench's drivers: the instantaneous peak at
+the simulator's time points, and the largest 10 ns average, which is what local decoupling must
+supply. Charge is positive when drawn from the pin. vr gives up about 2 pC a sample whatever dC
+is, the charge of C_X and C_R and the drive switches; vref's charge follows dC.
+
+The digital inputs are read through each pin's first cells on their own (DC sweep in 1 mV steps):
+VIL is where a receiver's output has moved by 10% of its swing and VIH where it is within 10% of
+its final level, the lowest VIL and highest VIH of a pin's receivers. Input capacitance is the
+larger of the pin held low and high, at 1 MHz on the whole macro, top-level wiring included.
+
+<!-- table integrator-supply -->
+<!-- end of table -->
+
+The sequencer's hold-fix buffers are clkdlybuf4s50_1 cells. The flow used to pick
+dlygate4sd3_1, whose long-channel hvt PMOS (W = 0.42, L = 0.5 µm) leaks about 0.5 µA in the kit's
+ss model at 105 C, so the macro took 1.2 µA in power-down there; that cell is now on the flow's
+don't-use list (doc/failures/sequencer-hold-gate-leak.md).
+
+### Loads and overrange
+
+The next stage in every bench is a transmission gate onto 1 pF. The settling error of the 400 ns
+phase 2 stays within the settling row's 0.1% with up to 48 pF more on vout at every corner, and
+64 pF misses it at ss_cold and ss_hot. strobe keeps its 2 ns lead over the phase-2 switches with
+up to 0.5 pF on it at every corner (ff_hot sets the limit); ready settles within 61 ns of its
+clock edge with 2 pF on it, against the 1 µs period.
+
+For dC beyond full scale the output follows the transfer until vout clips at the rails (vdd and
+0 V). After one sample at ±300 fF, or three at ±120, ±150 or ±200 fF, the next in-range sample,
+at full scale of the other sign, is back within 0.1% of full scale at every corner, so recovery
+takes one sample.
+
+<!-- table integrator-loads -->
+<!-- end of table -->
+
+### Sensor range and gain scaling
+
+SENSOR_TEXT
+
+<!-- table integrator-sensor -->
+<!-- end of table -->
 
 ## The model
 
@@ -197,8 +246,8 @@ and have not been run again:
 
 ## The sequencer
 
-hs_sequencer is 64 cells of sky130_fd_sc_hd with devices after the stock flow, clock tree and
-port buffers included. pd resets it
+hs_sequencer is a block of sky130_fd_sc_hd cells from the stock flow, clock tree and port
+buffers included (its cell count and area are in "Views and size"). pd resets it
 asynchronously; after pd falls, the first falling edge of clk arms it, and the next rising edge
 releases it. ready rises at the rising edge max(count, 3) − 1 periods after the release edge,
 and the first phase 2 begins at the falling edge after that.
@@ -216,8 +265,8 @@ sequencer held at count 3, pd falling mid-phase and within 0, 1 and 3 ns of both
 pd glitches of 50 to 390 ns in both directions, and phase_req free of any pulse shorter than its
 clock phase. Its reset test starts every register unknown. The seqflow bench takes the block
 through the stock OpenROAD flow on sky130hd, routed, with a 500 ns clock (300 ns high, the 2 MS/s
-phases), 5% derate and the pd recovery and removal checks. The figures in the table above are
-hold slacks, the worse of the two. Setup slack is 148.2 ns at the slow corner and 149.3 ns at the
+phases), 5% derate and the pd recovery and removal checks. Its rows in "Performance" are hold
+slacks, the worse of the two. Setup slack is 148.2 ns at the slow corner and 149.3 ns at the
 fast one (build/flow/checks/timing_slow.log and timing_fast.log of the CI run). The flow's LVS
 (`make lvs`) fails as installed and is not run; the routed block is matched by signoff's
 extraction (Magic and netgen) against its SPICE, alone and in the macro.
