@@ -255,13 +255,17 @@ BENCH --schematic` on the same commit, and "loaded" ones from `make loaded` (see
      - The 27 pF of slow capacitance puts the phase-1 crossover at 4.1 to 7.7 MHz, and the
        slow branch's 1 kΩ zero near 6 MHz, with S1 and its poly as drawn.
      - loop at the locked corners: pm1 = 72.8° to 90.0° extracted; `make crossings`, whose
-       record is doc/crossings.rst
+       record is doc/crossings.md
    * - R20
      - crossings/run.py parses signoff's printed verdicts, the README and the datasheet keep
        the same tables by hand, and the model types its sensor figures apart from the bench.
      - minor
-     - Open. It belongs to the next piece of work on the model and records.
-     - none yet
+     - The parser is gone. `make crossings` runs the crossings configuration as one
+       `signoff sim` and keeps the table that signoff writes as doc/crossings.md, headed by
+       the command and the commit. The sensor and full scale are typed once, in
+       benches/lib/bench_parts.spice. The README's and the datasheet's tables are still kept
+       by hand.
+     - `make crossings`
 
 Review of the second-release plan
 ---------------------------------
