@@ -4,6 +4,7 @@ noise: .noise of the phase-1 and phase-2 loops, C2 and the sense capacitance
 .include ../circuit/hs_switches.spice
 .include lib/bench_parts.spice
 .param phase1=1
+.csparam electrode_ff={sensor_electrode_ff}
 
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
@@ -75,5 +76,7 @@ let c2 = 1e15*c2_at_1mhz
 let csense = c2/beta_at_1mhz
 echo "c2_ff = $&c2"
 echo "csense_ff = $&csense"
+* C_X for the post's kT/C, as simulated
+echo "sensor_electrode_ff = $&electrode_ff"
 .endc
 .end
