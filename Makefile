@@ -107,7 +107,7 @@ loaded: all
 INTEGRATOR_RUN := build/integrator/run
 INTEGRATOR_SUPPLY :=
 INTEGRATOR_LOADS :=
-INTEGRATOR_RANGE :=
+INTEGRATOR_RANGE := convert settle noise
 integrator: all
 	$(SIGNOFF) sim integrator/hinge_sense.toml $(INTEGRATOR_SUPPLY) $(INTEGRATOR_LOADS) $(INTEGRATOR_RANGE) --out $(INTEGRATOR_RUN)
 

@@ -108,9 +108,14 @@ def noise_figures(folder):
     for phase in ("p1", "p2"):
         plot = raw.read_one(folder / f"noise_{phase}.raw")
         terms.append(noise.integrate_density(plot.scale, plot["onoise_spectrum"]))
-    return noise.input_referred_ff(
-        terms[0], terms[1], logged(folder, "csense_ff") * 1e-15, logged(folder, "c2_ff") * 1e-15,
-        SENSOR_F, float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VR")))
+    csense_f, c2_f = (1e-15 * logged(folder, name) for name in ("csense_ff", "c2_ff"))
+
+    # A row may set the sensor apart from the bench parts, so C_X comes from the deck's own log.
+    electrode_ff = logged(folder, "sensor_electrode_ff")
+    if electrode_ff <= 0:
+        raise MeasurementError(f"sensor_electrode_ff = {electrode_ff:g} in run.log, not positive")
+    return noise.input_referred_ff(terms[0], terms[1], csense_f, c2_f, 2e-15 * electrode_ff,
+                                   float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VR")))
 
 
 def inl_figures(folder):

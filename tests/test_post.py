@@ -185,19 +185,36 @@ def write_noise(folder, p1_density, p2_density, log):
     (folder / "run.log").write_text(log)
 
 
+NOISE_LOG = "c2_ff = 2.000000e+02\ncsense_ff = 2.700000e+03\nsensor_electrode_ff = {electrode}\n"
+
+
 def test_noise_known_white_spectra(run, capsys):
     band = 1e10 - 10
-    write_noise(run, 1e-9, 2e-9, "c2_ff = 2.000000e+02\ncsense_ff = 2.700000e+03\n")
+    write_noise(run, 1e-9, 2e-9, NOISE_LOG.format(electrode=1000))
     result = figures(capsys, "noise")
     assert result["noise_p1_ff"] == pytest.approx(1e-9 * math.sqrt(band) * 2.7e-12 / 0.9 * 1e15, rel=1e-3)
     assert result["noise_p2_ff"] == pytest.approx(2e-9 * math.sqrt(band) * 0.2e-12 / 0.9 * 1e15, rel=1e-3)
     assert result["noise_ktc_ff"] == pytest.approx(0.119, abs=0.002)
 
 
+def test_noise_ktc_follows_the_simulated_sensor(run, capsys):
+    # kT/C on C2 + C_X + C_R at 105 C: 1.2 pF with 0.5 pF electrodes, against 2.2 pF
+    write_noise(run, 1e-9, 2e-9, NOISE_LOG.format(electrode=500))
+    result = figures(capsys, "noise")
+    assert result["noise_ktc_ff"] == pytest.approx(0.119 * math.sqrt(1.2 / 2.2), abs=0.002)
+
+
 def test_noise_missing_capacitance_fails(run, capsys):
     write_noise(run, 1e-9, 2e-9, "c2_ff = 2.000000e+02\n")
     assert post.main(["noise"]) == 1
     assert "csense_ff" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("log", ["c2_ff = 2.000000e+02\ncsense_ff = 2.700000e+03\n", NOISE_LOG.format(electrode=-500)])
+def test_noise_sensor_unread_fails(run, capsys, log):
+    write_noise(run, 1e-9, 2e-9, log)
+    assert post.main(["noise"]) == 1
+    assert "sensor_electrode_ff" in capsys.readouterr().err
 
 
 def test_unknown_bench_is_refused(run):
