@@ -110,8 +110,10 @@ INTEGRATOR_SUPPLY := supply pins pin_cap
 INTEGRATOR_LOADS := vout_load strobe_load ready_load overrange
 INTEGRATOR_RANGE := convert settle noise
 integrator: all
+	commit=$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes'); \
 	$(SIGNOFF) sim integrator/hinge_sense.toml $(INTEGRATOR_SUPPLY) $(INTEGRATOR_LOADS) $(INTEGRATOR_RANGE) \
-		-j $(INTEGRATOR_JOBS) --out $(INTEGRATOR_RUN)
+		-j $(INTEGRATOR_JOBS) --out $(INTEGRATOR_RUN); status=$$?; \
+	echo "$$commit" > $(INTEGRATOR_RUN)/commit.txt; exit $$status
 
 # results tables of the README and the datasheet, from a CI run's build/signoff and the
 # integrator's run

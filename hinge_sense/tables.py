@@ -126,10 +126,17 @@ def git(folder, *arguments):
     return result.stdout.strip()
 
 
-def source(path):
-    """A run's file named within its tree, with the tree's commit and whether it had changes."""
+def source(path, run=None):
+    """A run's file named within its tree, with the commit it ran on: the commit.txt that the run's
+    make target wrote, or else the tree's commit and whether it had changes."""
     path = Path(path).resolve()
     top = Path(git(path.parent, "rev-parse", "--show-toplevel"))
+    stamp = Path(run) / "commit.txt" if run is not None else None
+    if stamp is not None and stamp.is_file():
+        commit = stamp.read_text().strip()
+        if not re.fullmatch(r"[0-9a-f]{7,40}( with uncommitted changes)?", commit):
+            raise MeasurementError(f"{stamp}: '{commit}' is no commit")
+        return f"{path.relative_to(top)} of commit {commit}"
     commit = git(top, "rev-parse", "--short", "HEAD")
     changed = " with uncommitted changes" if git(top, "status", "--porcelain", "--untracked-files=no") else ""
     return f"{path.relative_to(top)} of commit {commit}{changed}"
@@ -423,7 +430,7 @@ def run_tables(build, integrator=None):
         for group, names in groups(INTEGRATOR_CONFIG).items():
             chosen = [item for item in values if item.row in names]
             if chosen:
-                tables[f"integrator-{group}"] = [heading(source(path))] + per_corner(
+                tables[f"integrator-{group}"] = [heading(source(path, integrator))] + per_corner(
                     rows, chosen, corners, with_limit=False)
     return tables
 

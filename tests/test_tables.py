@@ -124,3 +124,15 @@ def test_groups_follow_the_headings(tmp_path):
         'name = "supply_current"\n\n# LOADS AND OVERRANGE\n\n[[spec]]\nname = "vout_load"\n')
     assert tables.groups("config.toml", tmp_path) == {"supply": ["supply", "supply_current"],
                                                        "loads": ["vout_load"]}
+
+
+def test_source_takes_the_run_s_own_commit(tmp_path):
+    (tmp_path / "commit.txt").write_text("abc1234 with uncommitted changes\n")
+    assert tables.source(FOLDER / "values.csv", tmp_path) == \
+        "tests/cases/tables/values.csv of commit abc1234 with uncommitted changes"
+
+
+def test_source_with_garbled_commit_fails(tmp_path):
+    (tmp_path / "commit.txt").write_text("not a commit\n")
+    with pytest.raises(MeasurementError):
+        tables.source(FOLDER / "values.csv", tmp_path)
