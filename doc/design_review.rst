@@ -236,8 +236,16 @@ BENCH --schematic` on the same commit, and "loaded" ones from `make loaded` (see
      - The model's C2, bow and offset come from the settle and offset benches, which are the
        transistors' own transfer at three of the eleven points it is compared at.
      - moderate
-     - Open. It belongs to the next piece of work on the model.
-     - model_agreement and model_gain_tt as they stand
+     - Every parameter comes from a block run other than the transfer: C2 from the noise
+       bench's fixture, the phase-2 feedback factor and loop gain from the loop bench at
+       100 Hz, the OTA's input against its output move from an open-loop DC sweep
+       (benches/open_loop.sp), the offset from the offset bench and the time constant from the
+       settle bench's step. The model solves the charge balance on sense with that finite gain
+       and predicts vout as strobe begins to fall, which is compared with the transistors' vout
+       at that instant in the same inl run.
+     - model_agreement at every corner and model_gain_tt, with the planted C2 fault (C2 drawn
+       at twice its area) failing model_gain_tt through the noise bench's C2;
+       doc/failures/model-strobe-kick.md
    * - R18
      - With a system Python 3.13 and a bare environment, the first make step stopped at
        "externally-managed-environment" (PEP 668).
@@ -263,9 +271,10 @@ BENCH --schematic` on the same commit, and "loaded" ones from `make loaded` (see
      - The parser is gone. `make crossings` runs the crossings configuration as one
        `signoff sim` and keeps the table that signoff writes as doc/crossings.md, headed by
        the command and the commit. The sensor and full scale are typed once, in
-       benches/lib/bench_parts.spice. The README's and the datasheet's tables are still kept
-       by hand.
-     - `make crossings`
+       benches/lib/bench_parts.spice. The results tables of the README and the datasheet are
+       written by `make tables` (hinge_sense/tables.py) from a named run's values.csv, the
+       LEF, the GDS and the sequencer's build summary.
+     - `make crossings`; `make tables`, with pytest cases of its reading and worst-picking
 
 Review of the second-release plan
 ---------------------------------

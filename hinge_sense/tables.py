@@ -167,13 +167,21 @@ def corner_of(where, corners):
     return name if name in corners else None
 
 
+def conditions(where, corners):
+    """The NAME=VALUE settings after the corner in a value's place ('tt temp=105 vr=0.8'), or ''."""
+    if corner_of(where, corners) is None:
+        return ""
+    rest = where.split(" ", 1)[1] if " " in where else ""
+    return rest if re.fullmatch(r"(\w+=\S+)( \w+=\S+)*", rest) else ""
+
+
 def number(value):
     if value == 0:
         text = "0"
     elif abs(value) >= 100:
         text = f"{value:.0f}"
     elif abs(value) >= 1e-3:
-        text = f"{value:.3g}"
+        text = f"{value:.4g}"
     else:
         text = f"{value:.2g}"
     return text.replace("-", "−")
@@ -243,12 +251,15 @@ def corner_lines(rows, values, corners, with_limit=True, other=False):
     """One line a row, one cell a corner: samples as a range, a 3-sigma row as its two bounds.
     Figures of no corner (an area) go in a last cell where other is set. Without a limit, the
     row's unit and its description take the limit's place."""
-    by_row = grouped(values)
-    known(rows, by_row, "the run")
+    known(rows, grouped(values), "the run")
+    by_line = {}
+    for item in values:
+        by_line.setdefault((item.row, conditions(item.where, corners)), []).append(item)
     lines = []
-    for name, items in by_row.items():
+    for (name, setting), items in by_line.items():
         row = rows[name]
-        line = [name, limit_text(row)] if with_limit else [name, row.about, row.unit]
+        label = f"{name} ({setting})" if setting else name
+        line = [label, limit_text(row)] if with_limit else [label, row.about, row.unit]
         line += [cell(row, [item.value for item in items if corner_of(item.where, corners) == corner])
                  for corner in corners]
         outside = [item for item in items if corner_of(item.where, corners) is None]

@@ -49,7 +49,7 @@ def test_margin_outside_a_limit_is_negative(rows):
 def test_summary_lines(rows, values):
     lines = tables.summary(rows, values)
     assert lines[2] == "| span | 1.03 V | ff_hot | ≥ 0.72, ≤ 1.08 V | 0.05 V | met |"
-    assert "| offset | −2.69 mV | tt, 3sigma of 30 samples | ≥ −25, ≤ 25 mV | 22.3 mV | met |" in lines
+    assert "| offset | −2.69 mV | tt, 3sigma of 30 samples | ≥ −25, ≤ 25 mV | 22.31 mV | met |" in lines
     assert "| area | 23870 um2 | the bounding box of hs_ota | reported | – | reported |" in lines
 
 
@@ -136,3 +136,12 @@ def test_source_with_garbled_commit_fails(tmp_path):
     (tmp_path / "commit.txt").write_text("not a commit\n")
     with pytest.raises(MeasurementError):
         tables.source(FOLDER / "values.csv", tmp_path)
+
+
+def test_swept_conditions_get_lines_of_their_own(rows):
+    values = [tables.Value("span", "tt vr=0.8", 0.80, "V", "schematic"),
+              tables.Value("span", "tt vr=1.0", 1.00, "V", "schematic"),
+              tables.Value("span", "ss_cold vr=1.0", 0.88, "V", "schematic")]
+    lines = tables.per_corner(rows, values, ["tt", "ss_cold", "ff_hot"])
+    assert "| span (vr=0.8) | ≥ 0.72, ≤ 1.08 V | 0.8 | – | – | met |" in lines
+    assert "| span (vr=1.0) | ≥ 0.72, ≤ 1.08 V | 1 | 0.88 | – | met |" in lines

@@ -101,12 +101,14 @@ cell and its LEF over them, `make wired` writes the benches' top level with the 
 loads, `make picture` renders doc/macro_layout.png, and `make sizes` prints every block's sizes
 from the gm/ID tables. `make wire-loads`, outside CI, writes layout/top_wiring.csv again from
 `signoff extract` of the macro and its blocks. `make loaded` runs the
-loaded view at the five corners into build/loaded/run/spec (table.md and values.csv). Four targets
-make records outside CI and write them into doc/:
+loaded view at the five corners into build/loaded/run/spec (table.md and values.csv). These
+targets make records outside CI:
 
 | Target | Record |
 |---|---|
-| `make crossings` | each block's shortest bench at the crossing corners, doc/crossings.rst |
+| `make crossings` | the shortest benches at six crossing corners in one `signoff sim`; signoff's own table kept as doc/crossings.md, headed by the command and commit |
+| `make integrator` | the benches of integrator/hinge_sense.toml at the five corners into build/integrator/run: supply current, reference charge, digital pins, loads on vout, strobe and ready, overrange, sensor range and gain scaling (about 30 minutes and 180 CPU-minutes on 8 cores) |
+| `make tables` | the results tables of this README and of the datasheet, from the values.csv of a CI run's build/signoff (TABLES_BUILD) and of the integrator's run, the macro's LEF and GDS and the sequencer's build summary (hinge_sense/tables.py) |
 | `make linearity` | the model bench at every corner, then 201 steps of the model over ±100 fF, doc/linearity.md |
 | `make noise-record` | the model bench at every corner at 105 C, then 2^20 noisy samples of the model at dC = 0, doc/noise_record.md |
 | `make datasheet` | the inl, settle, noise and wake benches at tt into build/datasheet, and the datasheet's plots from that run, doc/*.png |
@@ -228,10 +230,10 @@ to keep the longest gap under 15 ns (doc/failures/layout-phases-wire-loads.md).
 0.02 to 0.16 µA to 0.22 to 0.40 µA, and 1.23 µA at ss_hot, against the 2 µA row. It was later
 traced to the flow's hold-fix delay gates, whose long hvt PMOS leaks about 0.5 µA in the kit's ss
 model at 105 C; that cell is now on the flow's don't-use list
-(doc/failures/sequencer-hold-gate-leak.md). The start-up time rose by 25 to 30% with the bias's drawn wiring on its start node, and the
-leakage into sense from 0.37 to 1.84 pA to 0.67 to 2.13 pA with the larger NMOS dummy. We did not
-run `make crossings` or `make loaded` again on the drawn macro, so doc/crossings.rst and the
-loaded-view table below are of the commits that they name.
+(doc/failures/sequencer-hold-gate-leak.md). The start-up time rose by 25 to 30% with the bias's
+drawn wiring on its start node, and the leakage into sense from 0.37 to 1.84 pA to 0.67 to
+2.13 pA with the larger NMOS dummy. `make loaded` was not run again on the drawn macro, so the
+loaded-view table below is of the commit that it names.
 
 **Numerical noise in convert and inl.** Two CI runs whose netlists differed by 0.02 fF on two
 digital lines read function_tt 0.90429 and 0.90302 V: one sample of the convert bench moved by
@@ -348,13 +350,14 @@ what the extraction adds over the bare schematic. The two netlists differ in thr
   smaller couplings and drawn areas of the extraction load sense and vout a little more, and filter
   the switches' noise on sense a little more, so the extracted noise is about 0.004 fF lower.
 
-`make crossings` runs the shortest benches at six more corners outside CI, on the extracted core
-as in sign-off; doc/crossings.rst holds what its run on commit 3c8da1a saw (about 13 minutes,
-beside the `make datasheet` run). Of 42 runs none failed. pm1 is 59.1° at ss_cold_rc_low, the
-lowest of the crossings, against the 55° aimed at. memory reads −0.037 to −0.064 mV at 1 MS/s and
-−0.049 to −0.097 mV at 2 MS/s, the latter at ss_cold_rc_low, so the 2 MS/s stretch figure has
-little room at that crossing. Two verdicts were missed, both of the project's offset_supply row:
-+4.44 mV at ff_cold_1v98 and −3.34 mV at ss_hot_rc_low. They are listed below.
+`make crossings` runs the shortest benches at six more corners outside CI, on the extracted
+blocks as in sign-off, and doc/crossings.md is signoff's own table of that run. Its run on commit
+6ae73e9 (the drawn macro, before the flow's don't-use change and the model's rework) took 41
+minutes and 122 CPU-minutes at -j 3. pm1 is 59.1° at ss_cold_rc_low, the lowest of the
+crossings, against the 55° aimed at. memory reads −0.014 to −0.058 mV at 1 MS/s and −0.050 to
+−0.101 mV at 2 MS/s, the latter at ss_cold_rc_low, just outside the 2 MS/s stretch row. The
+project's offset_supply row is missed at two crossings, +4.68 mV at ff_cold_1v98 and −3.40 mV at
+ss_hot_rc_low. These are listed below.
 
 ### Listed misses
 
@@ -365,11 +368,16 @@ little room at that crossing. Two verdicts were missed, both of the project's of
   read X after the clock starts (175 samples in the CI run; the RTL is clean). seqbench prints it
   as unknown_outputs_late_clock. In silicon a static clock pin cannot clock the flop; we still
   recommend running clk while pd is high.
-- offset_supply misses its 2 mV at two crossings outside the locked corners: +4.44 mV at
-  ff_cold_1v98 and −3.34 mV at ss_hot_rc_low (doc/crossings.rst). The share of S1's charge that
+- offset_supply misses its 2 mV at two crossings outside the locked corners: +4.68 mV at
+  ff_cold_1v98 and −3.40 mV at ss_hot_rc_low (doc/crossings.md). The share of S1's charge that
   reaches sense moves with temperature and the resistor corner as well as the supply, and no
   pair of dummy widths covers those two with the locked corners
   (doc/failures/switches-offset-supply.md).
+- memory_2msps, a stretch row, reads −0.101 mV against −0.1 mV at the crossing ss_cold_rc_low
+  (doc/crossings.md); it is met at every locked corner.
+- With 1.5 pF electrodes the noise estimate reads 0.389 to 0.409 fF, over the 0.4 fF row at most
+  corners; the row holds for the 1 pF sensor of the specification and for 0.5 pF
+  (doc/datasheet.md, "Sensor range and gain scaling").
 - The model is first order in its settling, so it does not carry the loop's slow settling tail,
   and it leaves out the vref pin's small move in phase 2 through its source (doc/datasheet.md,
   "The model").
@@ -384,10 +392,11 @@ little room at that crossing. Two verdicts were missed, both of the project's of
 | model/ | the real-number SystemVerilog model of the readout and its transfer testbench under the sequencer |
 | flow/ | the sequencer's configuration, constraints, pin and power-grid scripts for the stock OpenROAD flow, the flow's shared environment, and the script behind the seqflow bench |
 | sizing/ | gm/ID tables from ngspice sweeps, and a sizing script for each block that prints the sizes the SPICE uses |
-| benches/ | plain ngspice decks, one figure group each, the two blocks' own benches (block_ota, block_switches), and the shared bench parts (kit buffers on a bench supply, the sensor, the next stage, the analog core in its bench) |
-| hinge_sense/ | measurement code (raw-file reader, settling, INL, noise integration, wake-up, spectra, the model's parameter fits), the benches' post-processing, the model bench, the model records and the datasheet plots |
-| tests/ | pytest cases of the measurement code, of the crossings, sequencer-bench, sequencer-build, flow and wire-load scripts, and the planted faults |
+| benches/ | plain ngspice decks, one figure group each (the OTA's open-loop sweep and the integrator's benches among them), the two blocks' own benches (block_ota, block_switches), and the shared bench parts (kit buffers on a bench supply, the sensor and full scale, the next stage, the analog core in its bench) |
+| hinge_sense/ | measurement code (raw-file reader, settling, INL, noise integration, wake-up, spectra, supply currents, pin levels, overrange recovery, the model's parameter fits), the benches' post-processing, the model bench, the model records, the results tables and the datasheet plots |
+| tests/ | pytest cases of the measurement code, the results tables, the sequencer-bench, sequencer-build, flow and wire-load scripts, and the planted faults |
 | signoff/ | the configurations (hinge_sense of kind models; hinge_sense_macro, hs_ota, hs_switches, hs_bias and hs_phases of kind analog), the locked limits (an exact copy) and the pending list |
-| crossings/ | the configuration of the crossing corners and the script behind `make crossings` |
+| crossings/ | the configuration of the crossing corners, run by `make crossings` |
+| integrator/ | the configuration of the integrator's figures, run by `make integrator` |
 | loaded/ | the loaded view's writer (the blocks with their drawn wiring) and its configuration, run by `make loaded` |
 | doc/ | the datasheet and its plots, the design-review table, the design failures met, the crossing record and the model's linearity and noise records |

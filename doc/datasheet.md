@@ -282,7 +282,7 @@ recommend running clk while pd is high, as the power-down row does.
 
 The plots are made by `make datasheet` from one `signoff sim` run of the inl, settle, noise and
 wake benches at tt, on the extracted core, into build/datasheet (the checkout at commit 3c8da1a
-with a clean tree, 2026-12-25, beside the `make crossings` run).
+with a clean tree, 2026-12-25), before the whole macro was drawn. They have not been made again.
 
 ![Transfer and INL](transfer_inl.png)
 
