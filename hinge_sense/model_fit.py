@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .waveform import MeasurementError, check_trace, crossings
+from .waveform import MeasurementError, check_pairs, check_trace, crossings
 
 
 def time_constant(time, vout, start, end, upper=1e-1, lower=1e-2):
@@ -86,12 +86,7 @@ def open_loop_shape(vout, input_v, zero_v, span_v, least_points=20):
     input_v is the OTA's differential input, rising with vout. With x = vout - zero_v and e the
     input's change from its value at x = 0, e = (x + k2 x^2 + k3 x^3) / a0 is fitted over
     |x| <= span_v. Returns (a0, k2, k3)."""
-    vout = np.asarray(vout, dtype=float)
-    input_v = np.asarray(input_v, dtype=float)
-    if vout.ndim != 1 or vout.shape != input_v.shape or vout.size < 2:
-        raise MeasurementError("the sweep needs equal one-dimensional arrays")
-    if not (np.all(np.isfinite(vout)) and np.all(np.isfinite(input_v))):
-        raise MeasurementError("the sweep holds NaN or infinity")
+    vout, input_v = check_pairs(vout, input_v, 2, "the sweep's output and input")
     steps = np.diff(vout)
     if np.all(steps < 0):
         vout, input_v = vout[::-1], input_v[::-1]

@@ -4,7 +4,7 @@ import dataclasses
 
 import numpy as np
 
-from .waveform import MeasurementError
+from .waveform import MeasurementError, check_pairs
 
 LEVEL_MATCH_FF = 0.5        # levels closer than this are one level
 
@@ -46,12 +46,7 @@ def bursts(levels, values, full_scale_ff, vref, tolerance_pct):
     and the tolerance is tolerance_pct of full scale, taken from that reference's distance from
     vref. A recovery of 1 means the first in-range sample is already within tolerance, and
     every later one up to the next run stays there."""
-    levels = np.asarray(levels, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if levels.ndim != 1 or levels.shape != values.shape or levels.size < 3:
-        raise MeasurementError("levels and values must be equal lists of three or more samples")
-    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(values))):
-        raise MeasurementError("samples hold NaN or infinity")
+    levels, values = check_pairs(levels, values, 3, "levels and values")
     if full_scale_ff <= 0:
         raise MeasurementError(f"full scale of {full_scale_ff:g} fF")
     over = np.abs(levels) > full_scale_ff + LEVEL_MATCH_FF

@@ -19,6 +19,17 @@ def check_trace(time, values):
     return time, values
 
 
+def check_pairs(first, second, least, what):
+    """Two equal one-dimensional arrays of finite numbers, with at least least entries."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size < least:
+        raise MeasurementError(f"{what} must be equal lists of {least} or more entries")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasurementError(f"{what} hold NaN or infinity")
+    return first, second
+
+
 def crossings(time, values, level, direction):
     """Times where values cross level, rising (+1) or falling (-1), interpolated."""
     if direction not in (1, -1):

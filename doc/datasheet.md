@@ -187,7 +187,20 @@ takes one sample.
 
 ### Sensor range and gain scaling
 
-SENSOR_TEXT
+Every row of the sign-off runs the specification's sensor: C_X = C_R = 1 pF, with 0.3 pF of
+parasitic capacitance on sense, both typed once in benches/lib/bench_parts.spice. The sensor
+rows below run the noise estimate over C_X = C_R of 0.5, 1 and 1.5 pF and 0.1, 0.3 and 1 pF on
+sense, and the settling error and span at the two ends of that range, the least and the most
+capacitance on sense, which bound the feedback factor. Settling stays well inside its 0.1% over
+the whole range. The noise row's 0.4 fF holds for electrodes up to 1 pF at every parasitic; with
+1.5 pF electrodes the estimate reaches 0.4 fF, since kT/C of the sensor and the noise gain
+C_sense/C2 both grow with it.
+
+The gain is dC·V_R/C2, about 4.5 mV/fF with the nominal 0.9 V and 200 fF. It scales with V_R,
+which the gain rows run at 0.8 and 1.0 V, and inversely with C2, which follows the MIM corner
+(gain_c2, the noise bench's C2 at each corner). The spans lie within about 0.5% of
+200 fF·V_R/C2 at every corner, except at ff_hot_1v62 with vr = 1.0 V, where the top of the
+output swing comes within reach of the 1.62 V supply and compresses the span.
 
 <!-- table integrator-sensor -->
 <!-- end of table -->
