@@ -10,7 +10,8 @@ $(error PYTHON is $(VENV)/bin/python, which signoff runs by name; PYTHON_BASE pi
 endif
 
 .PHONY: all deps gmid gmid-corners sequencer layout macro wired wire-loads picture sizes test signoff check run-tt crossings clean \
-	linearity noise-record datasheet loaded integrator tables FORCE
+	linearity noise-record datasheet loaded integrator \
+	integrator-supply integrator-loads integrator-sensor tables FORCE
 
 all: gmid sequencer layout macro wired
 
@@ -103,23 +104,29 @@ loaded: all
 	$(PYTHON) loaded/view.py build/loaded
 	$(SIGNOFF) sim loaded/hinge_sense.toml convert settle inl noise --out $(LOADED_RUN)
 
-# figures for the integrator at every corner, outside CI
-INTEGRATOR_RUN := build/integrator/run
+# figures for the integrator at every corner, outside CI, a run folder for each group of rows
+# Each run records the commit it ran on, for the tables.
+INTEGRATOR_RUNS := build/integrator
 INTEGRATOR_JOBS ?= 8
 INTEGRATOR_SUPPLY := supply pins pin_cap
 INTEGRATOR_LOADS := vout_load strobe_load ready_load overrange
-INTEGRATOR_RANGE := convert settle noise
-integrator: all
-	commit=$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes'); \
-	$(SIGNOFF) sim integrator/hinge_sense.toml $(INTEGRATOR_SUPPLY) $(INTEGRATOR_LOADS) $(INTEGRATOR_RANGE) \
-		-j $(INTEGRATOR_JOBS) --out $(INTEGRATOR_RUN); status=$$?; \
-	echo "$$commit" > $(INTEGRATOR_RUN)/commit.txt; exit $$status
+INTEGRATOR_SENSOR := convert settle noise
+INTEGRATOR_SIM = commit=$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes'); \
+	$(SIGNOFF) sim integrator/hinge_sense.toml $(2) -j $(INTEGRATOR_JOBS) --out $(INTEGRATOR_RUNS)/$(1); status=$$?; \
+	echo "$$commit" > $(INTEGRATOR_RUNS)/$(1)/commit.txt; exit $$status
+integrator: integrator-supply integrator-loads integrator-sensor
+integrator-supply: all
+	$(call INTEGRATOR_SIM,supply,$(INTEGRATOR_SUPPLY))
+integrator-loads: all
+	$(call INTEGRATOR_SIM,loads,$(INTEGRATOR_LOADS))
+integrator-sensor: all
+	$(call INTEGRATOR_SIM,sensor,$(INTEGRATOR_SENSOR))
 
 # results tables of the README and the datasheet, from a CI run's build/signoff and the
 # integrator's run
 TABLES_BUILD ?= build/signoff
 tables: deps
-	$(PYTHON) -m hinge_sense.tables $(TABLES_BUILD) --integrator $(INTEGRATOR_RUN) README.md doc/datasheet.md
+	$(PYTHON) -m hinge_sense.tables $(TABLES_BUILD) --integrator $(INTEGRATOR_RUNS) README.md doc/datasheet.md
 
 # analog blocks drawn by script into build/layout
 layout: deps

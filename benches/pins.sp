@@ -13,7 +13,7 @@ Vvref vref 0 {vref}
 * SEQUENCER
 * The stock flow's cells at the ports (build/hs_sequencer.spice), which the post script checks
 Xclk_buffer in 0 0 vdd vdd clk_buffer sky130_fd_sc_hd__clkbuf_2
-Xpd_hold in 0 0 vdd vdd pd_hold sky130_fd_sc_hd__dlygate4sd3_1
+Xpd_hold in 0 0 vdd vdd pd_hold sky130_fd_sc_hd__clkdlybuf4s50_1
 Xcount_buffer in 0 0 vdd vdd count_buffer sky130_fd_sc_hd__clkdlybuf4s25_1
 
 * ANALOG BLOCKS

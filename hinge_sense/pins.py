@@ -7,7 +7,7 @@ from .waveform import MeasurementError
 # kit cells that the stock flow put at each sequencer port
 SEQUENCER_CELLS = {
     "clk": {"sky130_fd_sc_hd__clkbuf_2"},
-    "pd": {"sky130_fd_sc_hd__dlygate4sd3_1"},
+    "pd": {"sky130_fd_sc_hd__clkdlybuf4s50_1"},
     "count0": {"sky130_fd_sc_hd__clkdlybuf4s25_1"},
     "count1": {"sky130_fd_sc_hd__clkdlybuf4s25_1"},
     "count2": {"sky130_fd_sc_hd__clkdlybuf4s25_1"},

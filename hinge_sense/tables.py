@@ -2,8 +2,9 @@
 
 Usage: python3 -m hinge_sense.tables CI_BUILD [--integrator RUN] FILE...
 
-CI_BUILD holds one folder per configuration of signoff/ (build/signoff of the run); RUN is the
---out folder of `make integrator`. Each table goes between its markers in the files given.
+CI_BUILD holds one folder per configuration of signoff/ (build/signoff of the run); RUN holds
+the run folder of each group of `make integrator`. Each table goes between its markers in the
+files given.
 """
 
 import argparse
@@ -435,14 +436,16 @@ def run_tables(build, integrator=None):
 
     if integrator is not None:
         rows, corners = read_configuration(INTEGRATOR_CONFIG)
-        path = Path(integrator) / "spec" / "values.csv"
-        values = read_values(path)
-        known(rows, grouped(values), "the integrator's run")
         for group, names in groups(INTEGRATOR_CONFIG).items():
+            run = Path(integrator) / group
+            path = run / "spec" / "values.csv"
+            values = read_values(path)
+            known(rows, grouped(values), f"the integrator's {group} run")
             chosen = [item for item in values if item.row in names]
-            if chosen:
-                tables[f"integrator-{group}"] = [heading(source(path, integrator))] + per_corner(
-                    rows, chosen, corners, with_limit=False)
+            if not chosen:
+                raise MeasurementError(f"{path} holds no row of the group {group}")
+            tables[f"integrator-{group}"] = [heading(source(path, run))] + per_corner(
+                rows, chosen, corners, with_limit=False)
     return tables
 
 

@@ -93,7 +93,7 @@ def test_receivers_of_the_sequencer_ports():
 def test_other_cell_at_a_port_fails(tmp_path):
     netlist = tmp_path / "seq.spice"
     text = (CASES / "pins_sequencer.spice").read_text()
-    netlist.write_text(text.replace("pd vss vss vdd vdd net10 sky130_fd_sc_hd__dlygate4sd3_1",
+    netlist.write_text(text.replace("pd vss vss vdd vdd net10 sky130_fd_sc_hd__clkdlybuf4s50_1",
                                     "pd vss vss vdd vdd net10 sky130_fd_sc_hd__buf_1"))
     with pytest.raises(MeasurementError, match="pd feeds"):
         pins.check_sequencer(netlist)

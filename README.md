@@ -58,12 +58,11 @@ The planted faults of that run were each caught:
 | count captured one rising edge late | logic | rtl/hs_sequencer.sv | logic_bench |
 | switches' vdd strap drawn without its vias | layout | layout/macro.py | LVS of hinge_sense (macro) |
 
-Nothing is open in `signoff/pending`: every locked row and every row of the project is met at
-every locked corner, on the extracted blocks where a transistor row is concerned. The three
-stretch rows are printed and gate nothing. settling_2msps and memory_2msps are met at every
-corner. noise_stretch is missed at every corner (0.313 to 0.323 fF against 0.25 fF): under the
-estimate's method the switches on sense, the bench's own sources and kT/C alone come to about
-0.25 fF before any OTA noise (doc/failures/noise-stretch-floor.md).
+Nothing is open in `signoff/pending`. Of the three stretch rows, settling_2msps and
+memory_2msps are met at every corner and noise_stretch is missed at every corner: under the
+noise estimate's method the switches on sense, the bench's own sources and kT/C alone come to
+about 0.25 fF before any OTA noise (doc/failures/noise-stretch-floor.md). What is known to miss
+outside the locked corners and rows is under "Listed misses" below.
 
 ## Setting up and running
 
@@ -107,7 +106,7 @@ targets make records outside CI:
 | Target | Record |
 |---|---|
 | `make crossings` | the shortest benches at six crossing corners in one `signoff sim`; signoff's own table kept as doc/crossings.md, headed by the command and commit |
-| `make integrator` | the benches of integrator/hinge_sense.toml at the five corners into build/integrator/run: supply current, reference charge, digital pins, loads on vout, strobe and ready, overrange, sensor range and gain scaling (about 30 minutes and 180 CPU-minutes on 8 cores) |
+| `make integrator` | the benches of integrator/hinge_sense.toml at the five corners, a run folder for each group of rows in build/integrator/ (`make integrator-supply`, `-loads`, `-sensor` run one group): supply current, reference charge, digital pins, loads on vout, strobe and ready, overrange, sensor range and gain scaling (about 30 minutes and 180 CPU-minutes on 8 cores) |
 | `make tables` | the results tables of this README and of the datasheet, from the values.csv of a CI run's build/signoff (TABLES_BUILD) and of the integrator's run, the macro's LEF and GDS and the sequencer's build summary (hinge_sense/tables.py) |
 | `make linearity` | the model bench at every corner, then 201 steps of the model over ±100 fF, doc/linearity.md |
 | `make noise-record` | the model bench at every corner at 105 C, then 2^20 noisy samples of the model at dC = 0, doc/noise_record.md |
