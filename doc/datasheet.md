@@ -294,8 +294,8 @@ recommend running clk while pd is high, as the power-down row does.
 ## Plots
 
 The plots are made by `make datasheet` from one `signoff sim` run of the inl, settle, noise and
-wake benches at tt, on the extracted core, into build/datasheet (the checkout at commit 3c8da1a
-with a clean tree, 2026-12-25), before the whole macro was drawn. They have not been made again.
+wake benches at tt, on the extracted blocks of the drawn macro, into build/datasheet (the checkout
+at commit 883190f with a clean tree). The transfer plot shows held, the next stage's sample.
 
 ![Transfer and INL](transfer_inl.png)
 
