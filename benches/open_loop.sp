@@ -44,16 +44,16 @@ let top = reference + 0.6
 let bottom = reference - 0.6
 let low = reference - 20m
 let high = reference + 20m
-dc vsense $&low $&high 200u
+dc vsense $&low $&high 400u
 meas dc coarse_middle when v(vout)=reference
 let low = coarse_middle - 400u
 let high = coarse_middle + 400u
-dc vsense $&low $&high 4u
+dc vsense $&low $&high 8u
 meas dc sense_top when v(vout)=top
 meas dc sense_bottom when v(vout)=bottom
 
 * FINE SWEEP
-let step = (sense_bottom - sense_top)/200
+let step = (sense_bottom - sense_top)/100
 dc vsense $&sense_top $&sense_bottom $&step
 write open_loop.raw v(vout) v(sense)
 .endc
