@@ -34,7 +34,7 @@ MODEL_FIGURES = [
     ("a0_open_db", "OTA open-loop gain at the zero level (dB), a check", "open_loop: DC sweep"),
     ("gain_k2", "OTA input against output move, second order (1/V)", "open_loop: DC sweep"),
     ("gain_k3", "third order (1/V²)", "open_loop: DC sweep"),
-    ("vos_mv", "offset of vout at dC = 0 (mV)", "offset: vout as strobe falls"),
+    ("vos_mv", "offset of vout at dC = 0 (mV)", "offset: vout 2 ns before strobe falls"),
     ("tau_ns", "effective time constant (ns)", "settle: error at the end of phase 2"),
     ("tau_main_ns", "main-pole time constant (ns), a check", "settle: phase-2 step"),
     ("p2_delay_ns", "phase_req falling to phase 2 (ns)", "settle: phase-2 step"),
@@ -179,8 +179,10 @@ def conditions(where, corners):
 def number(value):
     if value == 0:
         text = "0"
-    elif abs(value) >= 100:
+    elif abs(value) >= 1000:
         text = f"{value:.0f}"
+    elif abs(value) >= 100:
+        text = f"{value:.1f}"
     elif abs(value) >= 1e-3:
         text = f"{value:.4g}"
     else:

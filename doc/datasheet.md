@@ -198,9 +198,10 @@ C_sense/C2 both grow with it.
 
 The gain is dC·V_R/C2, about 4.5 mV/fF with the nominal 0.9 V and 200 fF. It scales with V_R,
 which the gain rows run at 0.8 and 1.0 V, and inversely with C2, which follows the MIM corner
-(gain_c2, the noise bench's C2 at each corner). The spans lie within about 0.5% of
-200 fF·V_R/C2 at every corner, except at ff_hot_1v62 with vr = 1.0 V, where the top of the
-output swing comes within reach of the 1.62 V supply and compresses the span.
+(gain_c2, the noise bench's C2 at each corner). The spans of held lie 0.07 to 0.55% above
+200 fF·V_R/C2 at every corner and drive, most of it the next stage's own charge, except at
+ff_hot_1v62 with vr = 1.0 V, 0.69% below, where the top of the 1.13 V span comes within reach of
+the 1.62 V supply and compresses it.
 
 <!-- table integrator-sensor -->
 <!-- end of table -->
@@ -229,16 +230,17 @@ parameters with the bench that made each, and the agreement.
 <!-- end of table -->
 
 C2 is the current through the switches' C2 path at 1 MHz in a copy of hs_switches held in
-phase 2, so it carries the block's own wiring across C2. β and T are read at 100 Hz, where the
-hold inductor of the loop bench and the OTA's dominant pole are both negligible. β there is about
-0.056 against 0.067 above 100 kHz: the input pair's gate-drain capacitance is multiplied by the
-first stage's gain at low frequency, and the settled charge balance sees that value. The shape
-k2, k3 is a least-squares fit of the OTA's input against vout over ±0.5 V about the output at
-dC = 0, from a DC sweep of sense in phase 2 (benches/open_loop.sp); its gain at that level
-agrees with T/β within 0.1 dB. v_os is vout 2 ns before strobe's fall less vref in the offset bench. τ is
-the first-order time constant that leaves the settle bench's error at the end of the 400 ns
-phase 2; the main-pole τ is printed as a check. The sensor's C_X + C_R comes from the benches'
-own parts (benches/lib/bench_parts.spice), as does the full scale of the sweep.
+phase 2, so it carries the block's own wiring across C2; it reads the same at 100 kHz and 10 MHz.
+β and T are read at 100 Hz, where the hold inductor of the loop bench and the OTA's dominant pole
+(near 25 kHz at tt) are both negligible. β at 100 Hz is lower than the noise bench's divider at
+1 MHz (0.056 against 0.067 at tt), and the step between the two lies between 10 and 100 kHz,
+near the OTA's dominant pole; the model takes the loop bench's value together with its loop gain. The shape k2, k3 is a
+least-squares fit of the OTA's input against vout over ±0.5 V about the output at dC = 0, from a
+DC sweep of sense in phase 2 (benches/open_loop.sp), and the gain it gives at that level is
+printed beside T/β as a check. v_os is vout 2 ns before strobe's fall less vref in the offset
+bench. τ is the first-order time constant that leaves the settle bench's error at the end of the
+400 ns phase 2; the main-pole τ is printed as a check. The sensor's C_X + C_R comes from the
+benches' own parts (benches/lib/bench_parts.spice), as does the full scale of the sweep.
 
 The next stage's own charge is not part of the model. The bench's sampler (a transmission gate
 onto 1 pF) moves held from vout by the amounts in the table's last two lines, and every held
