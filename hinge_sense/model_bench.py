@@ -94,7 +94,7 @@ def step_parameters(work):
         plot = raw.read_one(work / f"settle_{polarity}.raw")
         time, vout, held = plot.scale, plot["v(vout)"], plot["v(held)"]
         strobe, request = plot["v(strobe)"], plot["v(phase_req)"]
-        edges, values = samples(time, held, strobe, level)
+        edges, _ = samples(time, held, strobe, level)
         if edges.size < 2:
             raise MeasurementError(f"settle_{polarity}: fewer than two samples")
         long_start = crossings(time, request, level, -1)

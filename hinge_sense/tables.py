@@ -408,8 +408,8 @@ def run_tables(build, integrator=None):
     rows, corners = read_configuration(f"signoff/{MAIN}.toml")
     path = build / MAIN / "spec" / "values.csv"
     main = read_values(path)
-    tables = {"summary": [heading(source(path))] + summary(rows, main),
-              "corners": [heading(source(path))] + per_corner(rows, main, corners)}
+    named = heading(source(path))
+    tables = {"summary": [named] + summary(rows, main), "corners": [named] + per_corner(rows, main, corners)}
 
     block_lines = []
     for block in BLOCKS:
