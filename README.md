@@ -204,8 +204,9 @@ error and is given apart in the datasheet. The sensor's capacitance and the full
 in benches/lib/bench_parts.spice, and reach the benches, the measurement code and the model from
 there.
 
-The first run of the predicting model read model_agreement 0.40 to 1.03 mV over the five
-corners, with its span 0.07 to 0.16% below the transistors' at every one. Reading vout 2 ns before
+The first run of the predicting model (`signoff sim signoff/hinge_sense.toml model`, extracted
+blocks) read model_agreement 0.40 to 1.03 mV over the five corners, with its span 0.07 to 0.16%
+below the transistors' at every one. Reading vout 2 ns before
 strobe's mid-swing, as above, brought it to 0.10 to 0.28 mV in the CI run of the Results table
 (extracted blocks), below the 0.21 to 0.42 mV that the calibrated model read. The planted C2 fault now reaches model_gain_tt through the noise bench's
 C2, which doubles with the drawn capacitor. The datasheet's "The model" gives each parameter at
