@@ -385,3 +385,9 @@ Review of the second release
        memory run stops after its ninth sample, and the model bench takes one normal period.
        No row, corner or sample count was cut. `.ci/run` took 79 CPU-minutes on 2159b26.
      - `.ci/run` under `time`, README
+   * - R25
+     - With 48 pF more on vout, which the datasheet offers, the extracted phase-2 margin is 47.5
+       to 48.3° (a loop run that no bench keeps).
+     - minor
+     - The datasheet says phase_margin holds with the next stage alone.
+     - no bench

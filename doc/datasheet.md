@@ -53,7 +53,7 @@ the top edge, with vdd and vss on both (see "Views and size" for their positions
 | vref | analog input | 0.9 V output reference, the OTA's non-inverting input | as vr | gate and switch load only |
 | drive_x, drive_r | analog outputs | drive electrodes of C_X and C_R, stepped by V_R in opposite directions in phase 2 | to the sensor's drive electrodes alone | drive_x at vr, drive_r at vss (phase-1 state) |
 | sense | analog input | proof-mass node, the OTA's summing node | sensor and its wiring alone; its parasitic is in "Sensor range" | tied to vout through S1, so near vss |
-| vout | analog output | Vo, to be sampled by the next stage while strobe is high | capacitive load only (see "Output load") | pulled to vss |
+| vout | analog output | Vo, to be sampled by the next stage while strobe is high | the next stage of "Operating conditions"; heavier loads in "Loads and overrange" | pulled to vss |
 
 ## Operating conditions
 
@@ -301,9 +301,10 @@ don't-use list (doc/failures/sequencer-hold-gate-leak.md).
 
 The next stage in every bench is a transmission gate onto 1 pF. The settling error of the 400 ns
 phase 2 stays within the settling row's 0.1% with up to 48 pF more on vout at every corner, and
-64 pF misses it at ss_cold and ss_hot. strobe keeps its 2 ns lead over the phase-2 switches with
-up to 0.5 pF on it at every corner (ff_hot sets the limit); ready settles within 61 ns of its
-clock edge with 2 pF on it, against the 1 µs period.
+64 pF misses it at ss_cold and ss_hot. The phase_margin row is met with the next stage alone; with
+48 pF more on vout the phase-2 margin falls below 60 degrees at every corner. strobe keeps its 2 ns
+lead over the phase-2 switches with up to 0.5 pF on it at every corner (ff_hot sets the limit);
+ready settles within 61 ns of its clock edge with 2 pF on it, against the 1 µs period.
 
 For dC beyond full scale the output follows the transfer until vout clips at the rails (vdd and
 0 V). After one sample at ±300 fF, or three at ±120, ±150 or ±200 fF, the next in-range sample,
