@@ -157,16 +157,21 @@ benches at every corner, compares the locked limits, and plants the faults liste
 configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`.
 
-The `.ci/run` of the Results table took 1837 s of wall time and 184 CPU-minutes (10950 s user
-and 103 s system, from `/usr/bin/time` around `bash .ci/run`) on a clean clone of commit 998ac14
-on this machine (8 cores, nothing else running), under `env -i PATH=/usr/local/bin:/usr/bin:/bin`
-with an empty HOME, so that build/venv was made from the system's Python 3.13. The spec check of
-hinge_sense took 1204 s and its four planted faults 326 s. A machine of this kind may have 2
-cores, where CI must end within 120 minutes, so we hold CI to 200 CPU-minutes in all; the run is
-within that budget, and 37 s over the 30-minute aim on 8 cores. The run before it, on 5bced56,
-took 1946 s and 192 CPU-minutes; halving the points of the OTA's open-loop sweep in the model
-bench (its shape and gain moved by less than 0.01 dB and 0.002/V²) was the only change between
-the two that reaches a simulation.
+The last clean-clone `.ci/run`, on commit be8132b, took 2188 s of wall time and 216 CPU-minutes
+(12829 s user and 129 s system, from `/usr/bin/time` around `bash .ci/run`) on this machine
+(8 cores; we ran nothing beside it but a `duplicates` scan of a few seconds), under
+`env -i PATH=/usr/local/bin:/usr/bin:/bin` with an empty HOME, so that build/venv was made from
+the system's Python 3.13. The spec check of hinge_sense took 1415 s and its four planted faults
+434 s. A machine of this kind may have 2 cores, where CI must end within 120 minutes, so we hold
+CI to 200 CPU-minutes in all. This run is 16 CPU-minutes over that budget, and 388 s over the
+30-minute aim on 8 cores. The Results table's run, on 998ac14, took 1837 s and 184 CPU-minutes
+(spec check 1204 s, faults 326 s). No change between the two reaches a simulation, and every
+table that `make tables` writes from a CI run reads the same from both runs' values, so we put the
+rise down to the machine's speed on the day, which we did not measure apart. CI's cost needs
+cutting to hold the budget with that spread.
+The run before 998ac14, on 5bced56, took 1946 s and 192 CPU-minutes; halving the points of the
+OTA's open-loop sweep in the model bench (its shape and gain moved by less than 0.01 dB and
+0.002/V²) was the only change between the two that reaches a simulation.
 
 CI rose from 1679 s and 169 CPU-minutes (commit bbd4d23, the macro first drawn). The model bench
 now runs six decks at each corner, the loop and open-loop runs beside the noise, offset, settle
